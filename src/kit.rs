@@ -1,0 +1,137 @@
+//! SKY130 layers and the rule values that the generators draw to.
+//!
+//! Every length is in nanometres. Rule names and values are those of the
+//! SkyWater SKY130 design rules, section "Periphery Rules", unless a comment
+//! names another source.
+
+/// A GDS layer and datatype pair.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub name: &'static str,
+    pub layer: i16,
+    pub datatype: i16,
+}
+
+const fn layer(name: &'static str, layer: i16, datatype: i16) -> Layer {
+    Layer { name, layer, datatype }
+}
+
+// Drawing layers (SkyWater SKY130 design rules, section "GDS Layers Information")
+pub const NWELL: Layer = layer("nwell", 64, 20);
+pub const DIFF: Layer = layer("diff", 65, 20);
+pub const TAP: Layer = layer("tap", 65, 44);
+pub const POLY: Layer = layer("poly", 66, 20);
+pub const LICON: Layer = layer("licon1", 66, 44);
+pub const NPC: Layer = layer("npc", 95, 20);
+pub const LI: Layer = layer("li1", 67, 20);
+pub const MCON: Layer = layer("mcon", 67, 44);
+pub const MET1: Layer = layer("met1", 68, 20);
+pub const VIA1: Layer = layer("via", 68, 44);
+pub const MET2: Layer = layer("met2", 69, 20);
+pub const NSDM: Layer = layer("nsdm", 93, 44);
+pub const PSDM: Layer = layer("psdm", 94, 20);
+pub const LVTN: Layer = layer("lvtn", 125, 44);
+
+/// Label (text) and pin purposes of a routing layer.
+pub fn label_of(drawing: Layer) -> Layer {
+    Layer { datatype: 5, ..drawing }
+}
+
+pub fn pin_of(drawing: Layer) -> Layer {
+    Layer { datatype: 16, ..drawing }
+}
+
+/// LEF name of a routing layer, as in the kit's technology LEF.
+pub fn lef_name(drawing: Layer) -> &'static str {
+    match (drawing.layer, drawing.datatype) {
+        (67, 20) => "li1",
+        (68, 20) => "met1",
+        (69, 20) => "met2",
+        _ => drawing.name,
+    }
+}
+
+/// Manufacturing grid (x.1 and x.2 of section "Periphery Rules").
+pub const GRID: i64 = 5;
+
+// diff/tap
+pub const DIFF_SPACE: i64 = 270; // difftap.3
+pub const NWELL_ENCLOSE_PDIFF: i64 = 180; // difftap.8
+pub const NWELL_ENCLOSE_NTAP: i64 = 180; // difftap.10
+pub const PTAP_SPACE_NWELL: i64 = 130; // difftap.11
+
+// nwell
+pub const NWELL_WIDTH: i64 = 840; // nwell.1
+
+// poly
+pub const POLY_SPACE: i64 = 210; // poly.2
+pub const POLY_SPACE_DIFF: i64 = 75; // poly.4
+pub const DIFF_EXTEND_POLY: i64 = 250; // poly.7
+pub const POLY_ENDCAP: i64 = 130; // poly.8
+
+// lvtn
+pub const LVTN_ENCLOSE_GATE: i64 = 180; // lvtn.4b
+
+// implants
+pub const IMPLANT_WIDTH: i64 = 380; // nsd.1 and psd.1
+pub const IMPLANT_ENCLOSE_DIFF: i64 = 125; // nsd.5a and psd.5a
+
+// licon
+pub const LICON_SIZE: i64 = 170; // licon.1
+pub const LICON_SPACE: i64 = 170; // licon.2
+pub const DIFF_ENCLOSE_LICON: i64 = 60; // licon.5a and licon.5c (one direction)
+pub const TAP_ENCLOSE_LICON: i64 = 120; // licon.7 (one direction)
+pub const POLY_ENCLOSE_LICON: i64 = 80; // licon.8 and licon.8a (one direction)
+pub const LICON_SPACE_GATE: i64 = 55; // licon.11
+pub const POLY_LICON_SPACE_DIFF: i64 = 190; // licon.14
+pub const NPC_ENCLOSE_POLY_LICON: i64 = 100; // licon.15
+pub const NPC_SPACE_DIFF_LICON: i64 = 90; // licon.4
+
+// li1
+pub const LI_WIDTH: i64 = 170; // li.1
+pub const LI_SPACE: i64 = 170; // li.3
+pub const LI_ENCLOSE_LICON_END: i64 = 80; // li.5
+
+// mcon
+pub const MCON_SIZE: i64 = 170; // ct.1
+pub const MCON_SPACE: i64 = 190; // ct.2
+pub const MET1_ENCLOSE_MCON_END: i64 = 60; // m1.5
+
+// met1
+pub const MET1_WIDTH: i64 = 140; // m1.1
+pub const MET1_SPACE: i64 = 140; // m1.2
+
+// via
+pub const VIA_SIZE: i64 = 150; // via.1a
+pub const VIA_SPACE: i64 = 170; // via.2
+pub const MET1_ENCLOSE_VIA_END: i64 = 85; // via.5a
+pub const MET2_ENCLOSE_VIA_END: i64 = 85; // m2.5
+
+// met2
+pub const MET2_WIDE_SPACE: i64 = 280; // m2.3ab, beside metal wider than 3 um
+
+/// Largest current per micrometre of met1 or met2 width, in mA.
+/// SkyWater publishes no current-density rule. This is the estimate for
+/// aluminium of the met1 and met2 thickness that the open PDK maintainers give
+/// in their table of layer resistances and capacitances.
+pub const MET12_CURRENT_MA_PER_UM: f64 = 0.65;
+
+/// Model bins of the power devices (the kit's sky130_fd_pr model cards).
+pub const LVT_MIN_LENGTH_NM: i64 = 350;
+pub const BIN_MIN_WIDTH_NM: i64 = 7_000;
+pub const BIN_MAX_WIDTH_NM: i64 = 1_000_000;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rule_values_lie_on_the_grid() {
+        for value in [
+            DIFF_SPACE, POLY_ENDCAP, LICON_SIZE, LICON_SPACE, MCON_SPACE, VIA_SIZE, VIA_SPACE,
+            DIFF_ENCLOSE_LICON, MET2_WIDE_SPACE, NWELL_ENCLOSE_NTAP,
+        ] {
+            assert_eq!(value % GRID, 0, "{value}");
+        }
+    }
+}
