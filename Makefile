@@ -1,0 +1,37 @@
+# grosize: build every view of the default design, then test and sign off
+
+DESIGN ?= designs/rect4.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
+GROSIZE := target/release/grosize
+POWER_CELLS := rect4_mn rect4_mp
+POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
+
+.PHONY: all views update-views check-rings test budget clean
+
+all: views
+
+$(GROSIZE): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+	cargo build --release --locked
+
+views: $(GROSIZE)
+	$(GROSIZE) gen $(DESIGN)
+
+# Copies the built netlists and LEF over the committed ones, after a deliberate change
+update-views: views
+	cp build/cells/*.spice cells/
+	cp build/lef/*.lef views/
+
+check-rings: views
+	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
+
+test: views
+	cargo test --release --locked
+	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
+	signoff run signoff/rect4.toml
+
+budget: views
+	benches/budget/run
+
+clean:
+	rm -rf build
