@@ -1,0 +1,41 @@
+# grosize
+
+grosize sizes, generates and signs off passive CMOS rectifiers on SKY130 for 13.56 MHz tags. Its first block is rect4, the reconfigurable four-transistor full-wave bridge of A Reconfigurable Passive RF-to-DC Converter for Wireless IoT Applications (sections II and III). Each cell is a typed Rust struct whose fields are its sizes, and it writes its own ngspice netlist, GDS and LEF.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` builds grosize and writes every view of the default design, `designs/rect4.toml`, into `build/`. `make test` runs the unit tests, the guard-ring check and its tests, and the whole sign-off.
+
+## Tools
+
+The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), a Rust toolchain, and `signoff`, the sign-off command. signoff judges what we build against the locked specification in `signoff/rect4.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. Items that are not met yet, and parts that are not built yet, stand in `signoff/pending` with their reasons.
+
+## Commands
+
+| command | does |
+|---|---|
+| `grosize gen designs/rect4.toml` | writes the schematic netlists into `build/cells/`, GDS into `build/gds/` and LEF into `build/lef/` |
+| `make update-views` | copies the built netlists and LEF over the committed ones in `cells/` and `views/` |
+| `make check-rings` | runs the guard-ring check on the power cells |
+| `make budget` | measures the cost of a simulated microsecond, schematic against extracted |
+
+The committed netlists and LEF views must equal the built ones, and signoff checks that they do. After a change to a generator or to the design file, run `make update-views` and commit the result.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `src/` | the crate: the kit module, cells, layout and SPICE writers, hand equations |
+| `designs/` | targets and sizes |
+| `cells/` | schematic netlists |
+| `views/` | LEF views |
+| `rules/` | our own layout checks |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks and their scripts |
+| `docs/` | design notes, the review table and the budget |
+| `tests/` | tests of our own checks, with their cases, fixtures and fault patches |
