@@ -1,0 +1,23 @@
+# Review table
+
+This table follows each finding of the design review of the plan (Design review of the grosize plan) and each case of the second review that held (Design review cases). It names the test or run that covers the finding and its state. A finding is covered when that test or run exists and passes, open when the part it bears on is not built yet, and a listed miss when it is built and the case still fails.
+
+| id | finding | covered by | state |
+|---|---|---|---|
+| R1 | one-level switch paths | the mode network, not designed yet | open |
+| R2 | start-up with an unpowered mode network | the schematic start-up study, not run yet | open |
+| R3 | PMOS diode paths at start-up | the startup bench, not written yet | open |
+| R4 | extracted simulation cost | the budget study, `make budget` (Budget, measured cost) | covered |
+| R5 | settling cost of every figure | the held steady-state routine, not written yet | open |
+| R6 | serial sweep rerun by a fault | the sweep bench, not written yet | open |
+| R7 | sizing objective too costly | `grosize size`, not written yet | open |
+| R8 | peak device voltage in the hybrid modes | the sweep bench and the sizing corners, not written yet | open |
+| R9 | no room for extraction at ff_85 | the sizing rounds on extracted netlists, not run yet | open |
+| R10 | swapped gate sense may not be caught | the swapped-gate study, not run yet | open |
+| R11 | dynamic range clipped by the grid | the range bench, not written yet | open |
+| R12 | budget lines missing | the budget study projects every line of the plan's budget table | covered |
+| R13 | guard-ring check passes on one ring | `rules/guard_rings.py` asks for both rings of a PMOS; its tests delete the outer ring and break each ring with a 0.28 um gap; the fault no_guard_ring is caught in sign-off | covered |
+| R14 | balance bench memory | the balance bench, not written yet | open |
+| R15 | stale probe list | the probe list held by `[[rebuilt]]`, not written yet | open |
+| R16 | Verilog-A bridge cannot follow ALL-S | the behavioural model, not fitted yet | open |
+| S1 | a gate on both its right and a wrong node passes the decode count | the draw bench, not written yet; the pending row unbuilt:case:decode_both_paths | open |
