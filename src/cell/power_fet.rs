@@ -166,14 +166,17 @@ impl PowerFet {
         subckt
     }
 
-    /// Area and outer perimeter of a source or drain region that falls to one finger.
+    /// Area and perimeter of a source or drain region that fall to one finger.
+    /// The perimeter includes the gate edge, because the kit's models set permod = 1
+    /// and take that edge off again themselves.
     fn region_share(&self, region: u32) -> (i64, i64) {
         let length = SOURCE_DRAIN_LENGTH;
         let width = self.finger_width_nm;
+        let (area, perimeter) = (length * width, 2 * (length + width));
         if region == 0 || region == self.fingers {
-            (length * width, 2 * length + width)
+            (area, perimeter)
         } else {
-            (length * width / 2, length)
+            (area / 2, perimeter / 2)
         }
     }
 
@@ -342,12 +345,23 @@ mod tests {
 
     #[test]
     fn diffusion_shares_add_up() {
-        // Every region's area is counted once over all fingers
+        // Every region is counted once over all fingers, each with its whole perimeter
         let device = nmos();
-        let total: i64 = (0..device.fingers)
-            .map(|finger| device.region_share(finger).0 + device.region_share(finger + 1).0)
-            .sum();
-        assert_eq!(total, 6 * SOURCE_DRAIN_LENGTH * device.finger_width_nm);
+        let (area, perimeter): (i64, i64) = (0..device.fingers)
+            .map(|finger| {
+                let (left, right) = (device.region_share(finger), device.region_share(finger + 1));
+                (left.0 + right.0, left.1 + right.1)
+            })
+            .fold((0, 0), |sum, share| (sum.0 + share.0, sum.1 + share.1));
+        assert_eq!(area, 6 * SOURCE_DRAIN_LENGTH * device.finger_width_nm);
+        assert_eq!(perimeter, 6 * 2 * (SOURCE_DRAIN_LENGTH + device.finger_width_nm));
+    }
+
+    #[test]
+    fn inner_region_perimeter_matches_magic() {
+        // Magic gives a shared 0.5 um by 20 um region as pd = 20.5 to each finger
+        let text = nmos().schematic().to_spice();
+        assert!(text.contains("XF2 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=1 ad=5 as=5 pd=20.5 ps=20.5"), "{text}");
     }
 
     #[test]

@@ -1,0 +1,126 @@
+# Simulation budget
+
+This page measures what one simulated microsecond of ngspice costs on the rect4 bridge built from Magic's RC extraction of the power devices, against the same bridge built from their schematic netlists, and projects the CI budget from that cost.
+
+## The bench
+
+The bench is the fixture of grosize architecture (section Testbenches) in ALL-S. A floating sine source of 1.05 V amplitude at 13.56 MHz drives RFP against RFN, VSS is the only ground, and the load is 1 kOhm in parallel with 10 nF from VOUT to VSS. The bridge is two instances of rect4_mn and two of rect4_mp, each gate tied to the opposite input.
+
+| instance | cell | D | G | VOUT | VSS |
+|---|---|---|---|---|---|
+| M1 | rect4_mn | RFP | RFN | | VSS |
+| M2 | rect4_mn | RFN | RFP | | VSS |
+| M3 | rect4_mp | RFP | RFN | VOUT | VSS |
+| M4 | rect4_mp | RFN | RFP | VOUT | VSS |
+
+Each run is a 10 us transient from 0 V with a maximum step of a two-hundredth of the period (0.369 ns), on one thread, saving only v(RFP), v(RFN), v(VOUT) and the source current. The deck is `benches/budget/alls.cir`. It reads the kit models and the two cells from a small include that the run script writes into the run folder, so the schematic and the extracted cases differ only in that include. We added no DC path for the floating RF nodes. The operating point at 0 V converges without one, because the drain junctions of the power devices tie RFP and RFN to VSS and VOUT.
+
+`make budget` runs `benches/budget/run`. The script calls `signoff extract signoff/rect4.toml rect4_mn rect4_mp`, then runs the deck four times, one after the other, each in its own folder under `build/budget/`. ngspice 45 uses the Sparse 1.3 solver unless told otherwise, so we ran each netlist once with Sparse and once with KLU (`option klu`). The script prints every figure as a `name = number` line and exits non-zero when a run fails or a figure is missing.
+
+We report two CPU times a run. The analysis time is ngspice's own `rusage` figure "Total analysis time", which covers the transient and its operating point. The process time is the user and system CPU time of the ngspice process, which the script takes from the operating system, and it also holds the loading of the kit. CPU seconds per simulated microsecond is the analysis time over 10 us.
+
+## Runs
+
+Both runs were made on 2026-12-23 on this machine (8 cores of AMD EPYC, 23 GB), ngspice 45 with the sky130A combined model library at tt and 27 C, one thread a run.
+
+| run | started (UTC) |
+|---|---|
+| A | 22:01 |
+| B | 22:03 |
+| C | 22:13 |
+
+Runs A and B used schematic netlists whose inner fingers had a drain and source perimeter of 0.5 um. The kit's models set permod = 1, so that perimeter must include the gate edge, and Magic gives 20.5 um. The generator now writes 20.5 um, and run C repeats the study with the corrected netlists. It gave 0.536 CPU s per simulated us on the schematic and 5.94 on the extracted netlist with Sparse (a ratio of 11.1), and 0.566 and 2.15 with KLU. Vout and P_IN of run C are the same as in runs A and B to the digits below, so the correction changes no figure of this page. The tables keep runs A and B.
+
+## Results
+
+| netlist | solver | devices | resistors | capacitors | simulated us | analysis CPU s (A, B) | CPU s per simulated us (A, B) |
+|---|---|---|---|---|---|---|---|
+| schematic | Sparse | 40 | 0 | 0 | 10 | 5.93, 6.23 | 0.59, 0.62 |
+| extracted | Sparse | 40 | 2,316 | 72 | 10 | 61.1, 60.5 | 6.11, 6.05 |
+| schematic | KLU | 40 | 0 | 0 | 10 | 5.26, 5.03 | 0.53, 0.50 |
+| extracted | KLU | 40 | 2,316 | 72 | 10 | 27.7, 22.8 | 2.77, 2.28 |
+
+The extracted bridge costs 10.3 times the schematic one with Sparse in run A and 9.7 times in run B. With KLU the ratio is 5.3 in run A and 4.5 in run B. Devices, resistors and capacitors count the elements of the four cell instances, not the bench's source and load.
+
+| netlist | solver | equations | time points | process CPU s (A, B) | kit loading s (A, B) | peak memory MB |
+|---|---|---|---|---|---|---|
+| schematic | Sparse | 205 | 27,128 | 11.2, 12.6 | 5.24, 6.27 | 82 |
+| extracted | Sparse | 455 | 27,128 | 65.8, 65.8 | 4.61, 5.28 | 83 |
+| schematic | KLU | 205 | 27,128 | 9.97, 9.49 | 4.66, 4.41 | 83 |
+| extracted | KLU | 455 | 27,128 | 32.2, 27.3 | 4.45, 4.50 | 84 |
+
+Every run took the same 27,128 time points with none rejected, so the step stayed at its maximum and the ratio is also the ratio of the cost of one time point. Kit loading is ngspice's netlist loading time, most of which goes into reading the kit's models. With Sparse most of the extracted run goes into factoring the matrix (38.5 s of the 60.5 s transient in run B), and loading the matrix grows from 4.6 s to 15.8 s for the added resistors and capacitors. KLU brings the factor time of the extracted run down to 10.6 s (run B). On the schematic the solver makes little difference. The two runs agree within 1 % on the extracted netlist with Sparse and within 5 % on the schematic, but the extracted netlist with KLU took 22 % longer in run A than in run B.
+
+### Sanity figures
+
+Both netlists simulate the same circuit. The mean Vout over the last 1 us and P_IN over the last 13 whole periods are the same in runs A and B and with either solver.
+
+| netlist | mean Vout, 9 to 10 us (V) | P_IN (mW) |
+|---|---|---|
+| schematic | 0.8025 | 0.968 |
+| extracted | 0.7919 | 0.940 |
+
+P_IN is the mean of v(RFP,RFN) times the current delivered by the source. The extracted bridge gives 1.3 % less Vout and draws 2.9 % less power at the same amplitude. VOUT is still rising slowly at 10 us, so these are not steady-state figures and are not PCE rows.
+
+## Projection of the CI budget
+
+### Counts
+
+The counts follow grosize architecture (sections Testbenches and Budgets) and the corner lists of the locked specification table. Apart from the measured cost, every number in this section is a count from those sections or an assumption of ours, and we give each count as a lower and an upper case.
+
+A period at 13.56 MHz is 73.75 ns. A held run is 4 periods (0.295 us), and the fixture run that accepts a steady state is 40 periods (2.95 us). We assume that each amplitude step needs a held search of its own and that the fixture run is made once, at the found amplitude. A point at a stated input power then costs
+
+| case | amplitude steps | held runs a step | periods | simulated us |
+|---|---|---|---|---|
+| lower | 2 | 4 | 72 | 5.31 |
+| upper | 8 | 6 | 232 | 17.1 |
+
+The lower case takes 2 steps because a secant search needs two. If a fixture run were made at every amplitude step, the upper case would double.
+
+| bench | corners | simulated per corner | simulated us per corner |
+|---|---|---|---|
+| pce | 15 | one point | 5.3 to 17.1 |
+| sweep | 15 | 28 points, 4 modes at 7 grid points | 149 to 479 |
+| range | 15 | 18 points, best mode only, 1 dB steps from 0.05 mW to about 2.5 mW | 96 to 308 |
+| startup | 15 | one point, then 23 to 150 us from 0 V | 28 to 167 |
+| pce678 | 15 | one point at 6.78 MHz | 5.3 to 17.1 |
+| draw | 15 | DC points only | 0 |
+| balance | 3 | two points | 10.6 to 34.2 |
+
+The startup run stops at the 90 % crossing or at 150 us. The lower case takes 23 us, the 2.3 time constants that a plain 1 kOhm and 10 nF load would need. pce678 simulates twice the time of pce, but at a step of a two-hundredth of its own period it takes the same number of time points, so we cost it as pce. The balance bench's saved currents add cost that this estimate leaves out.
+
+Further assumptions per line:
+
+- Mismatch is 30 pce points at tt_27.
+- The faults that simulate are quarter_alls_nmos, which reruns pce at 15 corners, swap_gate_sense, which reruns the sweep at 15 corners, and swap_gate_decode, which reruns the DC draw bench. That is 435 points.
+- The rect4nvt comparison runs pce and the sweep on rect4nvt at the 15 corners, also 435 points. A full copy of the rect4 benches would cost as much as the spec line.
+- The Verilog-A check is one extracted point, and the model's own run costs nothing next to it.
+- Every bench at every corner is one ngspice process that loads the kit once. We take 6.27 s a load, the longest kit loading of the runs above.
+- A held run costs the same per time point as the fixture run.
+- The extracted top adds modenet and the top-level wiring to the four power devices, so every projected figure is a floor for the top.
+
+We multiply by the higher of the two runs, 6.11 CPU s per us for the extracted netlist with Sparse and 2.77 with KLU (both run A). The column at the schematic's cost (0.62 CPU s per us, run B) shows what a netlist as cheap as the schematic of 40 fingers would give.
+
+### Projected CPU minutes
+
+| item | budget | simulated us | kit loads | extracted, Sparse | extracted, KLU | at schematic cost | fits |
+|---|---|---|---|---|---|---|---|
+| rect4 spec benches at 15 corners | 40 CPU-min | 4,280 to 14,930 | 93 | 446 to 1,530 | 207 to 699 | 54 to 165 | no |
+| mismatch, 30 samples of pce | 8 CPU-min | 159 to 513 | 30 | 19 to 55 | 10.5 to 27 | 4.8 to 8.5 | no |
+| rect4 faults | 20 CPU-min | 2,310 to 7,440 | 45 | 240 to 763 | 111 to 348 | 29 to 82 | no |
+| rect4nvt comparison | 15 CPU-min | 2,310 to 7,440 | 30 | 238 to 761 | 110 to 347 | 27 to 80 | no |
+| Verilog-A check | 5 CPU-min | 5.3 to 17.1 | 1 | 0.6 to 1.8 | 0.3 to 0.9 | 0.2 to 0.3 | yes |
+| all simulation | | | | 944 to 3,112 | 439 to 1,422 | 115 to 336 | |
+| whole CI, wall time on 2 cores | 60 min | | | 472 to 1,556 | 220 to 711 | 57 to 168 | no |
+
+The wall time on 2 cores is the simulation CPU time over two, so it assumes both cores are busy throughout and leaves out the build, DRC, LVS and extraction.
+
+This study does not project the other lines. It did not time the cargo build or DRC and LVS. Extracting the two power cells took 5.1 CPU s in run A and 6.3 in run B, including signoff's own start. Each ngspice run peaked at 82 to 84 MB with four saved vectors, so two workers stay far below the 4 GB line, but the balance bench's current saves are not covered.
+
+### What follows
+
+With the full extraction only the Verilog-A check fits. Every other simulation line is over its budget with the full extraction, by 1.3 to 23 times with KLU and 2.4 to 51 times with Sparse, and the whole CI would need 3.7 to 26 hours on 2 cores. The sweep is 28 of the 49 points of a corner, and it is also what the swap_gate_sense fault and the rect4nvt comparison rerun, so it drives three of the lines.
+
+Setting `option klu` in every bench that runs an extracted netlist is a one-line change that makes an extracted microsecond 2.2 to 2.7 times cheaper here. It is not enough on its own.
+
+The reduced netlist of grosize architecture (section Budgets), made by merging parallel fingers and lumping strap resistance, is needed, because the full extraction costs 4.5 to 10.3 times the schematic. It is not enough either. Kit loading alone takes 9.7 of the 40 minutes of the spec line, and the rest of that line allows 0.42 CPU s per simulated us at the lower counts and 0.12 at the upper ones, while the schematic of 40 separate fingers already costs 0.50 to 0.62. A reduced netlist must therefore come well below the finger-level schematic, and the counts must also come down towards the lower case (warm-started amplitude searches, fewer sweep points or corners, fewer kit loads), or the budget lines must be planned again. In the extracted rect4_mp, the 1,070 resistors join only 99 nodes and 343 of them are above 1 MOhm, which is where a reduction would start.
