@@ -7,7 +7,7 @@ This table follows each finding of the design review of the plan (Design review 
 | R1 | one-level switch paths | the mode network, not designed yet | open |
 | R2 | start-up with an unpowered mode network | the schematic start-up study, not run yet | open |
 | R3 | PMOS diode paths at start-up | the startup bench, not written yet | open |
-| R4 | extracted simulation cost | the budget study, `make budget` (Budget, measured cost) | covered |
+| R4 | extracted simulation cost | the budget study, `make budget` (Simulation budget, Results), which finds an extracted microsecond ten times the schematic one, so the reduced netlist is needed; it stands in the pending list | covered |
 | R5 | settling cost of every figure | the held steady-state routine, not written yet | open |
 | R6 | serial sweep rerun by a fault | the sweep bench, not written yet | open |
 | R7 | sizing objective too costly | `grosize size`, not written yet | open |
