@@ -5,7 +5,8 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
-use crate::cell::{Flavour, PowerFet, Rect4};
+use crate::cell::mos::{Model, Mos, TransGate};
+use crate::cell::{Flavour, ModeNet, PowerFet, Rect4};
 use crate::hand;
 use crate::kit;
 
@@ -16,6 +17,7 @@ struct DesignFile {
     target: Target,
     nmos: DeviceEntry,
     pmos: DeviceEntry,
+    modenet: ModeNetEntry,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -38,6 +40,35 @@ struct DeviceEntry {
     length_um: f64,
     finger_width_um: f64,
     fingers: u32,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MosEntry {
+    model: Model,
+    width_um: f64,
+    length_um: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TransGateEntry {
+    nmos: MosEntry,
+    pmos: MosEntry,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ModeNetEntry {
+    name: String,
+    nmos_switch: TransGateEntry,
+    nmos_diode: TransGateEntry,
+    pmos_switch: TransGateEntry,
+    pmos_diode: MosEntry,
+    enable: MosEntry,
+    clear: MosEntry,
+    inverter_pmos: MosEntry,
+    inverter_nmos: MosEntry,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -79,7 +110,8 @@ pub fn parse(text: &str) -> Result<Design> {
     if fingers > target.max_power_fingers {
         bail!("the four power devices have {fingers} fingers, over target.max_power_fingers of {}", target.max_power_fingers);
     }
-    let block = Rect4 { name: file.block, nmos, pmos };
+    let modenet = mode_network(&file.modenet)?;
+    let block = Rect4 { name: file.block, nmos, pmos, modenet };
     Ok(Design { target, block })
 }
 
@@ -95,6 +127,36 @@ fn device(key: &str, entry: &DeviceEntry, strap_current_ma: f64) -> Result<Power
     };
     fet.check().with_context(|| format!("{key}"))?;
     Ok(fet)
+}
+
+fn mode_network(entry: &ModeNetEntry) -> Result<ModeNet> {
+    let gate = |key: &str, entry: &TransGateEntry| -> Result<TransGate> {
+        Ok(TransGate {
+            nmos: mos(&format!("modenet.{key}.nmos"), &entry.nmos)?,
+            pmos: mos(&format!("modenet.{key}.pmos"), &entry.pmos)?,
+        })
+    };
+    let network = ModeNet {
+        name: entry.name.clone(),
+        nmos_switch: gate("nmos_switch", &entry.nmos_switch)?,
+        nmos_diode: gate("nmos_diode", &entry.nmos_diode)?,
+        pmos_switch: gate("pmos_switch", &entry.pmos_switch)?,
+        pmos_diode: mos("modenet.pmos_diode", &entry.pmos_diode)?,
+        enable: mos("modenet.enable", &entry.enable)?,
+        clear: mos("modenet.clear", &entry.clear)?,
+        inverter_pmos: mos("modenet.inverter_pmos", &entry.inverter_pmos)?,
+        inverter_nmos: mos("modenet.inverter_nmos", &entry.inverter_nmos)?,
+    };
+    network.check()?;
+    Ok(network)
+}
+
+fn mos(key: &str, entry: &MosEntry) -> Result<Mos> {
+    Ok(Mos {
+        model: entry.model,
+        width_nm: nanometres(&format!("{key}.width_um"), entry.width_um)?,
+        length_nm: nanometres(&format!("{key}.length_um"), entry.length_um)?,
+    })
 }
 
 fn positive(key: &str, value: f64) -> Result<()> {
@@ -139,6 +201,16 @@ device = "pfet_01v8_lvt"
 length_um = 0.35
 finger_width_um = 20
 fingers = 15
+[modenet]
+name = "modenet"
+nmos_switch = { nmos = { model = "nfet_01v8", width_um = 8, length_um = 0.15 }, pmos = { model = "pfet_01v8_lvt", width_um = 16, length_um = 0.5 } }
+nmos_diode = { nmos = { model = "nfet_01v8", width_um = 8, length_um = 0.15 }, pmos = { model = "pfet_01v8", width_um = 4, length_um = 0.15 } }
+pmos_switch = { nmos = { model = "nfet_01v8", width_um = 16, length_um = 0.15 }, pmos = { model = "pfet_01v8", width_um = 32, length_um = 0.15 } }
+pmos_diode = { model = "pfet_01v8", width_um = 16, length_um = 0.15 }
+enable = { model = "pfet_01v8_lvt", width_um = 2, length_um = 0.35 }
+clear = { model = "nfet_01v8", width_um = 0.42, length_um = 0.15 }
+inverter_pmos = { model = "pfet_01v8", width_um = 0.84, length_um = 0.15 }
+inverter_nmos = { model = "nfet_01v8", width_um = 0.42, length_um = 0.15 }
 "#;
 
     #[test]
@@ -166,6 +238,9 @@ fingers = 15
         assert!(parse(&GOOD.replace("[pmos]", "[pmos]\nspare = 1")).is_err());
         assert!(parse("block = ").is_err());
         assert!(parse(&GOOD.replace("max_power_fingers = 64\n", "")).is_err());
+        fails_naming(&GOOD.replace("enable = { model = \"pfet_01v8_lvt\", width_um = 2, length_um = 0.35 }", "enable = { model = \"pfet_01v8_lvt\", width_um = 2, length_um = 0.15 }"), "modenet.enable");
+        fails_naming(&GOOD.replace("clear = { model = \"nfet_01v8\"", "clear = { model = \"pfet_01v8\""), "modenet.clear");
+        assert!(parse(&GOOD.replace("clear = { model = \"nfet_01v8\"", "clear = { model = \"nokit_nfet\"")).is_err());
     }
 
     #[test]

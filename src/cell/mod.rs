@@ -1,7 +1,10 @@
 //! Typed cells of the rectifier, whose fields are their sizes.
 
+pub mod modenet;
+pub mod mos;
 pub mod power_fet;
 pub mod rect4;
 
 pub use power_fet::{Flavour, PowerFet};
+pub use modenet::ModeNet;
 pub use rect4::Rect4;

@@ -1,6 +1,6 @@
-//! Rect4, the four-transistor bridge, as a schematic.
+//! Rect4, the four-transistor bridge with its mode network, as a schematic.
 
-use crate::cell::PowerFet;
+use crate::cell::{ModeNet, PowerFet};
 use crate::spice::Subckt;
 
 #[derive(Clone, Debug, PartialEq)]
@@ -8,12 +8,21 @@ pub struct Rect4 {
     pub name: String,
     pub nmos: PowerFet,
     pub pmos: PowerFet,
+    pub modenet: ModeNet,
+}
+
+/// One transistor of the block, with the nets of its drain, gate and source as seen from the top.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Probe {
+    pub device: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
 }
 
 impl Rect4 {
-    /// Until the mode network exists, the gate nets G1 to G4 are ports of their own.
     pub fn ports(&self) -> Vec<&'static str> {
-        vec!["RFP", "RFN", "VOUT", "VSS", "G1", "G2", "G3", "G4"]
+        vec!["RFP", "RFN", "VOUT", "VSS", "DN", "DP"]
     }
 
     pub fn schematic(&self) -> Subckt {
@@ -22,7 +31,39 @@ impl Rect4 {
         subckt.instance("XM2", &["RFN", "G2", "VSS"], &self.nmos.name, &[]);
         subckt.instance("XM3", &["RFP", "G3", "VOUT", "VSS"], &self.pmos.name, &[]);
         subckt.instance("XM4", &["RFN", "G4", "VOUT", "VSS"], &self.pmos.name, &[]);
+        subckt.instance(
+            "XMN",
+            &["RFP", "RFN", "VOUT", "VSS", "DN", "DP", "G1", "G2", "G3", "G4"],
+            &self.modenet.name,
+            &[],
+        );
         subckt
+    }
+
+    /// Every transistor of the block, power fingers and mode network alike, for the
+    /// peak device voltage. Inner nets of a cell are named INSTANCE.NET.
+    pub fn probes(&self) -> Vec<Probe> {
+        let cells = [self.nmos.schematic(), self.pmos.schematic(), self.modenet.schematic()];
+        let mut probes = Vec::new();
+        for instance in &self.schematic().instances {
+            let cell = cells
+                .iter()
+                .find(|cell| cell.name == instance.model)
+                .expect("every instance of rect4 is one of its own cells");
+            let net = |inner: &str| match cell.ports.iter().position(|port| port == inner) {
+                Some(index) => instance.nodes[index].clone(),
+                None => format!("{}.{}", instance.name, inner),
+            };
+            for device in &cell.instances {
+                probes.push(Probe {
+                    device: format!("{}.{}", instance.name, device.name),
+                    drain: net(&device.nodes[0]),
+                    gate: net(&device.nodes[1]),
+                    source: net(&device.nodes[2]),
+                });
+            }
+        }
+        probes
     }
 }
 
@@ -31,28 +72,45 @@ mod tests {
     use super::*;
     use crate::cell::Flavour;
 
-    fn device(name: &str, flavour: Flavour) -> PowerFet {
+    fn device(name: &str, flavour: Flavour, fingers: u32) -> PowerFet {
         PowerFet {
             name: name.to_string(),
             flavour,
             length_nm: 350,
             finger_width_nm: 20_000,
-            fingers: 2,
+            fingers,
             strap_current_ma: 1.0,
+        }
+    }
+
+    fn block() -> Rect4 {
+        Rect4 {
+            name: "rect4".to_string(),
+            nmos: device("mn", Flavour::NfetLvt, 2),
+            pmos: device("mp", Flavour::PfetLvt, 3),
+            modenet: crate::cell::modenet::tests::sample(),
         }
     }
 
     #[test]
     fn bridge_follows_the_device_table() {
-        let block = Rect4 {
-            name: "rect4".to_string(),
-            nmos: device("mn", Flavour::NfetLvt),
-            pmos: device("mp", Flavour::PfetLvt),
-        };
-        let text = block.schematic().to_spice();
+        let text = block().schematic().to_spice();
+        assert!(text.starts_with(".subckt rect4 RFP RFN VOUT VSS DN DP\n"));
         assert!(text.contains("XM1 RFP G1 VSS mn\n"));
         assert!(text.contains("XM2 RFN G2 VSS mn\n"));
         assert!(text.contains("XM3 RFP G3 VOUT VSS mp\n"));
         assert!(text.contains("XM4 RFN G4 VOUT VSS mp\n"));
+        assert!(text.contains("XMN RFP RFN VOUT VSS DN DP G1 G2 G3 G4 modenet\n"));
+    }
+
+    #[test]
+    fn probes_cover_every_transistor() {
+        let probes = block().probes();
+        // 2 + 2 NMOS fingers, 3 + 3 PMOS fingers, 24 mode-network devices
+        assert_eq!(probes.len(), 34);
+        let first = &probes[0];
+        assert_eq!((first.device.as_str(), first.drain.as_str(), first.gate.as_str(), first.source.as_str()), ("XM1.XF1", "RFP", "G1", "VSS"));
+        let enable = probes.iter().find(|probe| probe.device == "XMN.XE1").unwrap();
+        assert_eq!((enable.drain.as_str(), enable.gate.as_str(), enable.source.as_str()), ("XMN.NG1", "DN", "RFP"));
     }
 }

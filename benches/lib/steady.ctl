@@ -1,0 +1,219 @@
+* Held steady state and input-power search of the rect4 fixture
+*
+* For each task it finds the amplitude at which the fixture takes the task's input
+* power. At each amplitude a secant search on the mean current of the source that
+* holds VOUT finds the held steady state, in runs of four periods. Near the target
+* power the free fixture starts from that VOUT and is accepted when two successive
+* 20-period windows agree on mean VOUT within 0.1 %. Inputs and results are vectors
+* of the const plot, one element a task. A task that fails keeps res_ok at 0 and
+* its figures at 0, so that the bench prints nothing for it.
+.control
+setplot const
+
+* Inputs, set by the bench before this file
+*   frequency                          RF frequency, Hz
+*   task_power                         target input power, W
+*   task_dn task_dp                    mode pins, 0 or 1
+*   task_amp task_vout                 first guesses, V, or 0 for our own
+let ntask = length(task_power)
+let task_index = vector(ntask)
+let res_ok = task_power * 0
+let res_pce = task_power * 0
+let res_vout = task_power * 0
+let res_amp = task_power * 0
+let res_pin = task_power * 0
+let res_vhold = task_power * 0
+let res_steps = task_power * 0
+let steady_runs = 0
+let steady_sim_us = 0
+
+* Search limits, by count
+let max_held = 8
+let max_steps = 8
+let max_extensions = 3
+let power_tolerance = 0.005
+let settle_tolerance = 0.001
+let held_tolerance = 1e-4
+
+let period = 1 / frequency
+let tstep = period / 200
+let held_periods = 4
+let window_periods = 20
+let rload = @rl[resistance]
+alterparam frequency = $&frequency
+
+let k = 0
+while k < ntask
+  setplot const
+
+  * Elements are picked by mask, because ngspice cannot index a vector of length 1
+  let pick = task_index eq k
+  let ptarget = mean(task_power * pick) * ntask
+  let dn_now = mean(task_dn * pick) * ntask
+  let dp_now = mean(task_dp * pick) * ntask
+  alterparam dn = $&dn_now
+  alterparam dp = $&dp_now
+
+  * First amplitude: the task's, the last task's scaled by sqrt of the power, or 1 V
+  let amp = mean(task_amp * pick) * ntask
+  if amp <= 0
+    let amp = 1.0
+    if k > 0
+      let pick_previous = task_index eq (k - 1)
+      if mean(res_ok * pick_previous) > 0
+        let amp = mean(res_amp * pick_previous) * ntask * sqrt(ptarget / (mean(task_power * pick_previous) * ntask))
+      end
+    end
+  end
+  let vguess = mean(task_vout * pick) * ntask
+  if vguess <= 0
+    let vguess = 0.75 * amp
+  end
+
+  * Amplitude secant on log amplitude against log input power
+  let log_amp_last = 0
+  let log_p_last = 0
+  let have_last = 0
+  let step = 0
+  let done = 0
+  let failed = 0
+  while step < max_steps
+    setplot const
+    let step = step + 1
+
+    * Held secant on the mean held current
+    alterparam amplitude = $&amp
+    alterparam rhold = 1m
+    let v_last = 0
+    let f_last = 0
+    let vtry = vguess
+    let held = 0
+    let converged = 0
+    let p_held = 0
+    while held < max_held
+      setplot const
+      let held = held + 1
+      alterparam vstart = $&vtry
+      reset
+      let tstop = held_periods * period
+      tran $&tstep $&tstop 0 $&tstep
+      set run_plot = $curplot
+      let t_from = (held_periods - 2) * period
+      let t_to = held_periods * period
+      let p_src = -v(rfp,rfn) * i(vsrc)
+      meas tran held_current avg i(vhold) from=$&t_from to=$&t_to
+      meas tran held_power avg p_src from=$&t_from to=$&t_to
+      set held_current_text = "$&held_current"
+      set held_power_text = "$&held_power"
+      setplot const
+      destroy $run_plot
+      let steady_runs = steady_runs + 1
+      let steady_sim_us = steady_sim_us + tstop * 1e6
+
+      * The source delivers -i(vhold) into VOUT; zero is the steady state
+      let f_try = -$held_current_text
+      let p_held = $held_power_text
+      if held = 1
+        let v_next = vtry * 1.02
+      else
+        if f_try = f_last
+          let failed = 1
+          break
+        end
+        let v_next = vtry - f_try * (vtry - v_last) / (f_try - f_last)
+      end
+      let v_last = vtry
+      let f_last = f_try
+      if held > 1
+        if abs(v_next - vtry) < held_tolerance
+          let converged = 1
+          let vtry = v_next
+          break
+        end
+      end
+      let vtry = v_next
+    end
+    if converged = 0
+      let failed = 1
+      break
+    end
+    let vguess = vtry
+
+    * Free fixture from the held VOUT, once the held power is close enough
+    let p_point = p_held
+    if abs(p_held / ptarget - 1) < power_tolerance
+      alterparam rhold = 1e12
+      alterparam vstart = $&vtry
+      reset
+      let extension = 0
+      let settled = 0
+      while extension <= max_extensions
+        setplot const
+        let windows = 2 + extension
+        let tstop = windows * window_periods * period
+        tran $&tstep $&tstop 0 $&tstep
+        set run_plot = $curplot
+        let t_mid = tstop - window_periods * period
+        let t_first = t_mid - window_periods * period
+        let p_src = -v(rfp,rfn) * i(vsrc)
+        meas tran window_first avg v(vout) from=$&t_first to=$&t_mid
+        meas tran window_last avg v(vout) from=$&t_mid to=$&tstop
+        meas tran window_power avg p_src from=$&t_mid to=$&tstop
+        set first_text = "$&window_first"
+        set last_text = "$&window_last"
+        set power_text = "$&window_power"
+        setplot const
+        destroy $run_plot
+        let steady_runs = steady_runs + 1
+        let steady_sim_us = steady_sim_us + tstop * 1e6
+        let vout_first = $first_text
+        let vout_last = $last_text
+        let p_free = $power_text
+        if abs(vout_last - vout_first) < settle_tolerance * abs(vout_last)
+          let settled = 1
+          break
+        end
+        let extension = extension + 1
+      end
+      if settled = 0
+        echo "steady: task $&k did not settle in $&max_extensions extensions"
+        let failed = 1
+        break
+      end
+      let p_point = p_free
+      if abs(p_free / ptarget - 1) < power_tolerance
+        let res_ok = res_ok + pick
+        let res_pin = res_pin + pick * p_free
+        let res_vout = res_vout + pick * vout_last
+        let res_pce = res_pce + pick * vout_last * vout_last / rload / p_free
+        let res_amp = res_amp + pick * amp
+        let res_vhold = res_vhold + pick * vtry
+        let res_steps = res_steps + pick * step
+        let done = 1
+        break
+      end
+    end
+
+    * Next amplitude: slope 0.5 until two points exist
+    let log_amp = ln(amp)
+    let log_p = ln(p_point)
+    let slope = 0.5
+    if have_last > 0
+      if log_p > log_p_last
+        let slope = (log_amp - log_amp_last) / (log_p - log_p_last)
+      end
+    end
+    let log_amp_last = log_amp
+    let log_p_last = log_p
+    let have_last = 1
+    let next_amp = exp(log_amp + slope * (ln(ptarget) - log_p))
+    let vguess = vguess * next_amp / amp
+    let amp = next_amp
+  end
+  if done = 0
+    echo "steady: task $&k found no steady state at the target power in $&max_steps steps"
+  end
+  let k = k + 1
+end
+setplot const
+.endc
