@@ -34,6 +34,7 @@ let max_extensions = 3
 let power_tolerance = 0.005
 let settle_tolerance = 0.001
 let held_tolerance = 1e-4
+let held_current_tolerance = 1e-3
 
 let period = 1 / frequency
 let tstep = period / 200
@@ -122,8 +123,12 @@ while k < ntask
         end
         let v_next = vtry - f_try * (vtry - v_last) / (f_try - f_last)
       end
-      let v_last = vtry
-      let f_last = f_try
+      * Done when the step or the held current is small; the current alone can
+      * stop it, because a held run carries some noise near the steady state
+      if abs(f_try) < held_current_tolerance * vtry / rload
+        let converged = 1
+        break
+      end
       if held > 1
         if abs(v_next - vtry) < held_tolerance
           let converged = 1
@@ -131,6 +136,14 @@ while k < ntask
           break
         end
       end
+
+      * No step of more than a tenth of VOUT
+      let step_limit = 0.1 * vtry
+      if abs(v_next - vtry) > step_limit
+        let v_next = vtry + step_limit * (v_next - vtry) / abs(v_next - vtry)
+      end
+      let v_last = vtry
+      let f_last = f_try
       let vtry = v_next
     end
     if converged = 0
