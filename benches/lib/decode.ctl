@@ -25,10 +25,15 @@ let gate_wrong = vector(4) * 0
 let draw_worst = 0
 let decode_garbled = 0
 
+* Elements are picked by mask, because ngspice cannot index a vector of length 1
+let mode_index = vector(nmode)
+let state_index = vector(nstate)
+
 let m = 0
 while m < nmode
-  let dn_now = mode_dn[m]
-  let dp_now = mode_dp[m]
+  let pick_mode = mode_index eq m
+  let dn_now = mean(mode_dn * pick_mode) * nmode
+  let dp_now = mean(mode_dp * pick_mode) * nmode
   if (dn_now ne 0) & (dn_now ne 1)
     let decode_garbled = 1
   end
@@ -38,8 +43,9 @@ while m < nmode
   let s = 0
   while s < nstate
     setplot const
-    let rfp_now = state_rfp[s]
-    let rfn_now = state_rfn[s]
+    let pick_state = state_index eq s
+    let rfp_now = mean(state_rfp * pick_state) * nstate
+    let rfn_now = mean(state_rfn * pick_state) * nstate
     if (rfp_now ne 0) & (rfp_now ne 1)
       let decode_garbled = 1
     end

@@ -89,6 +89,10 @@ while k < ntask
     let f_last = 0
     let vtry = vguess
     let held = 0
+    let have_below = 0
+    let have_above = 0
+    let v_below = 0
+    let v_above = 0
     let converged = 0
     let p_held = 0
     while held < max_held
@@ -102,8 +106,16 @@ while k < ntask
       let t_from = (held_periods - 2) * period
       let t_to = held_periods * period
       let p_src = -v(rfp,rfn) * i(vsrc)
-      meas tran held_current avg i(vhold) from=$&t_from to=$&t_to
-      meas tran held_power avg p_src from=$&t_from to=$&t_to
+
+      * Means from the running integrals; meas avg reads a window's edges off the
+      * time grid and was 0.07 % high over two periods of a plain resistor
+      let held_charge = integ(i(vhold))
+      let held_energy = integ(p_src)
+      meas tran charge_from find held_charge at=$&t_from
+      meas tran energy_from find held_energy at=$&t_from
+      let last = length(time) - 1
+      let held_current = (held_charge[last] - charge_from) / (t_to - t_from)
+      let held_power = (held_energy[last] - energy_from) / (t_to - t_from)
       set held_current_text = "$&held_current"
       set held_power_text = "$&held_power"
       setplot const
@@ -116,6 +128,9 @@ while k < ntask
       let p_held = $held_power_text
       if held = 1
         let v_next = vtry * 1.02
+        if f_try > 0
+          let v_next = vtry * 0.98
+        end
       else
         if f_try = f_last
           let failed = 1
@@ -137,10 +152,29 @@ while k < ntask
         end
       end
 
-      * No step of more than a tenth of VOUT
-      let step_limit = 0.1 * vtry
+      * The held current rises with VOUT, so every run narrows a bracket of the
+      * steady state; a step that leaves the bracket is replaced by its middle
+      if f_try < 0
+        if (have_below = 0) | (vtry > v_below)
+          let v_below = vtry
+          let have_below = 1
+        end
+      else
+        if (have_above = 0) | (vtry < v_above)
+          let v_above = vtry
+          let have_above = 1
+        end
+      end
+
+      * No step of more than half of VOUT
+      let step_limit = 0.5 * vtry
       if abs(v_next - vtry) > step_limit
         let v_next = vtry + step_limit * (v_next - vtry) / abs(v_next - vtry)
+      end
+      if (have_below > 0) & (have_above > 0)
+        if (v_next <= v_below) | (v_next >= v_above)
+          let v_next = (v_below + v_above) / 2
+        end
       end
       let v_last = vtry
       let f_last = f_try
@@ -169,9 +203,16 @@ while k < ntask
         let t_mid = tstop - window_periods * period
         let t_first = t_mid - window_periods * period
         let p_src = -v(rfp,rfn) * i(vsrc)
-        meas tran window_first avg v(vout) from=$&t_first to=$&t_mid
-        meas tran window_last avg v(vout) from=$&t_mid to=$&tstop
-        meas tran window_power avg p_src from=$&t_mid to=$&tstop
+        let vout_integral = integ(v(vout))
+        let energy = integ(p_src)
+        meas tran integral_first find vout_integral at=$&t_first
+        meas tran integral_mid find vout_integral at=$&t_mid
+        meas tran energy_mid find energy at=$&t_mid
+        let last = length(time) - 1
+        let window_length = tstop - t_mid
+        let window_first = (integral_mid - integral_first) / window_length
+        let window_last = (vout_integral[last] - integral_mid) / window_length
+        let window_power = (energy[last] - energy_mid) / window_length
         set first_text = "$&window_first"
         set last_text = "$&window_last"
         set power_text = "$&window_power"
@@ -207,24 +248,36 @@ while k < ntask
       end
     end
 
-    * Next amplitude: slope 0.5 until two points exist
+    * Next amplitude: slope 0.5 until two points exist, then the secant's, held
+    * between 0.25 and 1 and to a factor of 2 a step, so that a flat or noisy power
+    * cannot send the amplitude off
     let log_amp = ln(amp)
     let log_p = ln(p_point)
     let slope = 0.5
     if have_last > 0
-      if log_p > log_p_last
+      if abs(log_p - log_p_last) > 1e-6
         let slope = (log_amp - log_amp_last) / (log_p - log_p_last)
       end
+    end
+    if slope < 0.25
+      let slope = 0.25
+    end
+    if slope > 1
+      let slope = 1
     end
     let log_amp_last = log_amp
     let log_p_last = log_p
     let have_last = 1
-    let next_amp = exp(log_amp + slope * (ln(ptarget) - log_p))
+    let log_step = slope * (ln(ptarget) - log_p)
+    if abs(log_step) > ln(2)
+      let log_step = ln(2) * log_step / abs(log_step)
+    end
+    let next_amp = exp(log_amp + log_step)
     let vguess = vguess * next_amp / amp
     let amp = next_amp
   end
   if done = 0
-    echo "steady: task $&k found no steady state at the target power in $&max_steps steps"
+    echo "steady: task $&k found no steady state at the target power in $&step steps"
   end
   let k = k + 1
 end
