@@ -3,7 +3,6 @@ rect4 pce: ALL-S at 1 mW input
 
 .control
 set num_threads=1
-save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
 setplot const
 let frequency = 13.56e6
 let task_power = vector(1) + 1e-3

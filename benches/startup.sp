@@ -3,7 +3,6 @@ rect4 startup: VOUT from 0 V at the 1 mW amplitude in ALL-S
 
 .control
 set num_threads=1
-save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
 setplot const
 let frequency = 13.56e6
 let task_power = vector(1) + 1e-3
@@ -25,6 +24,7 @@ if res_ok > 0
   alterparam rhold = 1e12
   alterparam vstart = 0
   reset
+  save v(vout)
   stop when v(vout) > $&v90
   tran $&tstep $&startup_limit 0 $&tstep
   set crossed_text = "0"

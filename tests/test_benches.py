@@ -282,6 +282,18 @@ class Decode(BenchTest):
         self.assertEqual(figures["decode_errors"], 1, run.tail())
         self.assertEqual(self.wrong_gates(run), ["G1"])
 
+    def test_switch_pmos_left_on_while_dn_high(self):
+        # The PMOS half of the RFN to G1 switch path gated from VSS: with DN high G1
+        # sits on VSS as the mode table says and on RFN as well, which must count
+        with open(os.path.join(ROOT, "cells", "modenet.spice")) as cell:
+            text = cell.read()
+        stuck = re.sub(r"^(XS1P G1) DN ", r"\1 VSS ", text, count=1, flags=re.MULTILINE)
+        self.assertNotEqual(stuck, text, "cells/modenet.spice has no XS1P G1 DN")
+        run = self.decode(KIT_MODELS + "\n" + stuck, kit=True)
+        figures = self.assertFigures(run, "decode_errors")
+        self.assertEqual(figures["decode_errors"], 1, run.tail())
+        self.assertEqual(self.wrong_gates(run), ["G1"])
+
     def test_half_level_in_a_mode(self):
         run = self.decode(IDEAL_MODENET, modes={"mode_dn": "0 0 0.5 1", "mode_dp": "0 1 0 1"})
         self.assertNoFigure(run, "decode_errors", "i_mode_ua")

@@ -41,6 +41,8 @@ let tstep = period / 200
 let held_periods = 4
 let window_periods = 20
 let rload = @rl[resistance]
+
+* A reset drops the save list, so each run below saves its own vectors again
 alterparam frequency = $&frequency
 
 let k = 0
@@ -100,6 +102,7 @@ while k < ntask
       let held = held + 1
       alterparam vstart = $&vtry
       reset
+      save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
       let tstop = held_periods * period
       tran $&tstep $&tstop 0 $&tstep
       set run_plot = $curplot
@@ -192,6 +195,7 @@ while k < ntask
       alterparam rhold = 1e12
       alterparam vstart = $&vtry
       reset
+      save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
       let extension = 0
       let settled = 0
       while extension <= max_extensions
