@@ -6,7 +6,7 @@ GROSIZE := target/release/grosize
 POWER_CELLS := rect4_mn rect4_mp
 POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 
-.PHONY: all views update-views check-rings test budget clean
+.PHONY: all views update-views check-rings test budget study-startup clean
 
 all: views
 
@@ -32,6 +32,9 @@ test: views
 
 budget: views
 	benches/budget/run
+
+study-startup: views
+	benches/study/startup/run
 
 clean:
 	rm -rf build

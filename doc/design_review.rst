@@ -20,5 +20,7 @@ rows hide it behind NS-PD.
 
 *Rule:* the draw bench counts a gate as correct only when its intended path
 conducts and each of its other paths is off, in every mode and with each RF
-pin at 0 V and at vdd. The bench is not built yet, so the case stands in the
-pending list until it is.
+pin at 0 V and at vdd, the two pins in opposite senses as they move in
+operation. The draw bench now judges gates that way, and its tests
+hold a copy of the mode network whose G1 switch PMOS stays on with DN high to a
+count of one.

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` builds grosize and writes every view of the default design, `designs/rect4.toml`, into `build/`. `make test` runs the unit tests, the guard-ring check and its tests, and the whole sign-off.
+`make` builds grosize and writes every view of the default design, `designs/rect4.toml`, into `build/`. `make test` runs the unit tests, the guard-ring check, the tests of our checks and bench routines, and the whole sign-off.
 
 ## Tools
 
@@ -23,6 +23,18 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 | `make update-views` | copies the built netlists and LEF over the committed ones in `cells/` and `views/` |
 | `make check-rings` | runs the guard-ring check on the power cells |
 | `make budget` | measures the cost of a simulated microsecond, schematic against extracted |
+| `make study-startup` | reruns the start-up study of the mode network candidates |
+| `signoff sim signoff/rect4.toml pce --corner tt_27 --schematic` | one bench at one corner, while working |
+
+## Benches
+
+| bench | deck | prints |
+|---|---|---|
+| pce | `benches/pce.sp` | pce_alls_1mw, vout_alls_1mw, amp_alls_1mw |
+| startup | `benches/startup.sp` | t90_us, vout_final |
+| draw | `benches/draw.sp` | i_mode_ua, decode_errors |
+
+The pce and startup benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`. The draw bench uses `benches/lib/decode.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells.
 
 The committed netlists and LEF views must equal the built ones, and signoff checks that they do. After a change to a generator or to the design file, run `make update-views` and commit the result.
 

@@ -124,3 +124,16 @@ With the full extraction only the Verilog-A check fits. Every other simulation l
 Setting `option klu` in every bench that runs an extracted netlist is a one-line change that makes an extracted microsecond 2.2 to 2.7 times cheaper here. It is not enough on its own.
 
 The reduced netlist of grosize architecture (section Budgets), made by merging parallel fingers and lumping strap resistance, is needed, because the full extraction costs 4.5 to 10.3 times the schematic. It is not enough either. Kit loading alone takes 9.7 of the 40 minutes of the spec line, and the rest of that line allows 0.42 CPU s per simulated us at the lower counts and 0.12 at the upper ones, while the schematic of 40 separate fingers already costs 0.50 to 0.62. A reduced netlist must therefore come well below the finger-level schematic, and the counts must also come down towards the lower case (warm-started amplitude searches, fewer sweep points or corners, fewer kit loads), or the budget lines must be planned again. In the extracted rect4_mp, the 1,070 resistors join only 99 nodes and 343 of them are above 1 MOhm, which is where a reduction would start.
+
+## Bench costs on the schematic
+
+The first benches run on the schematic netlists, where a simulated microsecond of the whole block with its mode network costs about a CPU second. The sign-off run of 2026-12-24 at 00:02 UTC took 61 s of wall time and 449 s of CPU on 8 cores for everything, with the following per bench and corner. The time is that of one single-threaded ngspice process, from the writing of its deck to the end of its log, and it holds about 4 s of kit loading.
+
+| bench | corners or samples | simulated us each | seconds each | seconds in all |
+|---|---|---|---|---|
+| pce | 15 corners | 3.8 to 5.9 | 4 to 12 | 100 |
+| pce, mismatch | 30 samples at tt_27 | 5.6 to 5.9 | 5 to 7 | 188 |
+| startup | 15 corners | 7.1 to 10.3 | 7 to 10 | 133 |
+| draw | 15 corners | DC only | 1 | 11 |
+
+A held steady state at one power took four to six amplitude steps of one to three held runs each, and one free fixture run of 40 periods. On the extracted top these same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list.

@@ -4,11 +4,11 @@ This table follows each finding of the design review of the plan (Design review 
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| R1 | one-level switch paths | the mode network, not designed yet | open |
-| R2 | start-up with an unpowered mode network | the schematic start-up study, not run yet | open |
-| R3 | PMOS diode paths at start-up | the startup bench, not written yet | open |
+| R1 | one-level switch paths | every switch path and NMOS diode path of modenet is a full transmission gate; the draw bench decodes every gate at every corner (Mode network, Results on the schematic) | covered |
+| R2 | start-up with an unpowered mode network | the start-up study at tt_27, ss_m40 and fs_m40 chose the RF-enabled network; startup_t90/schematic passes at 15 corners; the 0.5 mW case stalls at ss_m40 and is listed as study:startup_0p5mw:ss_m40 (Mode network, Start-up study) | covered, one listed miss |
+| R3 | PMOS diode paths at start-up | the PMOS diode paths are gated by DP inverted from VOUT and conduct during start-up; the startup bench measures the cost at 15 corners | covered |
 | R4 | extracted simulation cost | the budget study, `make budget` (Simulation budget, Results), which finds an extracted microsecond ten times the schematic one, so the reduced netlist is needed; it stands in the pending list | covered |
-| R5 | settling cost of every figure | the held steady-state routine, not written yet | open |
+| R5 | settling cost of every figure | `benches/lib/steady.ctl`; its test against a plain settled transient agrees within 0.3 points (`tests/test_benches.py`) | covered |
 | R6 | serial sweep rerun by a fault | the sweep bench, not written yet | open |
 | R7 | sizing objective too costly | `grosize size`, not written yet | open |
 | R8 | peak device voltage in the hybrid modes | the sweep bench and the sizing corners, not written yet | open |
@@ -18,6 +18,6 @@ This table follows each finding of the design review of the plan (Design review 
 | R12 | budget lines missing | the budget study projects every line of the plan's budget table | covered |
 | R13 | guard-ring check passes on one ring | `rules/guard_rings.py` asks for both rings of a PMOS; its tests delete the outer ring and break each ring with a 0.28 um gap; the fault no_guard_ring is caught in sign-off | covered |
 | R14 | balance bench memory | the balance bench, not written yet | open |
-| R15 | stale probe list | the probe list held by `[[rebuilt]]`, not written yet | open |
+| R15 | stale probe list | `benches/rect4.probes` is typed out by grosize gen and held to the built one by `[[rebuilt]]`; the sweep bench that reads it is not written yet | covered for the list, open for its use |
 | R16 | Verilog-A bridge cannot follow ALL-S | the behavioural model, not fitted yet | open |
-| S1 | a gate on both its right and a wrong node passes the decode count | the draw bench, not written yet; the pending row unbuilt:case:decode_both_paths | open |
+| S1 | a gate on both its right and a wrong node passes the decode count | the draw bench counts a gate right only when its own path conducts and every other path is off; `tests/test_benches.py` leaves the switch PMOS of G1 on with DN high and gets one error | covered |
