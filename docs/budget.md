@@ -136,4 +136,4 @@ The first benches run on the schematic netlists, where a simulated microsecond o
 | startup | 15 corners | 7.1 to 10.3 | 7 to 10 | 133 |
 | draw | 15 corners | DC only | 1 | 11 |
 
-A held steady state at one power took four to six amplitude steps of one to three held runs each, and one free fixture run of 40 periods. On the extracted top these same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list.
+Each pce run, the mismatch samples included, made 4 to 11 ngspice transients in all, the held runs of four periods and the free fixture runs of 40 periods together. On the extracted top these same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list.
