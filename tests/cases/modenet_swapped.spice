@@ -13,11 +13,11 @@ XC4 NG4 DP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XIP DPB DP VOUT VOUT sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
 XIN DPB DP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XS1N G1 DN RFN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8
-XS1P G1 NG2 RFN VOUT sky130_fd_pr__pfet_01v8_lvt L=0.5 W=23
+XS1P G1 NG2 RFN VOUT sky130_fd_pr__pfet_01v8_lvt L=0.35 W=46
 XD1N G1 NG1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8
 XD1P G1 DN VSS VOUT sky130_fd_pr__pfet_01v8 L=0.15 W=2
 XS2N G2 NG2 RFP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8
-XS2P G2 DN RFP VOUT sky130_fd_pr__pfet_01v8_lvt L=0.5 W=23
+XS2P G2 DN RFP VOUT sky130_fd_pr__pfet_01v8_lvt L=0.35 W=46
 XD2N G2 DN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8
 XD2P G2 NG1 VSS VOUT sky130_fd_pr__pfet_01v8 L=0.15 W=2
 XS3N G3 NG3 RFN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16
