@@ -23,7 +23,6 @@ SPINIT = os.path.join(KIT, "ngspice", "spinit")
 
 # Values of the fixture, the routines and our stand-ins
 PERIOD_US = 1e6 / 13.56e6
-HELD_PERIODS = 4
 WINDOW_PERIODS = 20
 RF_LOAD = 500.0
 VDD = 1.8
@@ -200,16 +199,17 @@ class SettleRule(BenchTest):
         netlist = f".include $ROOT/tests/cases/rect4_ramp.spice\n.param ramp_slope={slope:.9g}"
         return self.simulate("steady.sp", netlist=netlist, power=1e-3, amplitude=1)
 
-    def free_periods(self, figures, free_runs):
-        held_runs = figures["steady_runs"] - free_runs
-        return figures["steady_sim_us"] / PERIOD_US - HELD_PERIODS * held_runs
+    def free_windows(self, run):
+        """Windows of every free run, from the routine's own report of each."""
+        return [int(count) for count in re.findall(r"^steady: task \d+ free run of (\d+) windows", run.log, re.MULTILINE)]
 
     def test_0_08_percent_settles(self):
-        figures = self.assertFigures(self.ramp(0.0008), *BOOKKEEPING)
+        run = self.ramp(0.0008)
+        figures = self.assertFigures(run, *BOOKKEEPING)
         self.assertEqual(figures["res_ok"], 1)
 
         # One free run of two windows
-        self.assertAlmostEqual(self.free_periods(figures, 1), 2 * WINDOW_PERIODS, delta=0.5)
+        self.assertEqual(self.free_windows(run), [2])
 
     def test_0_12_percent_does_not_settle(self):
         run = self.ramp(0.0012)
@@ -218,7 +218,7 @@ class SettleRule(BenchTest):
         self.assertIn("did not settle in 3 extensions", run.log)
 
         # Free runs of 2, 3, 4 and 5 windows
-        self.assertAlmostEqual(self.free_periods(figures, 4), 14 * WINDOW_PERIODS, delta=0.5)
+        self.assertEqual(self.free_windows(run), [2, 3, 4, 5])
 
 
 class UnreachablePower(BenchTest):

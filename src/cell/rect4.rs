@@ -65,6 +65,61 @@ impl Rect4 {
         }
         probes
     }
+
+    /// The probe list as ngspice control variables for the fixture, where the block is
+    /// Xdut and VSS is node 0: the nets to save, and one expression a pair of terminals.
+    pub fn probe_control(&self, header: &[String]) -> String {
+        let probes = self.probes();
+        let ports = self.ports();
+        let node = |net: &str| -> Option<String> {
+            if net == "VSS" {
+                None
+            } else if ports.contains(&net) {
+                Some(format!("v({})", net.to_lowercase()))
+            } else {
+                Some(format!("v(xdut.{})", net.to_lowercase()))
+            }
+        };
+        let mut saves: Vec<String> = Vec::new();
+        let mut pairs: Vec<String> = Vec::new();
+        for probe in &probes {
+            for net in [&probe.drain, &probe.gate, &probe.source] {
+                if let Some(vector) = node(net) {
+                    if !saves.contains(&vector) {
+                        saves.push(vector);
+                    }
+                }
+            }
+            for (a, b) in [(&probe.drain, &probe.gate), (&probe.gate, &probe.source), (&probe.drain, &probe.source)] {
+                if a == b {
+                    continue;
+                }
+                let (first, second) = if a < b { (a, b) } else { (b, a) };
+                let expression = match (node(first), node(second)) {
+                    (Some(x), Some(y)) => format!("{x}-{y}"),
+                    (Some(x), None) | (None, Some(x)) => x,
+                    (None, None) => continue,
+                };
+                if !pairs.contains(&expression) {
+                    pairs.push(expression);
+                }
+            }
+        }
+
+        let mut text = String::new();
+        for line in header {
+            text.push_str(&format!("* {line}\n"));
+        }
+        text.push_str("* device, drain, gate, source\n");
+        for probe in &probes {
+            text.push_str(&format!("*   {} {} {} {}\n", probe.device, probe.drain, probe.gate, probe.source));
+        }
+        text.push_str(".control\n");
+        text.push_str(&format!("set vpeak_save = ( {} )\n", saves.join(" ")));
+        text.push_str(&format!("set vpeak_pairs = ( {} )\n", pairs.join(" ")));
+        text.push_str(".endc\n");
+        text
+    }
 }
 
 #[cfg(test)]
@@ -111,6 +166,13 @@ mod tests {
         let first = &probes[0];
         assert_eq!((first.device.as_str(), first.drain.as_str(), first.gate.as_str(), first.source.as_str()), ("XM1.XF1", "RFP", "G1", "VSS"));
         let enable = probes.iter().find(|probe| probe.device == "XMN.XE1").unwrap();
+        let text = block().probe_control(&[]);
+        assert!(text.contains("v(xdut.g1)-v(rfp)"), "{text}");
+        assert!(text.contains(" v(xdut.g1) "), "{text}");
+        assert!(text.contains("v(dn)-v(xdut.xmn.ng1)"), "{text}");
+        assert!(!text.contains("v(vss)"), "{text}");
+        // Fingers on the same nets give one pair, not one a finger
+        assert_eq!(text.matches(" v(xdut.g1)-v(rfp) ").count(), 1, "{text}");
         assert_eq!((enable.drain.as_str(), enable.gate.as_str(), enable.source.as_str()), ("XMN.NG1", "DN", "RFP"));
     }
 }

@@ -127,13 +127,15 @@ The reduced netlist of grosize architecture (section Budgets), made by merging p
 
 ## Bench costs on the schematic
 
-The first benches run on the schematic netlists, where a simulated microsecond of the whole block with its mode network costs about a CPU second. The sign-off run of 2026-12-24 at 00:02 UTC took 61 s of wall time and 449 s of CPU on 8 cores for everything, with the following per bench and corner. The time is that of one single-threaded ngspice process, from the writing of its deck to the end of its log, and it holds about 4 s of kit loading.
+The benches run on the schematic netlists, where a simulated microsecond of the whole block with its mode network costs about half a CPU second. The time below is that of one single-threaded ngspice process, from the writing of its deck to the end of its log, and it holds about 4 s of kit loading. The figures are from the sign-off run of 2026-12-24 at 01:10 UTC, which ran the sweep bench as well.
 
 | bench | corners or samples | simulated us each | seconds each | seconds in all |
 |---|---|---|---|---|
-| pce | 15 corners | 3.8 to 5.9 | 4 to 12 | 100 |
-| pce, mismatch | 30 samples at tt_27 | 5.6 to 5.9 | 5 to 7 | 188 |
-| startup | 15 corners | 7.1 to 10.3 | 7 to 10 | 133 |
-| draw | 15 corners | DC only | 1 | 11 |
+| pce | 15 corners | 4.1 to 6.8 | 4 to 7 | 89 |
+| pce, mismatch | 30 samples at tt_27 | 5.3 | 5 to 7 | 176 |
+| pce678 | 15 corners | 8.3 to 13.6 | 5 to 7 | 97 |
+| startup | 15 corners | 7.5 to 10.6 | 8 to 14 | 144 |
+| draw | 15 corners | DC only | 1 | 14 |
+| sweep | 15 corners | 160 to 490 | 164 to 504 | 4,185 |
 
-Each pce run, the mismatch samples included, made 4 to 11 ngspice transients in all, the held runs of four periods and the free fixture runs of 40 periods together. On the extracted top these same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list.
+The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode network, Diode modes). A pce run made 4 to 11 ngspice transients in all, held runs and free fixture runs together, and a sweep corner 324 to 880. On the extracted top the same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list.

@@ -19,16 +19,16 @@ The NMOS diode paths are full transmission gates too. Their PMOS takes the enabl
 |---|---|---|---|
 | XS1P, XS2P | pfet_01v8_lvt | 46 / 0.35 | switch PMOS of G1 and G2 |
 | XS1N, XS2N | nfet_01v8_lvt | 8 / 0.15 | switch NMOS of G1 and G2 |
-| XD1N, XD2N | nfet_01v8 | 8 / 0.15 | diode NMOS of G1 and G2 |
+| XD1N, XD2N | nfet_01v8_lvt | 8 / 0.15 | diode NMOS of G1 and G2 |
 | XD1P, XD2P | pfet_01v8 | 2 / 0.15 | diode PMOS of G1 and G2 |
 | XS3P, XS4P | pfet_01v8_lvt | 32 / 0.5 | switch PMOS of G3 and G4 |
 | XS3N, XS4N | nfet_01v8_lvt | 16 / 0.15 | switch NMOS of G3 and G4 |
-| XD3P, XD4P | pfet_01v8 | 16 / 0.15 | diode PMOS of G3 and G4 |
+| XD3P, XD4P | pfet_01v8_lvt | 32 / 0.5 | diode PMOS of G3 and G4 |
 | XE1 to XE4 | pfet_01v8_lvt | 2 / 0.35 | enables |
-| XC1 to XC4 | nfet_01v8 | 0.42 / 0.15 | enable clears |
+| XC1 to XC4 | nfet_01v8_lvt | 1 / 0.15 | enable clears |
 | XIP, XIN | pfet_01v8, nfet_01v8 | 0.84, 0.42 / 0.15 | DP inverter |
 
-The switch paths use low-threshold devices because in ALL-S their gates see no more than VOUT, about 0.8 V at 1 mW, and at start-up only the RF drive. In exploratory runs made while choosing the sizes, which are not kept, regular devices in those paths gave 50 % in ALL-S at 1 mW at tt_27, against 66 % for the same bridge with its gates wired straight to the opposite inputs. The PMOS of G3 and G4 leaks from VOUT into an RF pin while DP is high, so it is 0.5 um long, which cuts its leakage at ff_85 about tenfold. The PMOS of G1 and G2 leaks only from an RF pin into a gate, and it sets the start-up at the cold corners, so it is short and wide. In an earlier sign-off run with it 0.5 um long, start-up stalled at tt_m40, ss_m40, ss_27 and sf_27, and the steady-state search failed at sf_m40. The sizes are a starting point for the sizer.
+The switch paths use low-threshold devices because in ALL-S their gates see no more than VOUT, about 0.8 V at 1 mW, and at start-up only the RF drive. In exploratory runs made while choosing the sizes, which are not kept, regular devices in those paths gave 50 % in ALL-S at 1 mW at tt_27, against 66 % for the same bridge with its gates wired straight to the opposite inputs. The diode paths and the clears are low threshold too, because a diode mode at 0.5 mW has VOUT under half a volt, where a regular device gated from VOUT stays off and the gates float. The PMOS of G3 and G4, in the switch and in the diode paths, leak from VOUT into an RF pin in one mode or another, so they are 0.5 um long, which cuts their leakage at ff_85 about tenfold. The PMOS of G1 and G2 leaks only from an RF pin into a gate, and it sets the start-up at the cold corners, so it is short and wide. In an earlier sign-off run with it 0.5 um long, start-up stalled at tt_m40, ss_m40, ss_27 and sf_27, and the steady-state search failed at sf_m40. The sizes are a starting point for the sizer.
 
 ## Start-up study
 
@@ -40,65 +40,75 @@ At start-up VOUT is 0 V, so no inverter works, and the RF inputs swing about hal
 | B, native | as A, with an nfet_03v3_nvt (1 / 0.5 um) beside each switch NMOS, gated alike | `benches/study/startup/candidate_native.spice` |
 | C, RF enabled (chosen) | an enable node that follows the opposite RF input | `cells/modenet.spice` |
 
-`benches/study/startup/run` first finds the 1 mW and 0.5 mW amplitudes of rect4 with candidate C (ALL-S, held steady state and input-power search). Each candidate then starts the fixture from 0 V at the 1 mW amplitude until VOUT crosses 90 % of candidate C's steady value, or for 150 us. It integrates the drain junction current of every finger of M3 and M4 (`ibd` of the kit's BSIM4 model) and the charge taken by the load and the 10 nF, and it runs the draw bench on each candidate. The figures below are from the run of 2026-12-23 at 23:56 UTC, on the schematic, one thread a run.
+`benches/study/startup/run` first finds the 1 mW and 0.5 mW amplitudes of rect4 with candidate C (ALL-S, held steady state and input-power search). Each candidate then starts the fixture from 0 V at the 1 mW amplitude until VOUT crosses 90 % of candidate C's steady value, or for 150 us. It integrates the drain junction current of every finger of M3 and M4 (`ibd` of the kit's BSIM4 model) and the charge taken by the load and the 10 nF, and it runs the draw bench on each candidate. The figures below are from the run of 2026-12-24 at 01:24 UTC, on the schematic, one thread a run, with the network as tabled above and candidates A and B sharing its switch and diode devices.
 
 | corner | 1 mW amplitude (V) | steady VOUT (V) | A: t90 | B: t90 | C: t90 |
 |---|---|---|---|---|---|
-| tt_27 | 1.0427 | 0.7934 | 10.9 us | 4.4 us | 3.0 us |
-| ss_m40 | 1.0568 | 0.8165 | none, VOUT 0.33 V at 150 us | 84.8 us | 3.7 us |
-| fs_m40 | 1.0352 | 0.8132 | 7.6 us | 4.8 us | 2.9 us |
+| tt_27 | 1.0425 | 0.7933 | 13.2 us | 4.4 us | 3.0 us |
+| ss_m40 | 1.0566 | 0.8163 | none, VOUT 0.34 V at 150 us | 82.1 us | 3.7 us |
+| fs_m40 | 1.0351 | 0.8132 | 8.1 us | 5.2 us | 2.9 us |
 
 | corner | A: i_mode_ua, decode_errors | B: i_mode_ua, decode_errors | C: i_mode_ua, decode_errors |
 |---|---|---|---|
 | tt_27 | 0.0013, 0 | 21.9, 2 | 0.0013, 0 |
 | ss_m40 | 0.00001, 0 | 7.8, 2 | 0.00002, 0 |
 | fs_m40 | 0.0004, 0 | 4.9, 2 | 0.0004, 0 |
-| ff_85 | 0.36, 0 | 37.2, 2 | 0.35, 0 |
+| ff_85 | 0.36, 0 | 37.3, 2 | 0.35, 0 |
 
 Candidate A stalls at ss_m40. Candidate B starts everywhere, slowly at ss_m40, but a native device gated at 0 V is not off. With DP high it carries microamps from VOUT through the PMOS diode paths into the RF pin that is low, and with DN or DP high it ties G1 to G4 to the wrong node as well as the right one. We chose C, which starts fastest at all three corners and decodes as A does.
 
-Start-up came through channels in every run. The charge that reached VOUT through the drain junctions of M3 and M4 was at most 2.1e-13 C of 1.0e-8 C (candidate A at tt_27), a share of 2e-5, and under 1e-15 C for candidate C. As a cross-check, the largest forward bias of those junctions during the runs was 0.76 V, for parts of a nanosecond a cycle. At 0.8 V and 27 C the 30 fingers together pass about 1.7 mA (one DC point of the model, 57 uA a finger), and at 0.73 V about a twentieth of that, which over such pulses gives charges of the order of 1e-13 C, as the integral did.
+Start-up came through channels in every run. The charge that reached VOUT through the drain junctions of M3 and M4 was at most 9.1e-14 C of 1.06e-8 C (candidate A at tt_27), a share of 1e-5, and under 1e-15 C for candidate C. As a cross-check, the largest forward bias of those junctions during the runs was 0.74 V, for parts of a nanosecond a cycle. At 0.8 V and 27 C the 30 fingers together pass about 1.7 mA (one DC point of the model, 57 uA a finger), and at 0.70 V, candidate A's peak at tt_27, about a fiftieth of that, which over such pulses gives charges of the order of 1e-13 C, as the integral did.
 
 ### Start-up at 0.5 mW
 
-The same run started candidate C at its 0.5 mW amplitude once. At tt_27 it crossed 90 % of 0.590 V in 6.0 us, and at fs_m40 it crossed 90 % of 0.601 V in 7.2 us. At ss_m40 (amplitude 0.866 V) it stalled, with VOUT at 0.083 V after 150 us. The specification's start-up row is at 1 mW, so this does not fail a row, but it is a start-up failure and stands in the pending list as `study:startup_0p5mw:ss_m40` for the sizing work.
+The same run started candidate C at its 0.5 mW amplitude once. At tt_27 it crossed 90 % of 0.590 V in 6.0 us, and at fs_m40 it crossed 90 % of 0.601 V in 7.2 us. At ss_m40 (amplitude 0.866 V) it stalled, with VOUT at 0.086 V after 150 us. The specification's start-up row is at 1 mW, so this does not fail a row, but it is a start-up failure and stands in the pending list as `study:startup_0p5mw:ss_m40` for the sizing work.
 
 ## Results on the schematic
 
-The pce, startup and draw benches run at every corner of the specification on the schematic netlists. The figures and margins below are from the sign-off run of 2026-12-24 at 00:02 UTC.
+The pce, pce678, startup and draw benches run at every corner of the specification on the schematic netlists. The figures and margins below are from the sign-off run of 2026-12-24 at 01:10 UTC, with the network as tabled above.
 
-| corner | pce_alls_1mw (%) | amplitude (V) | VOUT (V) | t90 (us) | decode_errors | draw (uA) |
-|---|---|---|---|---|---|---|
-| tt_m40 | 64.8 | 1.033 | 0.805 | 3.08 | 0 | 0.00002 |
-| tt_27 | 63.0 | 1.043 | 0.793 | 3.04 | 0 | 0.0013 |
-| tt_85 | 59.9 | 1.045 | 0.774 | 3.08 | 0 | 0.049 |
-| ss_m40 | 66.7 | 1.057 | 0.816 | 3.67 | 0 | 0.00002 |
-| ss_27 | 64.8 | 1.063 | 0.804 | 3.45 | 0 | 0.0001 |
-| ss_85 | 63.0 | 1.070 | 0.794 | 3.41 | 0 | 0.0062 |
-| ff_m40 | 63.3 | 1.014 | 0.795 | 2.64 | 0 | 0.00007 |
-| ff_27 | 59.9 | 1.019 | 0.773 | 2.71 | 0 | 0.016 |
-| ff_85 | 55.7 | 1.014 | 0.746 | 2.86 | 0 | 0.349 |
-| sf_m40 | 66.7 | 1.056 | 0.816 | 4.41 | 0 | 0.00002 |
-| sf_27 | 63.0 | 1.050 | 0.793 | 3.38 | 0 | 0.0004 |
-| sf_85 | 60.8 | 1.050 | 0.778 | 3.23 | 0 | 0.0071 |
-| fs_m40 | 66.2 | 1.035 | 0.813 | 2.93 | 0 | 0.0004 |
-| fs_27 | 62.0 | 1.038 | 0.787 | 3.05 | 0 | 0.067 |
-| fs_85 | 57.5 | 1.032 | 0.758 | 3.23 | 0 | 0.993 |
+| corner | pce_alls_1mw (%) | amplitude (V) | VOUT (V) | t90 (us) | decode_errors | draw (uA) | PCE at 6.78 MHz (%) |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 64.8 | 1.032 | 0.805 | 3.08 | 0 | 0.00002 | 66.7 |
+| tt_27 | 63.0 | 1.042 | 0.793 | 3.04 | 0 | 0.0013 | 64.4 |
+| tt_85 | 59.9 | 1.045 | 0.774 | 3.08 | 0 | 0.049 | 60.9 |
+| ss_m40 | 66.7 | 1.057 | 0.816 | 3.67 | 0 | 0.00002 | 68.6 |
+| ss_27 | 64.7 | 1.063 | 0.804 | 3.45 | 0 | 0.0001 | 66.7 |
+| ss_85 | 63.0 | 1.070 | 0.794 | 3.41 | 0 | 0.0062 | 64.4 |
+| ff_m40 | 63.2 | 1.014 | 0.795 | 2.64 | 0 | 0.00007 | 64.7 |
+| ff_27 | 59.9 | 1.019 | 0.773 | 2.71 | 0 | 0.016 | 60.7 |
+| ff_85 | 55.7 | 1.014 | 0.746 | 2.86 | 0 | 0.35 | 56.3 |
+| sf_m40 | 66.7 | 1.056 | 0.816 | 4.41 | 0 | 0.00002 | 68.6 |
+| sf_27 | 62.9 | 1.050 | 0.793 | 3.38 | 0 | 0.0004 | 64.5 |
+| sf_85 | 60.7 | 1.050 | 0.778 | 3.23 | 0 | 0.0071 | 62.4 |
+| fs_m40 | 66.2 | 1.035 | 0.813 | 2.93 | 0 | 0.0004 | 67.2 |
+| fs_27 | 62.0 | 1.038 | 0.787 | 3.05 | 0 | 0.067 | 62.8 |
+| fs_85 | 57.5 | 1.032 | 0.758 | 3.23 | 0 | 0.99 | 58.1 |
 
 Every schematic item of these rows passes. The worst corner of each is below.
 
 | row | limit | worst corner | figure | margin |
 |---|---|---|---|---|
 | pce_alls_1mw/schematic | at least 55 % | ff_85 | 55.75 % | 0.75 points |
-| pce_alls_1mw_mc/schematic | at least 55 %, 30 samples | tt_27, sample 18 | 62.78 % | 7.78 points |
+| pce_alls_1mw_mc/schematic | at least 55 %, 30 samples | tt_27, sample 19 | 62.84 % | 7.84 points |
 | startup_t90/schematic | at most 100 us | sf_m40 | 4.41 us | 95.6 us |
 | mode_draw/schematic | at most 2 uA, ff_85 only | ff_85 | 0.349 uA | 1.65 uA |
 | mode_decode/schematic | 0 | every corner | 0 | none to spare |
+| pce_alls_1mw_6m78, stretch | at least 55 % | ff_85 | 56.34 % | 1.34 points |
 
-The mismatch spread of the ALL-S row at tt_27 is 0.08 points (sigma of the 30 samples). The ff_85 margin is thin before any wiring is added, as the feasibility runs predicted, and it is the sizing work's first target.
+The mismatch spread of the ALL-S row at tt_27 is 0.07 points (sigma of the 30 samples). The ff_85 margin is thin before any wiring is added, as the feasibility runs predicted, and it is the sizing work's first target.
 
 The draw column is printed at every corner, but the row holds only at ff_85. fs_85 draws more, 0.99 uA, which is still under the limit.
 
+## Diode modes
+
+The sweep bench (`benches/sweep.sp`) finds every mode at every point of the grid from 0.5 to 2 mW, and the range bench (`benches/range.sp`) the best mode from 0.05 mW upward. Both are written and were run at single corners and once at every corner, but they are not yet part of the sign-off, for two reasons.
+
+First, in ALL-D the RF inputs rise a diode drop above VOUT, about 0.7 V at 2 mW. The switch PMOS of each pair is gated at VOUT when it is off, so at those peaks it conducts and pulls its power gate towards the RF input. In a run at tt_27 with 1.6 V of amplitude and VOUT held at 0.74 V, G1 rose to 1.2 V and G3 fell to -0.65 V every cycle, and the held current changed by about 1 % from one cycle to the next, so the held search found no steady state. In the sign-off run of 01:10 UTC the sweep found ALL-D at 2 mW at only 5 of the 15 corners, so vpeak_2mw, which needs every mode at 2 mW, had no value at the other 10. The hybrid modes, whose RF peaks stay closer to VOUT, were found at every point but three (NS-PD at 0.5 and 1.26 mW at sf_27, and at 0.5 mW at sf_m40), and ALL-S at every point but 0.5 mW at sf_m40. The pce bench finds that ALL-S point from its own first guess, so the miss is in the sweep's guesses, not in the circuit.
+
+Second, a sweep corner took 164 to 504 s of CPU in that run, and a range corner about 150 s at tt_27, against a budget of 40 CPU-minutes for every spec bench at 15 corners together.
+
+What the sweep did find at tt_27 (sweep run of 01:10 UTC) agrees with the reference paper's picture. ALL-S is the best mode up to about 1.26 mW, where NS-PD takes over, and at 2 mW NS-PD gives 63.2 % against 50.2 % for ALL-S, with a peak device voltage of 1.83 V. Keeping the switch PMOS off at the diode peaks needs a gate above VOUT, and that is the next change to the network.
 ## Draw and decode
 
 The draw bench holds VOUT at vdd and puts modenet alone through the four modes, with the RF pins at 0 V and vdd in the two opposite senses in which they move. With the gates floating it takes the current drawn from VOUT and from the mode pins that are high. Then it holds every gate at the level of its mode-table node and steps one gate at a time by 10 mV either side, which gives the DC conductance of that gate to each other source. A gate is decoded right only when the path to its own node is under 50 kOhm and every other path conducts less than a hundredth of it, so a gate that is tied to its node and also to a wrong one counts as an error. decode_errors counts the gates that are wrong in any mode or RF state.
