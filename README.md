@@ -28,13 +28,17 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 
 ## Benches
 
-| bench | deck | prints |
+| bench | deck or command | prints |
 |---|---|---|
 | pce | `benches/pce.sp` | pce_alls_1mw, vout_alls_1mw, amp_alls_1mw |
+| pce678 | `benches/pce678.sp` | the same at 6.78 MHz |
 | startup | `benches/startup.sp` | t90_us, vout_final |
 | draw | `benches/draw.sp` | i_mode_ua, decode_errors |
+| balance | `benches/balance/balance.py` | err_0p5mw_pct, err_2mw_pct |
+| sweep | `benches/sweep.sp`, then `benches/post/sweep.py` | pce_best_0p5mw, pce_best_1mw, pce_best_2mw, pce_best_min, gain_hybrid_pts, vpeak_2mw |
+| range | `benches/range.sp`, then `benches/post/range.py` | dr_db with its peak and edges |
 
-The pce and startup benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`. The draw bench uses `benches/lib/decode.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells.
+The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`. The draw bench uses `benches/lib/decode.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells. The sweep and range benches are not in `signoff/rect4.toml` yet; `signoff/pending` says why.
 
 The committed netlists and LEF views must equal the built ones, and signoff checks that they do. After a change to a generator or to the design file, run `make update-views` and commit the result.
 

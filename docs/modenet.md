@@ -109,6 +109,10 @@ First, in ALL-D the RF inputs rise a diode drop above VOUT, about 0.7 V at 2 mW.
 Second, a sweep corner took 164 to 504 s of CPU in that run, and a range corner about 150 s at tt_27, against a budget of 40 CPU-minutes for every spec bench at 15 corners together.
 
 What the sweep did find at tt_27 (sweep run of 01:10 UTC) agrees with the reference paper's picture. ALL-S is the best mode up to about 1.26 mW, where NS-PD takes over, and at 2 mW NS-PD gives 63.2 % against 50.2 % for ALL-S, with a peak device voltage of 1.83 V. Keeping the switch PMOS off at the diode peaks needs a gate above VOUT, and that is the next change to the network.
+## Energy balance
+
+The balance bench (`benches/balance/balance.py`) checks the PCE measurement at 0.5 mW in ALL-S and at 2 mW in the best mode, at tt_27, ss_m40 and ff_85. In the sign-off run of 2026-12-24 at 01:34 UTC the largest error was 0.025 % at 0.5 mW (tt_27) and 0.0075 % at 2 mW (ff_85), against the limit of 5 %. The best mode at 2 mW was NS-PD at tt_27 and ff_85 and ND-PS at ss_m40. Since every voltage and current comes from one solution of the circuit, the element powers cancel at each time step, and what is left is the energy the 10 nF gains over the window. So the bench catches a wrong P_IN or P_OUT, a window that has not settled and power into an element that it does not see, but not a fault of the models.
+
 ## Draw and decode
 
 The draw bench holds VOUT at vdd and puts modenet alone through the four modes, with the RF pins at 0 V and vdd in the two opposite senses in which they move. With the gates floating it takes the current drawn from VOUT and from the mode pins that are high. Then it holds every gate at the level of its mode-table node and steps one gate at a time by 10 mV either side, which gives the DC conductance of that gate to each other source. A gate is decoded right only when the path to its own node is under 50 kOhm and every other path conducts less than a hundredth of it, so a gate that is tied to its node and also to a wrong one counts as an error. decode_errors counts the gates that are wrong in any mode or RF state.
