@@ -3,7 +3,7 @@
 The netlist reader is tested on the committed cells and on broken netlists. The power
 sums are tested at a DC point of the committed cells, where the transistors take all
 that the sources give, and through the whole bench on a resistive stand-in for rect4
-whose every power we know by hand.
+whose every power follows from a hand calculation.
 """
 
 import os
@@ -255,7 +255,7 @@ class BalanceArithmetic(unittest.TestCase):
                 self.assertLess(abs(self.figure(f"p_mode_{point}_uw")), 1e-3)
 
                 # The current source inside the stand-in gives 1 mA at VOUT, which the bench
-                # does not count, so the balance closes only with it added by hand
+                # does not count, so the test adds its power to close the balance
                 source = OUTPUT_CURRENT * vout
                 self.assertLess(abs(p_resistors + p_out - p_in - source) / p_in, 0.005)
                 self.assertAlmostEqual(self.figure(f"err_{point}_pct"), 100 * p_out / hand, delta=1.0)
