@@ -130,9 +130,9 @@ while k < ntask
 
       * A held run is periodic after a few cycles in ALL-S, but in a diode mode the
       * RF common mode can take many more, so a run whose last two periods disagree
-      * is made again twice as long, up to twice
+      * is made again twice as long, up to twice. The last run steers the search
+      * even when it still disagrees, since only the free run below gives a figure.
       let held_length = held_periods
-      let held_settled = 0
       while held_length <= 4 * held_periods
         setplot const
         reset
@@ -164,7 +164,6 @@ while k < ntask
         let steady_runs = steady_runs + 1
         let steady_sim_us = steady_sim_us + tstop * 1e6
         if $period_change_text < held_current_tolerance * vtry / rload
-          let held_settled = 1
           break
         end
         let held_length = 2 * held_length
