@@ -6,7 +6,7 @@ GROSIZE := target/release/grosize
 POWER_CELLS := rect4_mn rect4_mp
 POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 
-.PHONY: all views update-views check-rings test budget study-startup clean
+.PHONY: all views update-views check-rings check-lef lint test budget study-startup clean
 
 all: views
 
@@ -20,14 +20,23 @@ views: $(GROSIZE)
 update-views: views
 	cp build/cells/*.spice cells/
 	cp build/lef/*.lef views/
+	cp build/benches/rect4_probes.ctl benches/
 
 check-rings: views
 	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
 
+check-lef:
+	$(PYTHON_EXE) rules/lef_openroad.py views/*.lef
+
+lint:
+	cargo clippy --release --locked --all-targets -- -D warnings
+
 test: views
+	cargo clippy --release --locked --all-targets -- -D warnings
 	cargo test --release --locked
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
+	$(PYTHON_EXE) rules/lef_openroad.py views/*.lef
 	signoff run signoff/rect4.toml
 
 budget: views

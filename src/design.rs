@@ -1,19 +1,22 @@
 //! The design file: target, then the sizes of the power devices.
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
 use crate::cell::mos::{Model, Mos, TransGate};
 use crate::cell::{Flavour, ModeNet, PowerFet, Rect4};
 use crate::hand;
 use crate::kit;
+use crate::spice;
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct DesignFile {
     block: String,
+    /// Specification table whose area row bounds the design, relative to the design file
+    limits: PathBuf,
     target: Target,
     nmos: DeviceEntry,
     pmos: DeviceEntry,
@@ -75,15 +78,40 @@ struct ModeNetEntry {
 pub struct Design {
     pub target: Target,
     pub block: Rect4,
+    /// Largest area of the block, from the specification's area row.
+    pub area_limit_um2: f64,
 }
+
+/// Most fingers that the four power devices may have together. Every finger is a
+/// device of its own in the extracted netlist, and the benches' cost grows with them.
+pub const MAX_POWER_FINGERS: u32 = 64;
 
 pub fn load(path: &Path) -> Result<Design> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    parse(&text).with_context(|| format!("in {}", path.display()))
+    let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+    let text = String::from_utf8(bytes).map_err(|error| {
+        let (line, column) = line_and_column(&String::from_utf8_lossy(error.as_bytes()), error.utf8_error().valid_up_to());
+        anyhow!("{}: line {line}, column {column}: the file is not UTF-8 text", path.display())
+    })?;
+    let base = path.parent().unwrap_or(Path::new(""));
+    parse(&text, base).with_context(|| path.display().to_string())
 }
 
-pub fn parse(text: &str) -> Result<Design> {
-    let file: DesignFile = toml::from_str(text)?;
+/// Reads a design whose relative paths start at `base`, the folder of the design file.
+pub fn parse(text: &str, base: &Path) -> Result<Design> {
+    let file: DesignFile = toml::from_str(text).map_err(|error| toml_error(text, &error))?;
+
+    // Names come first, because they become file and subcircuit names
+    cell_name("block", &file.block)?;
+    cell_name("nmos.name", &file.nmos.name)?;
+    cell_name("pmos.name", &file.pmos.name)?;
+    cell_name("modenet.name", &file.modenet.name)?;
+    let names = [("block", &file.block), ("nmos.name", &file.nmos.name), ("pmos.name", &file.pmos.name), ("modenet.name", &file.modenet.name)];
+    for (index, (key, name)) in names.iter().enumerate() {
+        if let Some((other, _)) = names[..index].iter().find(|(_, earlier)| earlier == name) {
+            bail!("{key} {name:?} is already the name of {other}; every cell needs a name of its own");
+        }
+    }
+
     let target = file.target;
     positive("target.frequency_mhz", target.frequency_mhz)?;
     positive("target.load_ohm", target.load_ohm)?;
@@ -94,8 +122,28 @@ pub fn parse(text: &str) -> Result<Design> {
         bail!("target.input_power_max_mw is below target.input_power_min_mw");
     }
     if !(target.conduction_angle_deg > 0.0 && target.conduction_angle_deg <= 180.0) {
-        bail!("target.conduction_angle_deg must lie in (0, 180]");
+        bail!("target.conduction_angle_deg must lie in (0, 180], not {}", target.conduction_angle_deg);
     }
+    if target.max_power_fingers == 0 || target.max_power_fingers > MAX_POWER_FINGERS {
+        bail!("target.max_power_fingers of {} must lie from 1 to {MAX_POWER_FINGERS}", target.max_power_fingers);
+    }
+
+    // Finger counts before any size is multiplied by them
+    let total_fingers = 2 * (u64::from(file.nmos.fingers) + u64::from(file.pmos.fingers));
+    for (key, entry) in [("nmos", &file.nmos), ("pmos", &file.pmos)] {
+        if entry.fingers == 0 {
+            bail!("{key}.fingers must be at least 1");
+        }
+    }
+    if total_fingers > u64::from(target.max_power_fingers) {
+        bail!(
+            "nmos.fingers and pmos.fingers give the four power devices {total_fingers} fingers, over target.max_power_fingers of {}",
+            target.max_power_fingers
+        );
+    }
+
+    let limits = base.join(&file.limits);
+    let area_limit_um2 = area_limit(&limits, &file.block).with_context(|| format!("limits {}", limits.display()))?;
 
     let peak = hand::peak_device_current_ma(target.input_power_max_mw, target.load_ohm, target.conduction_angle_deg);
     let nmos = device("nmos", &file.nmos, peak)?;
@@ -106,13 +154,42 @@ pub fn parse(text: &str) -> Result<Design> {
     if !pmos.flavour.is_pmos() {
         bail!("pmos.device must be a PMOS");
     }
-    let fingers = 2 * (nmos.fingers + pmos.fingers);
-    if fingers > target.max_power_fingers {
-        bail!("the four power devices have {fingers} fingers, over target.max_power_fingers of {}", target.max_power_fingers);
+
+    // Area of the power devices alone, before any geometry is drawn
+    let power_area_um2 = 2.0 * (nmos.outline_area_um2() + pmos.outline_area_um2());
+    if power_area_um2 > area_limit_um2 {
+        bail!("the four power devices take {power_area_um2:.0} um2, over the area limit of {area_limit_um2} um2");
     }
+    for (key, fet) in [("nmos", &nmos), ("pmos", &pmos)] {
+        fet.layout().with_context(|| key.to_string())?;
+    }
+
     let modenet = mode_network(&file.modenet)?;
     let block = Rect4 { name: file.block, nmos, pmos, modenet };
-    Ok(Design { target, block })
+    Ok(Design { target, block, area_limit_um2 })
+}
+
+/// The largest area that the specification table gives for `block`, in um2.
+fn area_limit(path: &Path, block: &str) -> Result<f64> {
+    #[derive(Deserialize)]
+    struct Limits {
+        #[serde(default)]
+        spec: Vec<Row>,
+    }
+    #[derive(Deserialize)]
+    struct Row {
+        figure: String,
+        max: Option<f64>,
+    }
+    let text = std::fs::read_to_string(path).context("cannot be read")?;
+    let limits: Limits = toml::from_str(&text).map_err(|error| toml_error(&text, &error))?;
+    let figure = format!("{block}.area_um2");
+    let rows: Vec<f64> = limits.spec.iter().filter(|row| row.figure == figure).filter_map(|row| row.max).collect();
+    match rows.iter().copied().reduce(f64::min) {
+        Some(max) if max > 0.0 && max.is_finite() => Ok(max),
+        Some(max) => bail!("the row of {figure} has a bad max of {max}"),
+        None => bail!("no row bounds {figure} with a max"),
+    }
 }
 
 fn device(key: &str, entry: &DeviceEntry, strap_current_ma: f64) -> Result<PowerFet> {
@@ -120,12 +197,17 @@ fn device(key: &str, entry: &DeviceEntry, strap_current_ma: f64) -> Result<Power
     let fet = PowerFet {
         name: entry.name.clone(),
         flavour,
-        length_nm: nanometres(&format!("{key}.length_um"), entry.length_um)?,
-        finger_width_nm: nanometres(&format!("{key}.finger_width_um"), entry.finger_width_um)?,
+        length_nm: nanometres(&format!("{key}.length_um"), entry.length_um, kit::LVT_MIN_LENGTH_NM, kit::BIN_MAX_LENGTH_NM)?,
+        finger_width_nm: nanometres(
+            &format!("{key}.finger_width_um"),
+            entry.finger_width_um,
+            crate::cell::power_fet::MIN_FINGER_WIDTH_NM,
+            kit::BIN_MAX_WIDTH_NM,
+        )?,
         fingers: entry.fingers,
         strap_current_ma,
     };
-    fet.check().with_context(|| format!("{key}"))?;
+    fet.check().with_context(|| key.to_string())?;
     Ok(fet)
 }
 
@@ -152,11 +234,28 @@ fn mode_network(entry: &ModeNetEntry) -> Result<ModeNet> {
 }
 
 fn mos(key: &str, entry: &MosEntry) -> Result<Mos> {
+    let (min_length, min_width) = entry.model.minimum_nm();
     Ok(Mos {
         model: entry.model,
-        width_nm: nanometres(&format!("{key}.width_um"), entry.width_um)?,
-        length_nm: nanometres(&format!("{key}.length_um"), entry.length_um)?,
+        width_nm: nanometres(&format!("{key}.width_um"), entry.width_um, min_width, kit::BIN_MAX_WIDTH_NM)?,
+        length_nm: nanometres(&format!("{key}.length_um"), entry.length_um, min_length, kit::BIN_MAX_LENGTH_NM)?,
     })
+}
+
+/// A cell name becomes a file name, a subcircuit and a LEF macro, so it is a plain identifier.
+fn cell_name(key: &str, name: &str) -> Result<()> {
+    let mut characters = name.chars();
+    let starts_well = characters.next().is_some_and(|first| first.is_ascii_alphabetic());
+    if !starts_well || !characters.all(|character| character.is_ascii_alphanumeric() || character == '_') {
+        bail!("{key} {name:?} must be a letter followed by letters, digits or underscores");
+    }
+    if name.len() > 64 {
+        bail!("{key} {name:?} is longer than 64 characters");
+    }
+    if name.to_ascii_lowercase().starts_with("sky130") {
+        bail!("{key} {name:?} could be taken for a cell of the kit");
+    }
+    Ok(())
 }
 
 fn positive(key: &str, value: f64) -> Result<()> {
@@ -166,13 +265,56 @@ fn positive(key: &str, value: f64) -> Result<()> {
     Ok(())
 }
 
-fn nanometres(key: &str, microns: f64) -> Result<i64> {
+/// A length in um as nm on the grid, inside `min_nm` to `max_nm`.
+fn nanometres(key: &str, microns: f64, min_nm: i64, max_nm: i64) -> Result<i64> {
     positive(key, microns)?;
-    let nm = (microns * 1000.0).round();
-    if (nm - microns * 1000.0).abs() > 1e-6 || nm as i64 % kit::GRID != 0 {
+    let nm = microns * 1000.0;
+    if nm < min_nm as f64 - 1e-6 || nm > max_nm as f64 + 1e-6 {
+        bail!("{key} of {microns} um lies outside {} to {} um", spice::microns(min_nm), spice::microns(max_nm));
+    }
+    let rounded = nm.round();
+    if (rounded - nm).abs() > 1e-6 || rounded as i64 % kit::GRID != 0 {
         bail!("{key} of {microns} um is off the {} nm grid", kit::GRID);
     }
-    Ok(nm as i64)
+    Ok(rounded as i64)
+}
+
+/// One line for a TOML error: where it is and what is wrong.
+fn toml_error(text: &str, error: &toml::de::Error) -> anyhow::Error {
+    let message = error.message().trim().replace('\n', ", ");
+    match error.span() {
+        Some(span) => {
+            let (line, column) = line_and_column(text, span.start);
+            // A syntax error comes with no message, so we name what lies at its place
+            let cause = if message.is_empty() { syntax_cause(text, span.start) } else { message };
+            anyhow!("line {line}, column {column}: {cause}")
+        }
+        None if message.is_empty() => anyhow!("the file is not valid TOML"),
+        None => anyhow!("{message}"),
+    }
+}
+
+fn syntax_cause(text: &str, offset: usize) -> String {
+    let rest = text.get(offset..).unwrap_or("");
+    match rest.chars().next() {
+        _ if rest.trim().is_empty() => "the file ends inside a value or table, so it may be cut short".to_string(),
+        Some(character) if character.is_control() && character != '\n' && character != '\t' => {
+            format!("control character U+{:04X} is not allowed in TOML", character as u32)
+        }
+        _ => {
+            let snippet: String = rest.chars().take_while(|&character| character != '\n').take(24).collect();
+            format!("TOML cannot read {snippet:?} here")
+        }
+    }
+}
+
+/// Line and column, both from 1, of a byte offset.
+fn line_and_column(text: &str, offset: usize) -> (usize, usize) {
+    let before = &text.as_bytes()[..offset.min(text.len())];
+    let line = before.iter().filter(|&&byte| byte == b'\n').count() + 1;
+    let line_start = before.iter().rposition(|&byte| byte == b'\n').map_or(0, |newline| newline + 1);
+    let column = String::from_utf8_lossy(&before[line_start..]).chars().count() + 1;
+    (line, column)
 }
 
 #[cfg(test)]
@@ -181,6 +323,7 @@ mod tests {
 
     const GOOD: &str = r#"
 block = "rect4"
+limits = "../signoff/rect4.limits.toml"
 [target]
 frequency_mhz = 13.56
 load_ohm = 1000
@@ -213,9 +356,14 @@ inverter_pmos = { model = "pfet_01v8", width_um = 0.84, length_um = 0.15 }
 inverter_nmos = { model = "nfet_01v8", width_um = 0.42, length_um = 0.15 }
 "#;
 
+    fn parse(text: &str) -> Result<Design> {
+        super::parse(text, &Path::new(env!("CARGO_MANIFEST_DIR")).join("designs"))
+    }
+
     #[test]
     fn reads_the_default_design() {
         let design = parse(GOOD).unwrap();
+        assert_eq!(design.area_limit_um2, 20_000.0);
         assert_eq!(design.block.nmos.total_width_nm(), 100_000);
         assert_eq!(design.block.pmos.total_width_nm(), 300_000);
         assert!((design.block.nmos.strap_current_ma - 4.443).abs() < 0.001);
@@ -241,6 +389,25 @@ inverter_nmos = { model = "nfet_01v8", width_um = 0.42, length_um = 0.15 }
         fails_naming(&GOOD.replace("enable = { model = \"pfet_01v8_lvt\", width_um = 2, length_um = 0.35 }", "enable = { model = \"pfet_01v8_lvt\", width_um = 2, length_um = 0.15 }"), "modenet.enable");
         fails_naming(&GOOD.replace("clear = { model = \"nfet_01v8\"", "clear = { model = \"pfet_01v8\""), "modenet.clear");
         assert!(parse(&GOOD.replace("clear = { model = \"nfet_01v8\"", "clear = { model = \"nokit_nfet\"")).is_err());
+    }
+
+    #[test]
+    fn syntax_errors_name_their_cause() {
+        let error = format!("{:#}", parse("block = \"a\"\n# x\u{1} y\n").unwrap_err());
+        assert_eq!(error, "line 2, column 4: control character U+0001 is not allowed in TOML");
+        let error = format!("{:#}", parse("block = \"a\"\n[target]\nload_ohm = ").unwrap_err());
+        assert!(error.starts_with("line 3, column ") && error.contains("cut short"), "{error}");
+        let error = format!("{:#}", parse("block = \"a\"\nload = 1 2\n").unwrap_err());
+        assert_eq!(error, "line 2, column 10: expected newline, `#`");
+        let error = format!("{:#}", parse(&GOOD.replace("max_power_fingers = 64\n", "")).unwrap_err());
+        assert!(error.contains("max_power_fingers"), "{error}");
+    }
+
+    #[test]
+    fn line_and_column_count_from_one() {
+        assert_eq!(line_and_column("ab\ncd", 0), (1, 1));
+        assert_eq!(line_and_column("ab\ncd", 4), (2, 2));
+        assert_eq!(line_and_column("\u{e9}b", 2), (1, 2));
     }
 
     #[test]

@@ -116,10 +116,13 @@ pub const MET2_WIDE_SPACE: i64 = 280; // m2.3ab, beside metal wider than 3 um
 /// in their table of layer resistances and capacitances.
 pub const MET12_CURRENT_MA_PER_UM: f64 = 0.65;
 
-/// Model bins of the power devices (the kit's sky130_fd_pr model cards).
+/// Model bins (the kit's sky130_fd_pr model cards). The power devices use the
+/// widest bin, from 7 um, and at least 0.35 um of L. The longest bin ends at 20 um
+/// and the widest at 1 mm for every flavour that grosize draws.
 pub const LVT_MIN_LENGTH_NM: i64 = 350;
 pub const BIN_MIN_WIDTH_NM: i64 = 7_000;
 pub const BIN_MAX_WIDTH_NM: i64 = 1_000_000;
+pub const BIN_MAX_LENGTH_NM: i64 = 20_000;
 
 #[cfg(test)]
 mod tests {

@@ -1,7 +1,7 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-MACRO rect4_mn ; 
+MACRO rect4_mn
     CLASS BLOCK  ;
     FOREIGN rect4_mn 0 0 ;
     ORIGIN 0 0 ;

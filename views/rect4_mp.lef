@@ -1,7 +1,7 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-MACRO rect4_mp ; 
+MACRO rect4_mp
     CLASS BLOCK  ;
     FOREIGN rect4_mp 0 0 ;
     ORIGIN 0 0 ;

@@ -3,6 +3,7 @@
 use anyhow::{bail, Result};
 use serde::Deserialize;
 
+use crate::kit;
 use crate::spice::{microns, Subckt};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
@@ -32,7 +33,7 @@ impl Model {
     }
 
     /// Shortest L and narrowest W that the kit's model cards bin.
-    fn minimum_nm(&self) -> (i64, i64) {
+    pub fn minimum_nm(&self) -> (i64, i64) {
         match self {
             Model::Nfet01v8 | Model::Pfet01v8 | Model::Nfet01v8Lvt => (150, 420),
             Model::Pfet01v8Lvt => (350, 420),
@@ -55,6 +56,9 @@ impl Mos {
         }
         if self.width_nm < min_width {
             bail!("{role}: W of {} nm is under the {} nm of {}", self.width_nm, min_width, self.model.name());
+        }
+        if self.length_nm > kit::BIN_MAX_LENGTH_NM || self.width_nm > kit::BIN_MAX_WIDTH_NM {
+            bail!("{role}: {} nm by {} nm lies outside the model bins of {}", self.width_nm, self.length_nm, self.model.name());
         }
         Ok(())
     }

@@ -92,21 +92,24 @@ impl PowerFet {
         if self.length_nm < kit::LVT_MIN_LENGTH_NM {
             bail!("{}: L of {} nm is under the {} nm of the power devices", self.name, self.length_nm, kit::LVT_MIN_LENGTH_NM);
         }
+        if self.length_nm > kit::BIN_MAX_LENGTH_NM {
+            bail!("{}: L of {} nm is over the {} nm of the model bins", self.name, self.length_nm, kit::BIN_MAX_LENGTH_NM);
+        }
         if self.finger_width_nm < MIN_FINGER_WIDTH_NM {
             bail!("{}: finger width of {} nm is under {} nm", self.name, self.finger_width_nm, MIN_FINGER_WIDTH_NM);
         }
         if self.finger_width_nm < kit::BIN_MIN_WIDTH_NM || self.finger_width_nm > kit::BIN_MAX_WIDTH_NM {
             bail!("{}: finger width of {} nm is outside the model bin", self.name, self.finger_width_nm);
         }
-        if self.fingers == 0 {
-            bail!("{}: a device needs at least one finger", self.name);
+        if self.fingers == 0 || self.fingers > crate::design::MAX_POWER_FINGERS {
+            bail!("{}: {} fingers, where a device has 1 to {}", self.name, self.fingers, crate::design::MAX_POWER_FINGERS);
         }
         for value in [self.length_nm, self.finger_width_nm] {
             if value % (2 * kit::GRID) != 0 {
                 bail!("{}: {} nm is not a multiple of {} nm", self.name, value, 2 * kit::GRID);
             }
         }
-        if !(self.strap_current_ma > 0.0) {
+        if self.strap_current_ma.is_nan() || self.strap_current_ma <= 0.0 {
             bail!("{}: strap current must be positive", self.name);
         }
         Ok(())
@@ -133,9 +136,28 @@ impl PowerFet {
         self.finger_width_nm * self.fingers as i64
     }
 
+    /// Width and height of the drawn cell, found without drawing it. The layout's
+    /// bounding box is the outermost ring grown by its implant.
+    pub fn outline_nm(&self) -> (i64, i64) {
+        let fingers = self.fingers as i64;
+        let core_width = fingers * self.length_nm + (fingers + 1) * SOURCE_DRAIN_LENGTH;
+        let core_height = self.finger_width_nm + kit::POLY_ENDCAP + GATE_BAR_GAP + GATE_BAR_HEIGHT;
+        let mut margin = RING_CLEARANCE + RING_WIDTH;
+        if self.flavour.is_pmos() {
+            margin += kit::NWELL_ENCLOSE_NTAP + WELL_TO_OUTER_RING + RING_WIDTH;
+        }
+        margin += kit::IMPLANT_ENCLOSE_DIFF;
+        (core_width + 2 * margin, core_height + 2 * margin)
+    }
+
+    pub fn outline_area_um2(&self) -> f64 {
+        let (width, height) = self.outline_nm();
+        width as f64 * height as f64 / 1e6
+    }
+
     /// Source and drain regions alternate from the left, starting with a source.
     fn is_source_region(region: u32) -> bool {
-        region % 2 == 0
+        region.is_multiple_of(2)
     }
 
     /// One instance a finger, each with its share of the diffusion it touches.
@@ -287,7 +309,7 @@ impl PowerFet {
             layout.pin("VSS", kit::MET2, source_strap, PinUse::Ground);
         }
 
-        layout.to_origin();
+        layout.move_to_origin();
         layout.validate()?;
         Ok(layout)
     }
@@ -377,6 +399,17 @@ mod tests {
     }
 
     #[test]
+    fn outline_is_the_drawn_box() {
+        for (flavour, fingers) in [(Flavour::NfetLvt, 5), (Flavour::PfetLvt, 3), (Flavour::PfetLvt, 15)] {
+            let mut device = nmos();
+            device.flavour = flavour;
+            device.fingers = fingers;
+            let bbox = device.layout().unwrap().bbox().unwrap();
+            assert_eq!(device.outline_nm(), (bbox.width(), bbox.height()), "{flavour:?} {fingers}");
+        }
+    }
+
+    #[test]
     fn bad_sizes_fail() {
         let mut device = nmos();
         device.length_nm = 300;
@@ -387,6 +420,14 @@ mod tests {
         let mut device = nmos();
         device.strap_current_ma = 50.0;
         assert!(device.layout().is_err());
+        let mut device = nmos();
+        device.length_nm = 20_010;
+        assert!(device.check().is_err());
+        device.length_nm = 20_000;
+        assert!(device.check().is_ok());
+        let mut device = nmos();
+        device.fingers = 65;
+        assert!(device.check().is_err());
     }
 
     #[test]

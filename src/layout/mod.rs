@@ -2,8 +2,6 @@
 
 pub mod geom;
 
-use std::path::Path;
-
 use anyhow::{bail, Context, Result};
 use chrono::NaiveDate;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
@@ -64,7 +62,7 @@ impl Layout {
     }
 
     /// Moves the layout so that its bounding box starts at the origin.
-    pub fn to_origin(&mut self) {
+    pub fn move_to_origin(&mut self) {
         if let Some(bbox) = self.bbox() {
             let (dx, dy) = (-bbox.x0, -bbox.y0);
             for (_, rect) in &mut self.shapes {
@@ -100,7 +98,7 @@ impl Layout {
         Ok(())
     }
 
-    pub fn to_gds(&self) -> GdsLibrary {
+    pub fn to_gds(&self) -> Result<GdsLibrary> {
         // A fixed date keeps the GDS of one design the same from run to run
         let epoch = NaiveDate::from_ymd_opt(1970, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
         let dates = GdsDateTimes { modified: epoch, accessed: epoch };
@@ -108,16 +106,16 @@ impl Layout {
         let mut cell = GdsStruct::new(self.name.clone());
         cell.dates = dates.clone();
         for (layer, rect) in &self.shapes {
-            cell.elems.push(boundary(*layer, rect));
+            cell.elems.push(boundary(*layer, rect)?);
         }
         for pin in &self.pins {
-            cell.elems.push(boundary(kit::pin_of(pin.layer), &pin.rect));
+            cell.elems.push(boundary(kit::pin_of(pin.layer), &pin.rect)?);
             let label = kit::label_of(pin.layer);
             cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
                 string: pin.name.clone(),
                 layer: label.layer,
                 texttype: label.datatype,
-                xy: GdsPoint::new(pin.rect.center_x() as i32, pin.rect.center_y() as i32),
+                xy: GdsPoint::new(coordinate(pin.rect.center_x())?, coordinate(pin.rect.center_y())?),
                 ..Default::default()
             }));
         }
@@ -125,14 +123,7 @@ impl Layout {
         let mut library = GdsLibrary::new(self.name.clone());
         library.dates = dates;
         library.structs.push(cell);
-        library
-    }
-
-    pub fn write_gds(&self, path: &Path) -> Result<()> {
-        self.validate()?;
-        self.to_gds()
-            .save(path)
-            .map_err(|error| anyhow::anyhow!("writing {}: {:?}", path.display(), error))
+        Ok(library)
     }
 
     /// The LEF abstract: pins on their metal, every other metal shape as an obstruction.
@@ -191,12 +182,21 @@ impl Layout {
         Ok(library)
     }
 
-    pub fn write_lef(&self, path: &Path) -> Result<()> {
+    pub fn lef_text(&self) -> Result<String> {
         let text = self
             .to_lef()?
             .to_string()
             .map_err(|error| anyhow::anyhow!("writing LEF of {}: {:?}", self.name, error))?;
-        std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+        Ok(mend_macro_lines(&text))
+    }
+
+    pub fn gds_bytes(&self) -> Result<Vec<u8>> {
+        self.validate()?;
+        let mut bytes = Vec::new();
+        self.to_gds()?
+            .write(&mut bytes)
+            .map_err(|error| anyhow::anyhow!("writing GDS of {}: {:?}", self.name, error))?;
+        Ok(bytes)
     }
 
     fn pin_names(&self) -> Vec<String> {
@@ -210,7 +210,25 @@ impl Layout {
     }
 }
 
-fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
+/// lef21 ends a MACRO line with a semicolon, which the LEF grammar does not have.
+/// OpenROAD's parser then discards the whole macro, so we drop it here.
+fn mend_macro_lines(text: &str) -> String {
+    let mut mended = String::with_capacity(text.len());
+    for line in text.split_inclusive('\n') {
+        let body = line.trim_end();
+        match body.strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(';')) {
+            Some(name) => {
+                mended.push_str("MACRO ");
+                mended.push_str(name.trim());
+                mended.push('\n');
+            }
+            None => mended.push_str(line),
+        }
+    }
+    mended
+}
+
+fn boundary(layer: Layer, rect: &Rect) -> Result<GdsElement> {
     let corners = [
         (rect.x0, rect.y0),
         (rect.x1, rect.y0),
@@ -218,12 +236,21 @@ fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
         (rect.x0, rect.y1),
         (rect.x0, rect.y0),
     ];
-    GdsElement::GdsBoundary(GdsBoundary {
+    let mut xy = Vec::with_capacity(corners.len());
+    for (x, y) in corners {
+        xy.push(GdsPoint::new(coordinate(x)?, coordinate(y)?));
+    }
+    Ok(GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.layer,
         datatype: layer.datatype,
-        xy: corners.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
+        xy,
         ..Default::default()
-    })
+    }))
+}
+
+/// GDS holds 32-bit coordinates, in nm here.
+fn coordinate(nm: i64) -> Result<i32> {
+    i32::try_from(nm).map_err(|_| anyhow::anyhow!("coordinate of {nm} nm does not fit a GDS file"))
 }
 
 fn microns(nm: i64) -> LefDecimal {
@@ -260,11 +287,29 @@ mod tests {
 
     #[test]
     fn lef_has_pins_size_and_obstructions() {
-        let text = sample().to_lef().unwrap().to_string().unwrap();
+        let text = sample().lef_text().unwrap();
         assert!(text.contains("SIZE 1 BY 0.5"), "{text}");
         assert!(text.contains("PIN A"));
         assert!(text.contains("LAYER met2"));
         assert!(text.contains("OBS"));
+    }
+
+    #[test]
+    fn macro_line_has_no_semicolon() {
+        let text = sample().lef_text().unwrap();
+        assert!(text.contains("\nMACRO sample\n"), "{text}");
+        assert!(text.contains("\nEND sample"), "{text}");
+        assert_eq!(mend_macro_lines("MACRO a ; \n  CLASS BLOCK ;\n"), "MACRO a\n  CLASS BLOCK ;\n");
+        assert_eq!(mend_macro_lines("MACRO b\n"), "MACRO b\n");
+    }
+
+    #[test]
+    fn coordinates_past_32_bits_fail() {
+        let mut layout = sample();
+        layout.add(kit::MET1, Rect::new(0, 0, 2_147_483_650, 500));
+        assert!(layout.to_gds().is_err());
+        assert!(coordinate(2_147_483_647).is_ok());
+        assert!(coordinate(-2_147_483_649).is_err());
     }
 
     #[test]
@@ -280,7 +325,7 @@ mod tests {
 
     #[test]
     fn gds_round_trips() {
-        let library = sample().to_gds();
+        let library = sample().to_gds().unwrap();
         let mut bytes = Vec::new();
         library.write(&mut bytes).unwrap();
         let back = GdsLibrary::from_bytes(bytes).unwrap();

@@ -9,19 +9,21 @@ make
 make test
 ```
 
-`make` builds grosize and writes every view of the default design, `designs/rect4.toml`, into `build/`. `make test` runs the unit tests, the guard-ring check, the tests of our checks and bench routines, and the whole sign-off.
+`make` builds grosize and writes every view of the default design, `designs/rect4.toml`, into `build/`. `make test` runs Clippy, the unit tests, the tests of `grosize gen` on bad designs, the guard-ring check, the OpenROAD read of the LEF views, the tests of our checks and bench routines, and the whole sign-off.
 
 ## Tools
 
-The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), a Rust toolchain, and `signoff`, the sign-off command. signoff judges what we build against the locked specification in `signoff/rect4.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. Items that are not met yet, and parts that are not built yet, stand in `signoff/pending` with their reasons.
+The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD, a Rust toolchain with Clippy, and `signoff`, the sign-off command. signoff judges what we build against the locked specification in `signoff/rect4.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. Items that are not met yet, and parts that are not built yet, stand in `signoff/pending` with their reasons.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `grosize gen designs/rect4.toml` | writes the schematic netlists into `build/cells/`, GDS into `build/gds/` and LEF into `build/lef/` |
+| `grosize gen designs/rect4.toml` | writes the schematic netlists into `build/cells/`, GDS into `build/gds/`, LEF into `build/lef/` and the probe list into `build/benches/` |
 | `make update-views` | copies the built netlists and LEF over the committed ones in `cells/` and `views/` |
 | `make check-rings` | runs the guard-ring check on the power cells |
+| `make check-lef` | reads every committed LEF view into OpenROAD after the kit's technology LEF, and fails on any warning or error |
+| `make lint` | runs Clippy with warnings as errors |
 | `make budget` | measures the cost of a simulated microsecond, schematic against extracted |
 | `make study-startup` | reruns the start-up study of the mode network candidates |
 | `signoff sim signoff/rect4.toml pce --corner tt_27 --schematic` | one bench at one corner, while working |
@@ -40,6 +42,8 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 
 The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`. The draw bench uses `benches/lib/decode.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells. The sweep and range benches are not in `signoff/rect4.toml` yet; `signoff/pending` says why.
 
+`grosize gen` reads and checks the whole design before it writes anything: names, sizes against the kit's model bins, the finger cap, the strap widths, and the area of the power devices against the area row of the specification table that the design file names under `limits`. A bad design stops it with one line that names the file, the key and the cause. It writes the views into a fresh folder and only then swaps `cells/`, `gds/`, `lef/` and `benches/` under `build/` for the new ones.
+
 The committed netlists and LEF views must equal the built ones, and signoff checks that they do. After a change to a generator or to the design file, run `make update-views` and commit the result.
 
 ## Layout
@@ -53,5 +57,6 @@ The committed netlists and LEF views must equal the built ones, and signoff chec
 | `rules/` | our own layout checks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `benches/` | ngspice decks and their scripts |
-| `docs/` | design notes, the review table and the budget |
+| `docs/` | design notes and the budget |
+| `doc/` | the design review table |
 | `tests/` | tests of our own checks, with their cases, fixtures and fault patches |
