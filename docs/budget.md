@@ -139,3 +139,11 @@ The benches run on the schematic netlists, where a simulated microsecond of the 
 | sweep | 15 corners | 160 to 490 | 164 to 504 | 4,185 |
 
 The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode network, Diode modes). A pce run made 4 to 11 ngspice transients in all, held runs and free fixture runs together, and a sweep corner 324 to 880. On the extracted top the same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list.
+
+## CI wall time
+
+| run | commit | wall time | user CPU | how |
+|---|---|---|---|---|
+| 2026-12-24, 04:25 UTC | LEF views, gen checks, one review table | 9 min 6 s | 15 min 47 s | `.ci/run` on a clean clone under `taskset -c 0,1`, with an empty HOME |
+
+The run shared the machine with two other simulation jobs on other cores, so its wall time is an upper bound. Its sign-off took 372 s for the spec group, which held pce, pce678, startup and draw at 15 corners, balance at 3 and mismatch at 30 samples.
