@@ -5,14 +5,16 @@ rect4 draw: mode network alone at DC with VOUT held at vdd
 * by 10 mV either side. The step's current into every other source gives the DC
 * conductance of the gate to that node. A gate is decoded right when the path to
 * its node is under r_on_max and every other path conducts less than a hundredth
-* of it. decode_errors counts the gates that are wrong in any mode or RF state.
-.param dn=0 dp=0 rfp=0 rfn=0 rgate=1e15 vg1=0 vg2=0 vg3=0 vg4=0
+* of it. At the points beyond the rails a gate is wrong when the current of the
+* other paths moves it by more than 20 mV through its own path. decode_errors
+* counts the gates that are wrong in any mode, RF state or point.
+.param vscale=1 dn=0 dp=0 rfp=0 rfn=0 rgate=1e15 vg1=0 vg2=0 vg3=0 vg4=0
 
 Xmn RFP RFN VOUT VSS DN DP G1 G2 G3 G4 modenet
 VVSS VSS 0 0
-VVOUT VOUT 0 {vdd}
-VDN DN 0 {dn * vdd}
-VDP DP 0 {dp * vdd}
+VVOUT VOUT 0 {vdd * vscale}
+VDN DN 0 {dn * vdd * vscale}
+VDP DP 0 {dp * vdd * vscale}
 VRFP RFP 0 {rfp * vdd}
 VRFN RFN 0 {rfn * vdd}
 VG1 T1 0 {vg1}
@@ -42,6 +44,7 @@ let state_rfp[0] = 1
 let state_rfn[1] = 1
 .endc
 
+.include $ROOT/benches/lib/rail_points.ctl
 .include $ROOT/benches/lib/decode.ctl
 
 .control

@@ -251,8 +251,8 @@ class HeldAgainstPlain(BenchTest):
 
 
 class Decode(BenchTest):
-    def decode(self, netlist, instance="", kit=False, modes=ALL_MODES):
-        return self.simulate("decode.sp", kit=kit, netlist=netlist, instance=instance, **modes)
+    def decode(self, netlist, instance="", kit=False, modes=ALL_MODES, rail_points=""):
+        return self.simulate("decode.sp", kit=kit, netlist=netlist, instance=instance, rail_points=rail_points, **modes)
 
     def wrong_gates(self, run):
         return sorted(set(re.findall(r"^decode: (G\d) wrong", run.log, re.MULTILINE)))
@@ -317,13 +317,35 @@ class Decode(BenchTest):
     def test_leak_just_under_off_ratio(self):
         self.assertWrongGates("on1=10k leak1=1010k", [])
 
+    # 0.7 V across 350 kOhm moves a gate held through 10 kOhm by exactly 20 mV
+    def test_path_above_vout_just_over_shift_max(self):
+        self.assertWrongGates("above3=340k", ["G3"])
+
+    def test_path_above_vout_just_under_shift_max(self):
+        self.assertWrongGates("above3=360k", [])
+
+    def test_path_below_vss_just_over_shift_max(self):
+        self.assertWrongGates("below1=340k", ["G1"])
+
+    def test_path_below_vss_just_under_shift_max(self):
+        self.assertWrongGates("below1=360k", [])
+
+    def test_point_beyond_the_rails_without_its_mode(self):
+        bad = ".control\nsetplot const\nlet exc_mode[3] = 4\n.endc"
+        run = self.decode(IDEAL_MODENET, rail_points=bad)
+        self.assertNoFigure(run, "decode_errors", "i_mode_ua")
+        self.assertIn("names no mode", run.log)
+
     def test_worst_draw_in_either_order(self):
         # DN is high in the first mode and DP in the second, each loaded to VSS
         hybrid = {"mode_dn": "1 0", "mode_dp": "0 1"}
         for draw_dn, draw_dp in ((1e-6, 3e-6), (3e-6, 1e-6)):
             with self.subTest(draw_dn=draw_dn, draw_dp=draw_dp):
                 instance = f"rdn={VDD / draw_dn:.6g} rdp={VDD / draw_dp:.6g}"
-                figures = self.assertFigures(self.decode(IDEAL_MODENET, instance, modes=hybrid), "i_mode_ua")
+                # Two modes only, so every point beyond the rails goes to the first
+                rail_points = ".control\nsetplot const\nlet exc_mode = exc_mode * 0\n.endc"
+                run = self.decode(IDEAL_MODENET, instance, modes=hybrid, rail_points=rail_points)
+                figures = self.assertFigures(run, "i_mode_ua")
                 self.assertAlmostEqual(figures["i_mode_ua"], 3.0, delta=0.01)
 
 
@@ -338,7 +360,7 @@ class MissingInput(BenchTest):
         self.assertFailedWithoutFigure(self.simulate("steady_no_task.sp"), "task_power")
 
     def test_decode_without_modenet(self):
-        run = self.simulate("decode.sp", netlist="* no modenet in this deck", instance="", **ALL_MODES)
+        run = self.simulate("decode.sp", netlist="* no modenet in this deck", instance="", rail_points="", **ALL_MODES)
         self.assertFailedWithoutFigure(run, "modenet")
 
 

@@ -1,14 +1,18 @@
 * Draw and decode of the mode network at DC
 *
 * Inputs in the const plot: supply, mode_dn and mode_dp (0 or 1 each, one element a
-* mode), state_rfp and state_rfn (0 or 1, one element an RF state). Results:
-* draw_worst (A), decode_errors (gates wrong in any mode or state), gate_wrong (one
-* element a gate) and decode_garbled, which is 1 when a mode or state is not 0 or 1.
+* mode), state_rfp and state_rfn (0 or 1, one element an RF state), and the points
+* beyond the rails, one element each: exc_mode (index into the modes), exc_vout, and
+* exc_rfp and exc_rfn in volts. The deck's sources are VOUT = vdd * vscale, the mode
+* pins at their level times VOUT, and the RF pins at rfp and rfn times vdd. Results:
+* draw_worst (A), decode_errors (gates wrong in any mode, state or point), gate_wrong
+* (one element a gate) and decode_garbled, which is 1 when an input is out of range.
 .control
 setplot const
 let step = 0.01
 let r_on_max = 50e3
 let off_ratio = 100
+let shift_max = 0.02
 
 * Sources in the order of the conductance vector: VSS VOUT RFP RFN DN DP G1 G2 G3 G4
 let node_vss = 0
@@ -69,6 +73,7 @@ while m < nmode
     let level[2] = supply * (rfn_now * (1 - dp_now) + dp_now)
     let level[3] = supply * (rfp_now * (1 - dp_now) + dp_now)
 
+    alterparam vscale = 1
     alterparam dn = $&dn_now
     alterparam dp = $&dp_now
     alterparam rfp = $&rfp_now
@@ -151,6 +156,109 @@ while m < nmode
     break
   end
   let m = m + 1
+end
+
+* Points beyond the rails. An off device may be saturated here, so its conductance
+* says little. A gate held at its level counts as wrong when the current that the
+* other paths push into it, times the resistance of its own path, moves it by more
+* than shift_max.
+let nexc = length(exc_mode)
+let exc_index = vector(nexc)
+let x = 0
+while x < nexc
+  if decode_garbled > 0
+    break
+  end
+  setplot const
+  let pick_exc = exc_index eq x
+  let exc_mode_now = mean(exc_mode * pick_exc) * nexc
+  let vout_now = mean(exc_vout * pick_exc) * nexc
+  let rfp_volts = mean(exc_rfp * pick_exc) * nexc
+  let rfn_volts = mean(exc_rfn * pick_exc) * nexc
+  if (exc_mode_now lt 0) | (exc_mode_now gt nmode - 1) | (exc_mode_now ne floor(exc_mode_now)) | (vout_now le 0)
+    let decode_garbled = 1
+    echo "decode: point $&x beyond the rails names no mode or no VOUT"
+    break
+  end
+  let pick_mode = mode_index eq exc_mode_now
+  let dn_now = mean(mode_dn * pick_mode) * nmode
+  let dp_now = mean(mode_dp * pick_mode) * nmode
+
+  let target = vector(4)
+  let target[0] = node_rfn * (1 - dn_now) + node_vss * dn_now
+  let target[1] = node_rfp * (1 - dn_now) + node_vss * dn_now
+  let target[2] = node_rfn * (1 - dp_now) + node_vout * dp_now
+  let target[3] = node_rfp * (1 - dp_now) + node_vout * dp_now
+  let level = vector(4)
+  let level[0] = rfn_volts * (1 - dn_now)
+  let level[1] = rfp_volts * (1 - dn_now)
+  let level[2] = rfn_volts * (1 - dp_now) + vout_now * dp_now
+  let level[3] = rfp_volts * (1 - dp_now) + vout_now * dp_now
+
+  let vscale_now = vout_now / supply
+  let rfp_now = rfp_volts / supply
+  let rfn_now = rfn_volts / supply
+  alterparam vscale = $&vscale_now
+  alterparam dn = $&dn_now
+  alterparam dp = $&dp_now
+  alterparam rfp = $&rfp_now
+  alterparam rfn = $&rfn_now
+  alterparam rgate = 1m
+  let level0 = level[0]
+  let level1 = level[1]
+  let level2 = level[2]
+  let level3 = level[3]
+  alterparam vg1 = $&level0
+  alterparam vg2 = $&level1
+  alterparam vg3 = $&level2
+  alterparam vg4 = $&level3
+  reset
+  let g = 0
+  while g < 4
+    setplot const
+    let gate_source = g + 1
+    let low = level[g] - step
+    let high = level[g] + step
+    let target_now = target[g]
+    if g = 0
+      dc vg1 $&low $&high $&step
+      let pushed = abs(i(vg1)[1])
+    end
+    if g = 1
+      dc vg2 $&low $&high $&step
+      let pushed = abs(i(vg2)[1])
+    end
+    if g = 2
+      dc vg3 $&low $&high $&step
+      let pushed = abs(i(vg3)[1])
+    end
+    if g = 3
+      dc vg4 $&low $&high $&step
+      let pushed = abs(i(vg4)[1])
+    end
+    let conductance = vector(6)
+    let conductance[0] = abs(i(vvss)[2] - i(vvss)[0])
+    let conductance[1] = abs(i(vvout)[2] - i(vvout)[0])
+    let conductance[2] = abs(i(vrfp)[2] - i(vrfp)[0])
+    let conductance[3] = abs(i(vrfn)[2] - i(vrfn)[0])
+    let conductance[4] = abs(i(vdn)[2] - i(vdn)[0])
+    let conductance[5] = abs(i(vdp)[2] - i(vdp)[0])
+    let on_path = conductance[target_now] / (2 * step)
+    let shift = pushed / (on_path + 1e-30)
+    let wrong = (on_path * r_on_max lt 1) | (shift gt shift_max)
+    let shift_mv = shift * 1000
+    set wrong_text = "$&wrong"
+    set shift_text = "$&shift_mv"
+    set dc_plot = $curplot
+    setplot const
+    destroy $dc_plot
+    if $wrong_text > 0
+      let gate_wrong[g] = 1
+      echo "decode: G$&gate_source wrong at point $&x beyond the rails, mode $&exc_mode_now, moved $shift_text mV"
+    end
+    let g = g + 1
+  end
+  let x = x + 1
 end
 let decode_errors = gate_wrong[0] + gate_wrong[1] + gate_wrong[2] + gate_wrong[3]
 .endc
