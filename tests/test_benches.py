@@ -96,7 +96,7 @@ def topology(path):
 class BenchTest(unittest.TestCase):
     def simulate(self, deck, kit=False, **fields):
         with open(os.path.join(CASES, deck)) as source:
-            text = Deck(source.read()).substitute(fields)
+            text = Deck(source.read()).substitute({"vpeak": "", **fields})
         environment = dict(os.environ, ROOT=ROOT, OMP_NUM_THREADS="1")
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, deck), "w") as target:
@@ -151,6 +151,26 @@ class SteadyArithmetic(BenchTest):
         self.assertRelative(figures["res_pin"], target, 0.005, "res_pin")
         self.assertRelative(figures["res_amp"], math.sqrt(2 * RF_LOAD * target), 0.003, "res_amp")
         self.assertAlmostEqual(100 * figures["res_pce"], 100 * 1e-3 / figures["res_pin"], delta=0.1)
+
+
+class PeakPair(BenchTest):
+    # RFN sits at VSS, so RFP swings by the whole amplitude and VOUT holds 1 V
+    def peak(self, pairs):
+        vpeak = f"set vpeak_save = ( v(rfp) v(vout) )\nset vpeak_pairs = ( {pairs} )"
+        run = self.simulate("steady.sp", netlist=RESISTIVE, power=1.25e-3, amplitude=0, vpeak=vpeak)
+        return self.assertFigures(run, "res_ok", "res_vpeak", "res_vpeak_at")
+
+    def test_largest_pair_in_either_order(self):
+        amplitude = math.sqrt(2 * RF_LOAD * 1.25e-3)
+        for pairs, place in (("v(vout) v(rfp)", 2), ("v(rfp) v(vout)", 1)):
+            with self.subTest(pairs=pairs):
+                figures = self.peak(pairs)
+                self.assertEqual(figures["res_vpeak_at"], place)
+                self.assertRelative(figures["res_vpeak"], amplitude, 0.005, "res_vpeak")
+
+    def test_pair_under_another(self):
+        figures = self.peak("v(vout) v(rfp)-v(vout)")
+        self.assertEqual(figures["res_vpeak_at"], 2)
 
 
 class PowerTolerance(BenchTest):

@@ -16,7 +16,8 @@ setplot const
 *   task_dn task_dp                    mode pins, 0 or 1
 *   task_amp task_vout                 first guesses, V, or 0 for our own
 *   vpeak_save vpeak_pairs             variables, optional: nets to save and terminal
-*                                      pairs whose peak gives res_vpeak
+*                                      pairs whose peak gives res_vpeak, and the place
+*                                      in vpeak_pairs of that pair, from 1, in res_vpeak_at
 let ntask = length(task_power)
 let task_index = vector(ntask)
 let res_ok = task_power * 0
@@ -27,6 +28,7 @@ let res_pin = task_power * 0
 let res_vhold = task_power * 0
 let res_steps = task_power * 0
 let res_vpeak = task_power * 0
+let res_vpeak_at = task_power * 0
 let steady_runs = 0
 let mode_slope = 0.5
 let mode_vout_slope = 0.75
@@ -273,16 +275,22 @@ while k < ntask
 
         * Peak device voltage over the last window, where a bench gives the probe pairs
         set vpeak_text = "0"
+        set vpeak_at_text = "0"
         if $?vpeak_pairs
           let in_window = time ge t_mid
           let vpeak_run = 0
+          let vpeak_place = 0
+          let pair_place = 0
           foreach pair $vpeak_pairs
+            let pair_place = pair_place + 1
             let across = vecmax(abs($pair) * in_window)
             if across > vpeak_run
               let vpeak_run = across
+              let vpeak_place = pair_place
             end
           end
           set vpeak_text = "$&vpeak_run"
+          set vpeak_at_text = "$&vpeak_place"
         end
         setplot const
         destroy $run_plot
@@ -292,6 +300,7 @@ while k < ntask
         let vout_last = $last_text
         let p_free = $power_text
         let vpeak_free = $vpeak_text
+        let vpeak_at_free = $vpeak_at_text
         echo "steady: task $&k free run of $&windows windows, VOUT $&vout_first then $&vout_last, power $&p_free"
         if abs(vout_last - vout_first) < settle_tolerance * abs(vout_last)
           let settled = 1
@@ -315,6 +324,7 @@ while k < ntask
         let res_vhold = res_vhold + pick * vtry
         let res_steps = res_steps + pick * step
         let res_vpeak = res_vpeak + pick * vpeak_free
+        let res_vpeak_at = res_vpeak_at + pick * vpeak_at_free
         let mode_slope = slope_start
         if have_last > 0
           if abs(ln(p_free) - log_p_last) > 1e-6

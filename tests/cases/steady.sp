@@ -12,6 +12,7 @@ let task_dn = task_power * 0
 let task_dp = task_power * 0
 let task_amp = task_power * 0 + %amplitude
 let task_vout = task_power * 0
+%vpeak
 .endc
 
 .include $ROOT/benches/lib/steady.ctl
@@ -26,6 +27,8 @@ if res_ok > 0
   echo "res_pin = $&res_pin"
   echo "res_vhold = $&res_vhold"
   echo "res_steps = $&res_steps"
+  echo "res_vpeak = $&res_vpeak"
+  echo "res_vpeak_at = $&res_vpeak_at"
 end
 echo "steady_runs = $&steady_runs"
 echo "steady_sim_us = $&steady_sim_us"
