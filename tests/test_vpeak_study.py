@@ -18,7 +18,7 @@ PROBES = """* device, drain, gate, source
 *   XMN.XS1N G1 XMN.NG1 RFN
 .control
 set vpeak_save = ( v(rfp) v(xdut.g1) v(xdut.xmn.ng1) v(rfn) )
-set vpeak_pairs = ( v(rfp)-v(xdut.g1) v(xdut.g1) v(rfp) v(xdut.g1)-v(xdut.xmn.ng1) v(rfn)-v(xdut.xmn.ng1) v(rfn)-v(xdut.g1) )
+set vpeak_pairs = ( v(xdut.g1)-v(rfp) v(xdut.g1) v(rfp) v(xdut.g1)-v(xdut.xmn.ng1) v(rfn)-v(xdut.xmn.ng1) v(xdut.g1)-v(rfn) )
 .endc
 """
 
@@ -26,23 +26,23 @@ set vpeak_pairs = ( v(rfp)-v(xdut.g1) v(xdut.g1) v(rfp) v(xdut.g1)-v(xdut.xmn.ng
 class PairOwners(unittest.TestCase):
     def test_each_pair_names_its_devices(self):
         pairs, owners = study.pair_owners(PROBES)
-        self.assertEqual(owners["v(rfp)-v(xdut.g1)"], ["XM1.XF1 gate to drain", "XM1.XF2 gate to drain"])
+        self.assertEqual(owners["v(xdut.g1)-v(rfp)"], ["XM1.XF1 gate to drain", "XM1.XF2 gate to drain"])
         self.assertEqual(owners["v(xdut.g1)"], ["XM1.XF1 gate to source", "XM1.XF2 gate to source"])
-        self.assertEqual(owners["v(rfn)-v(xdut.g1)"], ["XMN.XS1N drain to source"])
+        self.assertEqual(owners["v(xdut.g1)-v(rfn)"], ["XMN.XS1N drain to source"])
         self.assertEqual(len(pairs), 6)
 
     def test_fingers_of_one_device_count_once(self):
         _, owners = study.pair_owners(PROBES)
-        self.assertEqual(study.shown(owners["v(rfp)-v(xdut.g1)"]), "XM1 gate to drain (2 fingers)")
-        self.assertEqual(study.shown(owners["v(rfn)-v(xdut.g1)"]), "XMN.XS1N drain to source")
+        self.assertEqual(study.shown(owners["v(xdut.g1)-v(rfp)"]), "XM1 gate to drain (2 fingers)")
+        self.assertEqual(study.shown(owners["v(xdut.g1)-v(rfn)"]), "XMN.XS1N drain to source")
 
     def test_pair_of_no_device_fails(self):
-        text = PROBES.replace("v(rfn)-v(xdut.g1) )", "v(rfn)-v(xdut.g1) v(dn) )")
+        text = PROBES.replace("v(xdut.g1)-v(rfn) )", "v(xdut.g1)-v(rfn) v(dn) )")
         with self.assertRaises(study.StudyError):
             study.pair_owners(text)
 
     def test_device_pair_missing_from_the_list_fails(self):
-        text = PROBES.replace(" v(rfn)-v(xdut.g1) )", " )")
+        text = PROBES.replace(" v(xdut.g1)-v(rfn) )", " )")
         with self.assertRaises(study.StudyError):
             study.pair_owners(text)
 
