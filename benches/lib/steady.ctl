@@ -105,13 +105,6 @@ while k < ntask
   let free_ratio = 1
   let done = 0
   let failed = 0
-  let have_low = 0
-  let have_high = 0
-  let amp_low = 0
-  let amp_high = 0
-  let error_low = 0
-  let error_high = 0
-  let last_end = 0
   while step < max_steps
     setplot const
     let step = step + 1
@@ -384,39 +377,6 @@ while k < ntask
       let log_step = ln(2) * log_step / abs(log_step)
     end
     let next_amp = exp(log_amp + log_step)
-
-    * Once two amplitudes bracket the target power, the next one stays inside the
-    * bracket, by false position on log power with a stale end weighted down by
-    * half. Near a fold of the held state P_IN steepens sharply, and a secant from
-    * the steep side can jump past the fold onto the stalled branch.
-    let error_now = ln(p_point / ptarget)
-    if error_now < 0
-      if (have_low = 0) | (amp > amp_low)
-        let amp_low = amp
-        let error_low = error_now
-        let have_low = 1
-        if last_end < 0
-          let error_high = error_high / 2
-        end
-        let last_end = -1
-      end
-    else
-      if (have_high = 0) | (amp < amp_high)
-        let amp_high = amp
-        let error_high = error_now
-        let have_high = 1
-        if last_end > 0
-          let error_low = error_low / 2
-        end
-        let last_end = 1
-      end
-    end
-    if (have_low > 0) & (have_high > 0)
-      if (next_amp <= amp_low) | (next_amp >= amp_high)
-        let fraction = error_low / (error_low - error_high)
-        let next_amp = amp_low * exp(fraction * ln(amp_high / amp_low))
-      end
-    end
     let vguess = vtry + (next_amp - amp) * vout_slope
     let amp = next_amp
   end
