@@ -314,6 +314,15 @@ class Decode(BenchTest):
         self.assertEqual(figures["decode_errors"], 1, run.tail())
         self.assertEqual(self.wrong_gates(run), ["G1"])
 
+    def test_previous_network_fails_beyond_the_rails(self):
+        # Its off switch NMOS of G3 is gated at VSS, so with RFN at -0.7 V in ALL-D
+        # (point 7 of benches/lib/rail_points.ctl) it pulls G3 towards RFN
+        run = self.decode(KIT_MODELS + "\n.include $ROOT/tests/cases/modenet_rf_enabled.spice", kit=True)
+        figures = self.assertFigures(run, "decode_errors")
+        self.assertEqual(figures["decode_errors"], 4, run.tail())
+        self.assertRegex(run.log, r"decode: G3 wrong at point 7 beyond the rails, mode 3")
+        self.assertNotRegex(run.log, r"wrong in mode", "the previous network decodes right inside the rails")
+
     def test_half_level_in_a_mode(self):
         run = self.decode(IDEAL_MODENET, modes={"mode_dn": "0 0 0.5 1", "mode_dp": "0 1 0 1"})
         self.assertNoFigure(run, "decode_errors", "i_mode_ua")
