@@ -64,14 +64,28 @@ struct TransGateEntry {
 #[serde(deny_unknown_fields)]
 struct ModeNetEntry {
     name: String,
+    high_select_rail: MosEntry,
+    high_select_input: MosEntry,
+    high_keeper: MosEntry,
+    low_select_rail: MosEntry,
+    low_select_input: MosEntry,
+    low_keeper: MosEntry,
+    inverter_pmos: MosEntry,
+    inverter_nmos: MosEntry,
+    shifter_pullup: MosEntry,
+    shifter_set: MosEntry,
+    shifter_reset: MosEntry,
+    shifter_native: MosEntry,
+    nmos_enable: MosEntry,
+    pmos_enable: MosEntry,
+    enable_clamp: MosEntry,
+    clear: MosEntry,
+    clear_pullup: MosEntry,
+    clear_pulldown: MosEntry,
     nmos_switch: TransGateEntry,
     nmos_diode: TransGateEntry,
     pmos_switch: TransGateEntry,
     pmos_diode: MosEntry,
-    enable: MosEntry,
-    clear: MosEntry,
-    inverter_pmos: MosEntry,
-    inverter_nmos: MosEntry,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -220,14 +234,28 @@ fn mode_network(entry: &ModeNetEntry) -> Result<ModeNet> {
     };
     let network = ModeNet {
         name: entry.name.clone(),
+        high_select_rail: mos("modenet.high_select_rail", &entry.high_select_rail)?,
+        high_select_input: mos("modenet.high_select_input", &entry.high_select_input)?,
+        high_keeper: mos("modenet.high_keeper", &entry.high_keeper)?,
+        low_select_rail: mos("modenet.low_select_rail", &entry.low_select_rail)?,
+        low_select_input: mos("modenet.low_select_input", &entry.low_select_input)?,
+        low_keeper: mos("modenet.low_keeper", &entry.low_keeper)?,
+        inverter_pmos: mos("modenet.inverter_pmos", &entry.inverter_pmos)?,
+        inverter_nmos: mos("modenet.inverter_nmos", &entry.inverter_nmos)?,
+        shifter_pullup: mos("modenet.shifter_pullup", &entry.shifter_pullup)?,
+        shifter_set: mos("modenet.shifter_set", &entry.shifter_set)?,
+        shifter_reset: mos("modenet.shifter_reset", &entry.shifter_reset)?,
+        shifter_native: mos("modenet.shifter_native", &entry.shifter_native)?,
+        nmos_enable: mos("modenet.nmos_enable", &entry.nmos_enable)?,
+        pmos_enable: mos("modenet.pmos_enable", &entry.pmos_enable)?,
+        enable_clamp: mos("modenet.enable_clamp", &entry.enable_clamp)?,
+        clear: mos("modenet.clear", &entry.clear)?,
+        clear_pullup: mos("modenet.clear_pullup", &entry.clear_pullup)?,
+        clear_pulldown: mos("modenet.clear_pulldown", &entry.clear_pulldown)?,
         nmos_switch: gate("nmos_switch", &entry.nmos_switch)?,
         nmos_diode: gate("nmos_diode", &entry.nmos_diode)?,
         pmos_switch: gate("pmos_switch", &entry.pmos_switch)?,
         pmos_diode: mos("modenet.pmos_diode", &entry.pmos_diode)?,
-        enable: mos("modenet.enable", &entry.enable)?,
-        clear: mos("modenet.clear", &entry.clear)?,
-        inverter_pmos: mos("modenet.inverter_pmos", &entry.inverter_pmos)?,
-        inverter_nmos: mos("modenet.inverter_nmos", &entry.inverter_nmos)?,
     };
     network.check()?;
     Ok(network)
@@ -235,10 +263,11 @@ fn mode_network(entry: &ModeNetEntry) -> Result<ModeNet> {
 
 fn mos(key: &str, entry: &MosEntry) -> Result<Mos> {
     let (min_length, min_width) = entry.model.minimum_nm();
+    let (max_length, max_width) = entry.model.maximum_nm();
     Ok(Mos {
         model: entry.model,
-        width_nm: nanometres(&format!("{key}.width_um"), entry.width_um, min_width, kit::BIN_MAX_WIDTH_NM)?,
-        length_nm: nanometres(&format!("{key}.length_um"), entry.length_um, min_length, kit::BIN_MAX_LENGTH_NM)?,
+        width_nm: nanometres(&format!("{key}.width_um"), entry.width_um, min_width, max_width)?,
+        length_nm: nanometres(&format!("{key}.length_um"), entry.length_um, min_length, max_length)?,
     })
 }
 
@@ -346,14 +375,28 @@ finger_width_um = 20
 fingers = 15
 [modenet]
 name = "modenet"
-nmos_switch = { nmos = { model = "nfet_01v8", width_um = 8, length_um = 0.15 }, pmos = { model = "pfet_01v8_lvt", width_um = 16, length_um = 0.5 } }
-nmos_diode = { nmos = { model = "nfet_01v8", width_um = 8, length_um = 0.15 }, pmos = { model = "pfet_01v8", width_um = 4, length_um = 0.15 } }
-pmos_switch = { nmos = { model = "nfet_01v8", width_um = 16, length_um = 0.15 }, pmos = { model = "pfet_01v8", width_um = 32, length_um = 0.15 } }
-pmos_diode = { model = "pfet_01v8", width_um = 16, length_um = 0.15 }
-enable = { model = "pfet_01v8_lvt", width_um = 2, length_um = 0.35 }
-clear = { model = "nfet_01v8", width_um = 0.42, length_um = 0.15 }
+high_select_rail = { model = "pfet_01v8_lvt", width_um = 8, length_um = 0.35 }
+high_select_input = { model = "pfet_01v8_lvt", width_um = 24, length_um = 0.5 }
+high_keeper = { model = "pfet_01v8_lvt", width_um = 0.42, length_um = 0.5 }
+low_select_rail = { model = "nfet_01v8_lvt", width_um = 1, length_um = 0.15 }
+low_select_input = { model = "nfet_01v8_lvt", width_um = 4, length_um = 0.15 }
+low_keeper = { model = "nfet_01v8_lvt", width_um = 0.42, length_um = 4 }
 inverter_pmos = { model = "pfet_01v8", width_um = 0.84, length_um = 0.15 }
 inverter_nmos = { model = "nfet_01v8", width_um = 0.42, length_um = 0.15 }
+shifter_pullup = { model = "pfet_01v8_lvt", width_um = 0.42, length_um = 1 }
+shifter_set = { model = "nfet_01v8_lvt", width_um = 1, length_um = 0.15 }
+shifter_reset = { model = "nfet_01v8_lvt", width_um = 4, length_um = 0.15 }
+shifter_native = { model = "nfet_03v3_nvt", width_um = 8, length_um = 0.5 }
+nmos_enable = { model = "pfet_01v8_lvt", width_um = 2, length_um = 0.5 }
+pmos_enable = { model = "pfet_01v8_lvt", width_um = 4, length_um = 0.35 }
+enable_clamp = { model = "nfet_01v8_lvt", width_um = 1, length_um = 0.15 }
+clear = { model = "nfet_01v8_lvt", width_um = 1, length_um = 0.15 }
+clear_pullup = { model = "pfet_01v8_lvt", width_um = 2, length_um = 0.35 }
+clear_pulldown = { model = "nfet_01v8_lvt", width_um = 0.42, length_um = 1 }
+nmos_switch = { nmos = { model = "nfet_01v8_lvt", width_um = 8, length_um = 0.15 }, pmos = { model = "pfet_01v8_lvt", width_um = 46, length_um = 0.35 } }
+nmos_diode = { nmos = { model = "nfet_01v8_lvt", width_um = 8, length_um = 0.15 }, pmos = { model = "pfet_01v8", width_um = 2, length_um = 0.15 } }
+pmos_switch = { nmos = { model = "nfet_01v8_lvt", width_um = 16, length_um = 0.15 }, pmos = { model = "pfet_01v8_lvt", width_um = 44, length_um = 0.5 } }
+pmos_diode = { model = "pfet_01v8_lvt", width_um = 32, length_um = 0.5 }
 "#;
 
     fn parse(text: &str) -> Result<Design> {
@@ -379,16 +422,17 @@ inverter_nmos = { model = "nfet_01v8", width_um = 0.42, length_um = 0.15 }
         fails_naming(&GOOD.replace("load_ohm = 1000", "load_ohm = -1000"), "target.load_ohm");
         fails_naming(&GOOD.replace("frequency_mhz = 13.56", "frequency_mhz = 0"), "target.frequency_mhz");
         fails_naming(&GOOD.replace("length_um = 0.35\nfinger_width_um = 20\nfingers = 5", "length_um = 0.30\nfinger_width_um = 20\nfingers = 5"), "nmos");
-        fails_naming(&GOOD.replace("\"nfet_01v8_lvt\"", "\"nokit_nfet\""), "nmos.device");
+        fails_naming(&GOOD.replace("device = \"nfet_01v8_lvt\"", "device = \"nokit_nfet\""), "nmos.device");
         fails_naming(&GOOD.replace("fingers = 15", "fingers = 28"), "max_power_fingers");
         fails_naming(&GOOD.replace("finger_width_um = 20\nfingers = 5", "finger_width_um = 9.99\nfingers = 5"), "nmos");
         fails_naming(&GOOD.replace("length_um = 0.35\nfinger_width_um = 20\nfingers = 15", "length_um = 0.3502\nfinger_width_um = 20\nfingers = 15"), "pmos.length_um");
         assert!(parse(&GOOD.replace("[pmos]", "[pmos]\nspare = 1")).is_err());
         assert!(parse("block = ").is_err());
         assert!(parse(&GOOD.replace("max_power_fingers = 64\n", "")).is_err());
-        fails_naming(&GOOD.replace("enable = { model = \"pfet_01v8_lvt\", width_um = 2, length_um = 0.35 }", "enable = { model = \"pfet_01v8_lvt\", width_um = 2, length_um = 0.15 }"), "modenet.enable");
-        fails_naming(&GOOD.replace("clear = { model = \"nfet_01v8\"", "clear = { model = \"pfet_01v8\""), "modenet.clear");
-        assert!(parse(&GOOD.replace("clear = { model = \"nfet_01v8\"", "clear = { model = \"nokit_nfet\"")).is_err());
+        fails_naming(&GOOD.replace("pmos_enable = { model = \"pfet_01v8_lvt\", width_um = 4, length_um = 0.35 }", "pmos_enable = { model = \"pfet_01v8_lvt\", width_um = 4, length_um = 0.15 }"), "modenet.pmos_enable");
+        fails_naming(&GOOD.replace("\nclear = { model = \"nfet_01v8_lvt\"", "\nclear = { model = \"pfet_01v8_lvt\""), "modenet.clear");
+        assert!(parse(&GOOD.replace("\nclear = { model = \"nfet_01v8_lvt\"", "\nclear = { model = \"nokit_nfet\"")).is_err());
+        fails_naming(&GOOD.replace("model = \"nfet_03v3_nvt\", width_um = 8, length_um = 0.5", "model = \"nfet_03v3_nvt\", width_um = 8, length_um = 1"), "modenet.shifter_native.length_um");
     }
 
     #[test]

@@ -1,11 +1,11 @@
 //! ModeNet, the network that ties each power gate to its switch input or its diode node.
 //!
-//! Every switch path is a transmission gate whose PMOS is gated by the pair's mode
-//! pin and whose NMOS is gated by an enable node. An enable node follows one RF input
-//! through a PMOS while the mode pin is low and is cleared to VSS while it is high,
-//! so the switch paths work from the RF drive alone before VOUT is up. The NMOS diode
-//! paths use the other enable node for their PMOS, which keeps them off at start-up,
-//! and the PMOS diode paths are gated by DP inverted from VOUT.
+//! Every switch and NMOS diode path is a transmission gate. The RF inputs swing a
+//! diode drop past both rails in the diode modes, so each off PMOS takes its gate and
+//! well from a local selector VH = max(VOUT, RFx) through a level shifter, and each
+//! off NMOS takes its gate from VL = min(VSS, RFx). At start-up, with no supply, a
+//! native device passes each mode pin's low level to the shifter outputs, and the
+//! switch NMOS follow the RF drive through their enables.
 
 use anyhow::Result;
 
@@ -15,6 +15,40 @@ use crate::spice::Subckt;
 #[derive(Clone, Debug, PartialEq)]
 pub struct ModeNet {
     pub name: String,
+    /// PMOS that ties a high selector to VOUT while its input is below VOUT
+    pub high_select_rail: Mos,
+    /// PMOS that ties a high selector to its input while the input is above VOUT
+    pub high_select_input: Mos,
+    /// Weak PMOS from VOUT that holds a high selector when both of the above are off
+    pub high_keeper: Mos,
+    /// NMOS that ties a low selector to VSS while its input is above VSS
+    pub low_select_rail: Mos,
+    /// NMOS that ties a low selector to its input while the input is below VSS
+    pub low_select_input: Mos,
+    /// Weak NMOS to VSS that holds a low selector when both of the above are off
+    pub low_keeper: Mos,
+    pub inverter_pmos: Mos,
+    pub inverter_nmos: Mos,
+    /// Cross-coupled PMOS of a level shifter, from its high selector
+    pub shifter_pullup: Mos,
+    /// NMOS that pulls a shifter's inverted output low while its pin is high
+    pub shifter_set: Mos,
+    /// NMOS that pulls a shifter's output low from the inverted pin
+    pub shifter_reset: Mos,
+    /// Native NMOS that passes the pin's low level to a shifter's output with no supply
+    pub shifter_native: Mos,
+    /// PMOS that passes the partner gate to a switch NMOS gate of G1 or G2
+    pub nmos_enable: Mos,
+    /// Each of the two PMOS in series that pass an RF input to a switch NMOS gate of G3 or G4
+    pub pmos_enable: Mos,
+    /// NMOS that holds the middle of a split enable at VSS while its pin is high
+    pub enable_clamp: Mos,
+    /// NMOS that clears a switch NMOS gate to its low selector
+    pub clear: Mos,
+    /// PMOS that passes the mode pin to a clear's gate
+    pub clear_pullup: Mos,
+    /// Long NMOS that holds a clear's gate at its low selector while the enable is on
+    pub clear_pulldown: Mos,
     /// Switch paths of G1 and G2
     pub nmos_switch: TransGate,
     /// Diode paths of G1 and G2 to VSS
@@ -23,32 +57,36 @@ pub struct ModeNet {
     pub pmos_switch: TransGate,
     /// Diode paths of G3 and G4 to VOUT
     pub pmos_diode: Mos,
-    /// PMOS that passes an RF input to an enable node
-    pub enable: Mos,
-    /// NMOS that holds an enable node at VSS
-    pub clear: Mos,
-    pub inverter_pmos: Mos,
-    pub inverter_nmos: Mos,
 }
 
-/// One power gate: its switch input, the enable node of its switch NMOS, its mode pin.
+/// One power gate and the nets that its paths use.
 struct Gate {
     index: u32,
     net: &'static str,
     switch_input: &'static str,
-    enable: &'static str,
+    /// Selectors of the switch input
+    high: &'static str,
+    low: &'static str,
+    /// Shifter outputs of the gate's mode pin into `high`, and the pin itself
+    shifted: &'static str,
+    shifted_inverse: &'static str,
     pin: &'static str,
 }
 
 const GATES: [Gate; 4] = [
-    Gate { index: 1, net: "G1", switch_input: "RFN", enable: "NG1", pin: "DN" },
-    Gate { index: 2, net: "G2", switch_input: "RFP", enable: "NG2", pin: "DN" },
-    Gate { index: 3, net: "G3", switch_input: "RFN", enable: "NG3", pin: "DP" },
-    Gate { index: 4, net: "G4", switch_input: "RFP", enable: "NG4", pin: "DP" },
+    Gate { index: 1, net: "G1", switch_input: "RFN", high: "VHN", low: "VLN", shifted: "DNHN", shifted_inverse: "DNHNB", pin: "DN" },
+    Gate { index: 2, net: "G2", switch_input: "RFP", high: "VHP", low: "VLP", shifted: "DNHP", shifted_inverse: "DNHPB", pin: "DN" },
+    Gate { index: 3, net: "G3", switch_input: "RFN", high: "VHN", low: "VLN", shifted: "DPHN", shifted_inverse: "DPHNB", pin: "DP" },
+    Gate { index: 4, net: "G4", switch_input: "RFP", high: "VHP", low: "VLP", shifted: "DPHP", shifted_inverse: "DPHPB", pin: "DP" },
 ];
 
-/// Enable nodes: the node, the RF input it follows, the mode pin that clears it.
-const ENABLES: [(&str, &str, &str); 4] = [("NG1", "RFP", "DN"), ("NG2", "RFN", "DN"), ("NG3", "RFP", "DP"), ("NG4", "RFN", "DP")];
+/// Level shifters: output, inverted output, pin, inverted pin, high selector.
+const SHIFTERS: [(&str, &str, &str, &str, &str); 4] = [
+    ("DNHN", "DNHNB", "DN", "DNB", "VHN"),
+    ("DNHP", "DNHPB", "DN", "DNB", "VHP"),
+    ("DPHN", "DPHNB", "DP", "DPB", "VHN"),
+    ("DPHP", "DPHPB", "DP", "DPB", "VHP"),
+];
 
 impl ModeNet {
     pub fn ports(&self) -> Vec<&'static str> {
@@ -60,16 +98,33 @@ impl ModeNet {
         self.nmos_diode.check("modenet.nmos_diode")?;
         self.pmos_switch.check("modenet.pmos_switch")?;
         for (role, device, pmos) in [
-            ("modenet.pmos_diode", &self.pmos_diode, true),
-            ("modenet.enable", &self.enable, true),
-            ("modenet.clear", &self.clear, false),
+            ("modenet.high_select_rail", &self.high_select_rail, true),
+            ("modenet.high_select_input", &self.high_select_input, true),
+            ("modenet.high_keeper", &self.high_keeper, true),
+            ("modenet.low_select_rail", &self.low_select_rail, false),
+            ("modenet.low_select_input", &self.low_select_input, false),
+            ("modenet.low_keeper", &self.low_keeper, false),
             ("modenet.inverter_pmos", &self.inverter_pmos, true),
             ("modenet.inverter_nmos", &self.inverter_nmos, false),
+            ("modenet.shifter_pullup", &self.shifter_pullup, true),
+            ("modenet.shifter_set", &self.shifter_set, false),
+            ("modenet.shifter_reset", &self.shifter_reset, false),
+            ("modenet.shifter_native", &self.shifter_native, false),
+            ("modenet.nmos_enable", &self.nmos_enable, true),
+            ("modenet.pmos_enable", &self.pmos_enable, true),
+            ("modenet.enable_clamp", &self.enable_clamp, false),
+            ("modenet.clear", &self.clear, false),
+            ("modenet.clear_pullup", &self.clear_pullup, true),
+            ("modenet.clear_pulldown", &self.clear_pulldown, false),
+            ("modenet.pmos_diode", &self.pmos_diode, true),
         ] {
             if device.model.is_pmos() != pmos {
                 anyhow::bail!("{role} must be {}", if pmos { "a PMOS" } else { "an NMOS" });
             }
             device.check(role)?;
+        }
+        if self.shifter_native.model != crate::cell::mos::Model::Nfet03v3Nvt {
+            anyhow::bail!("modenet.shifter_native must be the native nfet_03v3_nvt, which conducts with its gate at its source");
         }
         Ok(())
     }
@@ -77,30 +132,76 @@ impl ModeNet {
     pub fn schematic(&self) -> Subckt {
         let mut subckt = Subckt::new(&self.name, &self.ports());
 
-        // Enable nodes
-        for (index, (node, input, pin)) in ENABLES.iter().enumerate() {
-            self.enable.place(&mut subckt, &format!("XE{}", index + 1), node, pin, input);
-            self.clear.place(&mut subckt, &format!("XC{}", index + 1), node, pin, "VSS");
+        // Selectors and keepers
+        for (side, input) in [("P", "RFP"), ("N", "RFN")] {
+            let high = format!("VH{side}");
+            let low = format!("VL{side}");
+            self.high_select_rail.place_in(&mut subckt, &format!("XH{side}1"), &high, input, "VOUT", &high);
+            self.high_select_input.place_in(&mut subckt, &format!("XH{side}2"), &high, "VOUT", input, &high);
+            self.high_keeper.place_in(&mut subckt, &format!("XKH{side}"), &high, "VSS", "VOUT", &high);
+            self.low_select_rail.place_in(&mut subckt, &format!("XL{side}1"), &low, input, "VSS", "VSS");
+            self.low_select_input.place_in(&mut subckt, &format!("XL{side}2"), &low, "VSS", input, "VSS");
+            self.low_keeper.place_in(&mut subckt, &format!("XKL{side}"), &low, "VOUT", "VSS", "VSS");
         }
 
-        // DP inverted, powered from VOUT
+        // Mode pin inverters, powered from VOUT
+        self.inverter_pmos.place(&mut subckt, "XINP", "DNB", "DN", "VOUT");
+        self.inverter_nmos.place(&mut subckt, "XINN", "DNB", "DN", "VSS");
         self.inverter_pmos.place(&mut subckt, "XIP", "DPB", "DP", "VOUT");
         self.inverter_nmos.place(&mut subckt, "XIN", "DPB", "DP", "VSS");
 
-        // Switch and diode paths of each gate
+        // Level shifters into the high selectors
+        for (index, (output, inverse, pin, pin_inverse, high)) in SHIFTERS.iter().enumerate() {
+            let number = index + 1;
+            self.shifter_pullup.place_in(&mut subckt, &format!("XUA{number}"), output, inverse, high, high);
+            self.shifter_pullup.place_in(&mut subckt, &format!("XUB{number}"), inverse, output, high, high);
+            self.shifter_set.place_in(&mut subckt, &format!("XCB{number}"), inverse, pin, "VSS", "VSS");
+            self.shifter_reset.place_in(&mut subckt, &format!("XCA{number}"), output, pin_inverse, "VSS", "VSS");
+            self.shifter_native.place_in(&mut subckt, &format!("XZ{number}"), output, "VSS", pin, "VSS");
+        }
+
+        // Switch NMOS gates: an enable, a clear to the low selector and the clear's gate
         for gate in &GATES {
-            let switch = format!("XS{}", gate.index);
-            let diode = format!("XD{}", gate.index);
-            match gate.index {
+            let number = gate.index;
+            let enable = format!("NG{number}");
+            let clear_gate = format!("NC{number}");
+            match number {
                 1 | 2 => {
-                    // The diode PMOS takes the enable node that follows the gate's own switch input
-                    let own_input_enable = if gate.index == 1 { "NG2" } else { "NG1" };
-                    self.nmos_switch.place(&mut subckt, &switch, gate.net, gate.switch_input, gate.enable, gate.pin);
-                    self.nmos_diode.place(&mut subckt, &diode, gate.net, "VSS", gate.pin, own_input_enable);
+                    // The partner gate follows the opposite input while DN is low and sits
+                    // at VSS while it is high, so this enable never spans both inputs
+                    let (partner, partner_high) = if number == 1 { ("G2", "VHP") } else { ("G1", "VHN") };
+                    self.nmos_enable.place_in(&mut subckt, &format!("XE{number}"), &enable, gate.pin, partner, partner_high);
                 }
                 _ => {
-                    self.pmos_switch.place(&mut subckt, &switch, gate.net, gate.switch_input, gate.enable, gate.pin);
-                    self.pmos_diode.place(&mut subckt, &format!("{diode}P"), gate.net, "DPB", "VOUT");
+                    // G3 and G4 follow their input late, so these enables take the opposite
+                    // RF input itself, through two devices whose middle is held at VSS while
+                    // the pin is high
+                    let (input, input_high, input_shifted) = if number == 3 { ("RFP", "VHP", "DPHP") } else { ("RFN", "VHN", "DPHN") };
+                    let middle = format!("QE{number}");
+                    self.pmos_enable.place_in(&mut subckt, &format!("XE{number}A"), &middle, input_shifted, input, input_high);
+                    self.pmos_enable.place_in(&mut subckt, &format!("XE{number}B"), &enable, gate.pin, &middle, input_high);
+                    self.enable_clamp.place_in(&mut subckt, &format!("XQ{number}"), &middle, gate.pin, "VSS", "VSS");
+                }
+            }
+            self.clear.place_in(&mut subckt, &format!("XC{number}"), &enable, &clear_gate, gate.low, "VSS");
+            self.clear_pullup.place_in(&mut subckt, &format!("XNU{number}"), &clear_gate, "VSS", gate.pin, "VOUT");
+            self.clear_pulldown.place_in(&mut subckt, &format!("XND{number}"), &clear_gate, &enable, gate.low, "VSS");
+        }
+
+        // Switch and diode paths of each gate
+        for gate in &GATES {
+            let number = gate.index;
+            let enable = format!("NG{number}");
+            let switch = format!("XS{number}");
+            match number {
+                1 | 2 => {
+                    let clear_gate = format!("NC{number}");
+                    self.nmos_switch.place(&mut subckt, &switch, gate.net, gate.switch_input, &enable, gate.shifted, gate.high);
+                    self.nmos_diode.place(&mut subckt, &format!("XD{number}"), gate.net, "VSS", &clear_gate, gate.shifted_inverse, gate.high);
+                }
+                _ => {
+                    self.pmos_switch.place(&mut subckt, &switch, gate.net, gate.switch_input, &enable, gate.shifted, gate.high);
+                    self.pmos_diode.place_in(&mut subckt, &format!("XD{number}P"), gate.net, gate.shifted_inverse, "VOUT", gate.high);
                 }
             }
         }
@@ -118,40 +219,101 @@ pub mod tests {
     }
 
     pub fn sample() -> ModeNet {
-        let gate = |nmos_width, pmos_width| TransGate {
-            nmos: mos(Model::Nfet01v8, nmos_width, 150),
-            pmos: mos(Model::Pfet01v8, pmos_width, 150),
-        };
+        let lvt_n = |width, length| mos(Model::Nfet01v8Lvt, width, length);
+        let lvt_p = |width, length| mos(Model::Pfet01v8Lvt, width, length);
         ModeNet {
             name: "modenet".to_string(),
-            nmos_switch: TransGate { nmos: mos(Model::Nfet01v8, 8000, 150), pmos: mos(Model::Pfet01v8Lvt, 16000, 500) },
-            nmos_diode: gate(8000, 4000),
-            pmos_switch: gate(16000, 32000),
-            pmos_diode: mos(Model::Pfet01v8, 16000, 150),
-            enable: mos(Model::Pfet01v8Lvt, 2000, 350),
-            clear: mos(Model::Nfet01v8, 420, 150),
+            high_select_rail: lvt_p(8000, 350),
+            high_select_input: lvt_p(24000, 500),
+            high_keeper: lvt_p(420, 500),
+            low_select_rail: lvt_n(1000, 150),
+            low_select_input: lvt_n(4000, 150),
+            low_keeper: lvt_n(420, 4000),
             inverter_pmos: mos(Model::Pfet01v8, 840, 150),
             inverter_nmos: mos(Model::Nfet01v8, 420, 150),
+            shifter_pullup: lvt_p(420, 1000),
+            shifter_set: lvt_n(1000, 150),
+            shifter_reset: lvt_n(4000, 150),
+            shifter_native: mos(Model::Nfet03v3Nvt, 8000, 500),
+            nmos_enable: lvt_p(2000, 500),
+            pmos_enable: lvt_p(4000, 350),
+            enable_clamp: lvt_n(1000, 150),
+            clear: lvt_n(1000, 150),
+            clear_pullup: lvt_p(2000, 350),
+            clear_pulldown: lvt_n(420, 1000),
+            nmos_switch: TransGate { nmos: lvt_n(8000, 150), pmos: lvt_p(46000, 350) },
+            nmos_diode: TransGate { nmos: lvt_n(8000, 150), pmos: mos(Model::Pfet01v8, 2000, 150) },
+            pmos_switch: TransGate { nmos: lvt_n(16000, 150), pmos: lvt_p(44000, 500) },
+            pmos_diode: lvt_p(32000, 500),
         }
+    }
+
+    fn line<'a>(text: &'a str, name: &str) -> &'a str {
+        text.lines().find(|line| line.starts_with(&format!("{name} "))).unwrap_or_else(|| panic!("no {name} in\n{text}"))
+    }
+
+    /// Drain, gate, source and bulk of a device.
+    fn nets<'a>(text: &'a str, name: &str) -> Vec<&'a str> {
+        line(text, name).split_whitespace().skip(1).take(4).collect()
     }
 
     #[test]
     fn gates_follow_the_mode_table() {
         let text = sample().schematic().to_spice();
         // G1 switches to RFN and is a diode to VSS; G3 switches to RFN and is a diode to VOUT
-        assert!(text.contains("XS1N G1 NG1 RFN VSS"), "{text}");
-        assert!(text.contains("XS1P G1 DN RFN VOUT"));
-        assert!(text.contains("XD1N G1 DN VSS VSS"));
-        assert!(text.contains("XD1P G1 NG2 VSS VOUT"));
-        assert!(text.contains("XS2N G2 NG2 RFP VSS"));
-        assert!(text.contains("XD2P G2 NG1 VSS VOUT"));
-        assert!(text.contains("XS3N G3 NG3 RFN VSS"));
-        assert!(text.contains("XS3P G3 DP RFN VOUT"));
-        assert!(text.contains("XD3P G3 DPB VOUT VOUT"));
-        assert!(text.contains("XS4P G4 DP RFP VOUT"));
-        assert!(text.contains("XE1 NG1 DN RFP VOUT"));
-        assert!(text.contains("XC4 NG4 DP VSS VSS"));
-        assert_eq!(text.matches("\nX").count(), 24);
+        assert_eq!(nets(&text, "XS1N"), ["G1", "NG1", "RFN", "VSS"]);
+        assert_eq!(nets(&text, "XS1P"), ["G1", "DNHN", "RFN", "VHN"]);
+        assert_eq!(nets(&text, "XD1N"), ["G1", "NC1", "VSS", "VSS"]);
+        assert_eq!(nets(&text, "XD1P"), ["G1", "DNHNB", "VSS", "VHN"]);
+        assert_eq!(nets(&text, "XS2P"), ["G2", "DNHP", "RFP", "VHP"]);
+        assert_eq!(nets(&text, "XS3N"), ["G3", "NG3", "RFN", "VSS"]);
+        assert_eq!(nets(&text, "XS3P"), ["G3", "DPHN", "RFN", "VHN"]);
+        assert_eq!(nets(&text, "XD3P"), ["G3", "DPHNB", "VOUT", "VHN"]);
+        assert_eq!(nets(&text, "XS4P"), ["G4", "DPHP", "RFP", "VHP"]);
+        assert_eq!(nets(&text, "XD4P"), ["G4", "DPHPB", "VOUT", "VHP"]);
+        assert_eq!(text.matches("\nX").count(), 70);
+    }
+
+    #[test]
+    fn selectors_and_shifters() {
+        let text = sample().schematic().to_spice();
+        assert_eq!(nets(&text, "XHP1"), ["VHP", "RFP", "VOUT", "VHP"]);
+        assert_eq!(nets(&text, "XHP2"), ["VHP", "VOUT", "RFP", "VHP"]);
+        assert_eq!(nets(&text, "XKHN"), ["VHN", "VSS", "VOUT", "VHN"]);
+        assert_eq!(nets(&text, "XLN2"), ["VLN", "VSS", "RFN", "VSS"]);
+        assert_eq!(nets(&text, "XKLP"), ["VLP", "VOUT", "VSS", "VSS"]);
+        assert_eq!(nets(&text, "XUA3"), ["DPHN", "DPHNB", "VHN", "VHN"]);
+        assert_eq!(nets(&text, "XCB3"), ["DPHNB", "DP", "VSS", "VSS"]);
+        assert_eq!(nets(&text, "XCA3"), ["DPHN", "DPB", "VSS", "VSS"]);
+        assert_eq!(nets(&text, "XZ3"), ["DPHN", "VSS", "DP", "VSS"]);
+        assert!(line(&text, "XZ3").contains("sky130_fd_pr__nfet_03v3_nvt L=0.5 W=8 "));
+    }
+
+    #[test]
+    fn enables_and_clears() {
+        let text = sample().schematic().to_spice();
+        // Each clear and its gate sit on the low selector of the switch NMOS's own input
+        assert_eq!(nets(&text, "XE1"), ["NG1", "DN", "G2", "VHP"]);
+        assert_eq!(nets(&text, "XC1"), ["NG1", "NC1", "VLN", "VSS"]);
+        assert_eq!(nets(&text, "XNU1"), ["NC1", "VSS", "DN", "VOUT"]);
+        assert_eq!(nets(&text, "XND1"), ["NC1", "NG1", "VLN", "VSS"]);
+        assert_eq!(nets(&text, "XE2"), ["NG2", "DN", "G1", "VHN"]);
+        assert_eq!(nets(&text, "XC2"), ["NG2", "NC2", "VLP", "VSS"]);
+        assert_eq!(nets(&text, "XE3A"), ["QE3", "DPHP", "RFP", "VHP"]);
+        assert_eq!(nets(&text, "XE3B"), ["NG3", "DP", "QE3", "VHP"]);
+        assert_eq!(nets(&text, "XQ3"), ["QE3", "DP", "VSS", "VSS"]);
+        assert_eq!(nets(&text, "XC3"), ["NG3", "NC3", "VLN", "VSS"]);
+        assert_eq!(nets(&text, "XE4A"), ["QE4", "DPHN", "RFN", "VHN"]);
+        assert_eq!(nets(&text, "XND4"), ["NC4", "NG4", "VLP", "VSS"]);
+    }
+
+    #[test]
+    fn every_device_has_its_diffusion() {
+        let text = sample().schematic().to_spice();
+        for device in text.lines().filter(|line| line.starts_with('X')) {
+            assert!(device.contains(" ad=") && device.contains(" ps="), "{device}");
+        }
+        assert!(line(&text, "XS1N").ends_with("L=0.15 W=8 ad=2.28 as=2.28 pd=16.57 ps=16.57"));
     }
 
     #[test]
@@ -161,7 +323,10 @@ pub mod tests {
         network.clear = mos(Model::Pfet01v8, 420, 150);
         assert!(network.check().is_err());
         let mut network = sample();
-        network.enable.length_nm = 150;
+        network.pmos_enable.length_nm = 150;
+        assert!(network.check().is_err());
+        let mut network = sample();
+        network.shifter_native = mos(Model::Nfet01v8Lvt, 8000, 500);
         assert!(network.check().is_err());
     }
 }

@@ -161,18 +161,18 @@ mod tests {
     #[test]
     fn probes_cover_every_transistor() {
         let probes = block().probes();
-        // 2 + 2 NMOS fingers, 3 + 3 PMOS fingers, 24 mode-network devices
-        assert_eq!(probes.len(), 34);
+        // 2 + 2 NMOS fingers, 3 + 3 PMOS fingers, 70 mode-network devices
+        assert_eq!(probes.len(), 80);
         let first = &probes[0];
         assert_eq!((first.device.as_str(), first.drain.as_str(), first.gate.as_str(), first.source.as_str()), ("XM1.XF1", "RFP", "G1", "VSS"));
-        let enable = probes.iter().find(|probe| probe.device == "XMN.XE1").unwrap();
+        let enable = probes.iter().find(|probe| probe.device == "XMN.XE2").unwrap();
         let text = block().probe_control(&[]);
         assert!(text.contains("v(xdut.g1)-v(rfp)"), "{text}");
         assert!(text.contains(" v(xdut.g1) "), "{text}");
-        assert!(text.contains("v(dn)-v(xdut.xmn.ng1)"), "{text}");
+        assert!(text.contains("v(dn)-v(xdut.xmn.ng2)"), "{text}");
         assert!(!text.contains("v(vss)"), "{text}");
         // Fingers on the same nets give one pair, not one a finger
         assert_eq!(text.matches(" v(xdut.g1)-v(rfp) ").count(), 1, "{text}");
-        assert_eq!((enable.drain.as_str(), enable.gate.as_str(), enable.source.as_str()), ("XMN.NG1", "DN", "RFP"));
+        assert_eq!((enable.drain.as_str(), enable.gate.as_str(), enable.source.as_str()), ("XMN.NG2", "DN", "G1"));
     }
 }
