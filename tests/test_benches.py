@@ -307,8 +307,8 @@ class Decode(BenchTest):
         # sits on VSS as the mode table says and on RFN as well, which must count
         with open(os.path.join(ROOT, "cells", "modenet.spice")) as cell:
             text = cell.read()
-        stuck = re.sub(r"^(XS1P G1) DN ", r"\1 VSS ", text, count=1, flags=re.MULTILINE)
-        self.assertNotEqual(stuck, text, "cells/modenet.spice has no XS1P G1 DN")
+        stuck = re.sub(r"^(XS1P G1) DNHN ", r"\1 VSS ", text, count=1, flags=re.MULTILINE)
+        self.assertNotEqual(stuck, text, "cells/modenet.spice has no XS1P G1 DNHN")
         run = self.decode(KIT_MODELS + "\n" + stuck, kit=True)
         figures = self.assertFigures(run, "decode_errors")
         self.assertEqual(figures["decode_errors"], 1, run.tail())
@@ -322,6 +322,20 @@ class Decode(BenchTest):
         self.assertEqual(figures["decode_errors"], 4, run.tail())
         self.assertRegex(run.log, r"decode: G3 wrong at point 7 beyond the rails, mode 3")
         self.assertNotRegex(run.log, r"wrong in mode", "the previous network decodes right inside the rails")
+
+    def test_switch_pmos_gated_at_vout(self):
+        # The cell with one change: the switch PMOS of G3 is gated by DP, so while off
+        # it sits at VOUT and conducts once RFN is a threshold above it
+        cell = topology(os.path.join(ROOT, "cells", "modenet.spice"))
+        copy = topology(os.path.join(CASES, "modenet_switch_pmos_at_vout.spice"))
+        expected = [[*words[:2], "DP", *words[3:]] if words[0] == "XS3P" else words for words in cell]
+        self.assertEqual(copy, expected, "tests/cases/modenet_switch_pmos_at_vout.spice no longer follows cells/modenet.spice")
+
+        run = self.decode(KIT_MODELS + "\n.include $ROOT/tests/cases/modenet_switch_pmos_at_vout.spice", kit=True)
+        figures = self.assertFigures(run, "decode_errors")
+        self.assertEqual(figures["decode_errors"], 1, run.tail())
+        self.assertEqual(self.wrong_gates(run), ["G3"])
+        self.assertNotRegex(run.log, r"wrong in mode", "the fault shows only beyond the rails")
 
     def test_half_level_in_a_mode(self):
         run = self.decode(IDEAL_MODENET, modes={"mode_dn": "0 0 0.5 1", "mode_dp": "0 1 0 1"})
