@@ -25,7 +25,11 @@ if res_ok > 0
   alterparam vstart = 0
   reset
   save v(vout)
-  stop when v(vout) > $&v90
+
+  * ngspice stops with VOUT exactly at the level it was given, so we stop a little
+  * past 90 % and keep the crossing strictly inside the run
+  let v_stop = 1.001 * v90
+  stop when v(vout) > $&v_stop
   tran $&tstep $&startup_limit 0 $&tstep
   set crossed_text = "0"
   if vecmax(v(vout)) > v90
