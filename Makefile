@@ -6,7 +6,7 @@ GROSIZE := target/release/grosize
 POWER_CELLS := rect4_mn rect4_mp
 POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 
-.PHONY: all views update-views check-rings check-lef lint test budget study-startup clean
+.PHONY: all views update-views check-rings check-lef lint test budget study-startup study-vpeak clean
 
 all: views
 
@@ -44,6 +44,9 @@ budget: views
 
 study-startup: views
 	benches/study/startup/run
+
+study-vpeak: views
+	benches/study/vpeak/run
 
 clean:
 	rm -rf build

@@ -39,10 +39,11 @@ and a *listed miss* when the part is built and the case still fails.
      - The network was chosen on a schematic start-up run of three candidates.
        The switch NMOS follow the opposite RF input through an enable node, so
        they work from the RF drive alone.
-     - start-up study, run of 2026-12-24 at 01:24 UTC (Mode network, Start-up
-       study), and startup_t90/schematic at 15 corners. The 0.5 mW start stalls
-       at ss_m40 and stands in the pending list.
-     - covered, one listed miss
+     - the first start-up study, run of 2026-12-24 at 01:24 UTC (Mode network,
+       How we got here), and the start-up study of 07:01 UTC, in which the
+       current network starts at 1 mW and at 0.5 mW at all 15 corners (Mode
+       network, Results on the schematic).
+     - covered
    * - R3
      - A PMOS diode path gated from DP inverted follows VOUT at start-up, so it
        conducts whatever is drawn, and a rule that no diode path conducts
@@ -171,16 +172,20 @@ and a *listed miss* when the part is built and the case still fails.
      - high
      - Each off PMOS takes its gate and well from the higher of VOUT and its
        own RF terminal through a local selector.
-     - not built.
-     - open
+     - the peak-voltage study of 07:18 UTC: all four modes settle at 2 mW at
+       15 corners and the largest device voltage is 1.910 V (Mode network, Peak
+       device voltage at 2 mW).
+     - covered
    * - R18
      - In ALL-D the off switch NMOS of G3 and G4, gated at VSS, conducts when
        its RF input falls a diode drop below VSS and pulls G3 to -0.65 V.
      - high
      - An off NMOS takes its gate from the lower of VSS and its own RF terminal,
        and the draw bench adds DC points beyond the rails.
-     - not built.
-     - open
+     - the draw bench's points beyond the rails, decode_errors 0 at 15 corners
+       in the sign-off run of 07:18 UTC, and its test on the previous network,
+       which counts G3 moved by 577 mV at RFN of -0.7 V in ALL-D.
+     - covered
    * - R19
      - The sweep, range, swapped-gate and nvt benches as written need about
        150 minutes of wall time on 2 cores against 60.
@@ -188,7 +193,7 @@ and a *listed miss* when the part is built and the case still fails.
      - A reduced extraction no dearer than the schematic, at most 3 CPU s a
        sweep or range point, 2 dB range steps with bisected edges, and the nvt
        comparison at three corners.
-     - not built.
+     - not built; the sweep and range benches are not in sign-off.
      - open
    * - R20
      - The sweep missed healthy points from its warm-start guesses, so rules
@@ -214,31 +219,39 @@ and a *listed miss* when the part is built and the case still fails.
      - high
      - A device with a terminal on a selector node is off only with its gate at
        that node's level.
-     - not built.
-     - open
+     - each clear's gate sits at its own VL while the pin is low. In the
+       start-up study of 07:01 UTC the clears carried at most 1.5 pC against
+       10 to 14 pC through the enables at 1 mW.
+     - covered
    * - R23
      - Gates on the start-up path that take their low level from VH through a
        driver float at 0 V of VOUT and ride the swing.
      - high
      - Every gate on the start-up path gets its low level with no supply.
-     - not built.
-     - open
+     - the natives from the pins give the shifted gates their low level at
+       0 V of VOUT, and the 0.5 mW start crosses 90 % at all 15 corners in the
+       start-up study of 07:01 UTC.
+     - covered
    * - R24
      - The draft acceptance passed a network with 20.6 us of t90 at tt_27 and a
        loss of 0.41 points at ff_85, with the 0.5 mW start at three corners.
      - medium
      - The ALL-S loss is held to 0.2 points at every corner, t90 to 1.5 times
        today's, and the 0.5 mW start runs at 15 corners.
-     - not built.
-     - open
+     - the sign-off run of 07:18 UTC against the previous network: ALL-S moves
+       by -0.10 to +0.59 points and t90 by at most 1.05 times, and the start-up
+       study of 07:01 UTC runs the 0.5 mW start at 15 corners on both networks.
+     - covered
    * - R25
      - With an RF pin at VOUT plus 0.7 V in ALL-S or ND-PS the PMOS diode path
        ties G3 to VOUT, so a right network reads four errors.
      - medium
      - The points above VOUT run only in NS-PD and ALL-D, those below VSS only
        in ND-PS and ALL-D.
-     - not built.
-     - open
+     - the points above VOUT run in NS-PD and ALL-D only and those below VSS
+       in ND-PS and ALL-D only; the committed cell decodes with 0 errors at 15
+       corners.
+     - covered
    * - R26
      - An off PMOS saturated at an excursion point shows only its output
        conductance, under the 1 % threshold, so the PMOS form of the fault reads
@@ -246,8 +259,10 @@ and a *listed miss* when the part is built and the case still fails.
      - medium
      - At those points a gate is wrong when a wrong path's current times the
        right path's resistance moves it by more than 20 mV.
-     - not built.
-     - open
+     - the decode tests with a stand-in path just over and just under 20 mV
+       above VOUT and below VSS, and the cell with the switch PMOS of G3 gated
+       by DP, which counts one error beyond the rails and none inside them.
+     - covered
    * - S1
      - A gate tied to its mode-table node and to a wrong one passes the decode
        count, and the current flows where i_mode_ua does not see it.

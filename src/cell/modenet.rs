@@ -196,11 +196,11 @@ impl ModeNet {
             match number {
                 1 | 2 => {
                     let clear_gate = format!("NC{number}");
-                    self.nmos_switch.place(&mut subckt, &switch, gate.net, gate.switch_input, &enable, gate.shifted, gate.high);
-                    self.nmos_diode.place(&mut subckt, &format!("XD{number}"), gate.net, "VSS", &clear_gate, gate.shifted_inverse, gate.high);
+                    self.nmos_switch.place(&mut subckt, &switch, (gate.net, gate.switch_input), &enable, gate.shifted, gate.high);
+                    self.nmos_diode.place(&mut subckt, &format!("XD{number}"), (gate.net, "VSS"), &clear_gate, gate.shifted_inverse, gate.high);
                 }
                 _ => {
-                    self.pmos_switch.place(&mut subckt, &switch, gate.net, gate.switch_input, &enable, gate.shifted, gate.high);
+                    self.pmos_switch.place(&mut subckt, &switch, (gate.net, gate.switch_input), &enable, gate.shifted, gate.high);
                     self.pmos_diode.place_in(&mut subckt, &format!("XD{number}P"), gate.net, gate.shifted_inverse, "VOUT", gate.high);
                 }
             }

@@ -129,8 +129,9 @@ impl TransGate {
         self.pmos.check(&format!("{role}.pmos"))
     }
 
-    /// Places both halves between `a` and `b`, named NAMEN and NAMEP, the PMOS on `well`.
-    pub fn place(&self, subckt: &mut Subckt, name: &str, a: &str, b: &str, nmos_gate: &str, pmos_gate: &str, well: &str) {
+    /// Places both halves between the two `ends`, named NAMEN and NAMEP, the PMOS on `well`.
+    pub fn place(&self, subckt: &mut Subckt, name: &str, ends: (&str, &str), nmos_gate: &str, pmos_gate: &str, well: &str) {
+        let (a, b) = ends;
         self.nmos.place_in(subckt, &format!("{name}N"), a, nmos_gate, b, "VSS");
         self.pmos.place_in(subckt, &format!("{name}P"), a, pmos_gate, b, well);
     }
@@ -147,7 +148,7 @@ mod tests {
             nmos: Mos { model: Model::Nfet01v8, width_nm: 1000, length_nm: 150 },
             pmos: Mos { model: Model::Pfet01v8Lvt, width_nm: 2000, length_nm: 500 },
         };
-        gate.place(&mut subckt, "XS", "A", "B", "EN", "ENB", "VH");
+        gate.place(&mut subckt, "XS", ("A", "B"), "EN", "ENB", "VH");
         let text = subckt.to_spice();
         assert!(text.contains("XSN A EN B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.285 as=0.285 pd=2.57 ps=2.57\n"), "{text}");
         assert!(text.contains("XSP A ENB B VH sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 "), "{text}");

@@ -25,7 +25,8 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 | `make check-lef` | reads every committed LEF view into OpenROAD after the kit's technology LEF, and fails on any warning or error |
 | `make lint` | runs Clippy with warnings as errors |
 | `make budget` | measures the cost of a simulated microsecond, schematic against extracted |
-| `make study-startup` | reruns the start-up study of the mode network candidates |
+| `make study-startup` | starts rect4 from 0 V at 1 mW and 0.5 mW at all 15 corners with the mode network and the previous one |
+| `make study-vpeak` | finds every mode at 2 mW and names the device with the largest terminal voltage, at tt_27, ss_m40, sf_m40, fs_m40 and ff_85 (the script takes any corners) |
 | `signoff sim signoff/rect4.toml pce --corner tt_27 --schematic` | one bench at one corner, while working |
 
 ## Benches
@@ -40,7 +41,7 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 | sweep | `benches/sweep.sp`, then `benches/post/sweep.py` | pce_best_0p5mw, pce_best_1mw, pce_best_2mw, pce_best_min, gain_hybrid_pts, vpeak_2mw |
 | range | `benches/range.sp`, then `benches/post/range.py` | dr_db with its peak and edges |
 
-The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`. The draw bench uses `benches/lib/decode.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells. The sweep and range benches are not in `signoff/rect4.toml` yet; `signoff/pending` says why.
+The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`. The draw bench uses `benches/lib/decode.ctl` with the points beyond the rails of `benches/lib/rail_points.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells. The sweep and range benches are not in `signoff/rect4.toml` yet; `signoff/pending` says why.
 
 `grosize gen` reads and checks the whole design before it writes anything: names, sizes against the kit's model bins, the finger cap, the strap widths, and the area of the power devices against the area row of the specification table that the design file names under `limits`. A bad design stops it with one line that names the file, the key and the cause. It writes the views into a fresh folder and only then swaps `cells/`, `gds/`, `lef/` and `benches/` under `build/` for the new ones.
 

@@ -136,6 +136,7 @@ The benches run on the schematic netlists, where a simulated microsecond of the 
 | pce678 | 15 corners | 8.3 to 13.6 | 5 to 7 | 97 |
 | startup | 15 corners | 7.5 to 10.6 | 8 to 14 | 144 |
 | draw | 15 corners | DC only | 1 | 14 |
+| draw, with the ten points beyond the rails | 15 corners | DC only | 3.5 (ff_85, run of 2026-12-24 at 07:40 UTC) | about 50 |
 | sweep | 15 corners | 160 to 490 | 164 to 504 | 4,185 |
 
 The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode network, Diode modes). A pce run made 4 to 11 ngspice transients in all, held runs and free fixture runs together, and a sweep corner 324 to 880. On the extracted top the same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list.
