@@ -96,7 +96,7 @@ def topology(path):
 class BenchTest(unittest.TestCase):
     def simulate(self, deck, kit=False, **fields):
         with open(os.path.join(CASES, deck)) as source:
-            text = Deck(source.read()).substitute(fields)
+            text = Deck(source.read()).substitute({"vpeak": "", **fields})
         environment = dict(os.environ, ROOT=ROOT, OMP_NUM_THREADS="1")
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, deck), "w") as target:
@@ -151,6 +151,26 @@ class SteadyArithmetic(BenchTest):
         self.assertRelative(figures["res_pin"], target, 0.005, "res_pin")
         self.assertRelative(figures["res_amp"], math.sqrt(2 * RF_LOAD * target), 0.003, "res_amp")
         self.assertAlmostEqual(100 * figures["res_pce"], 100 * 1e-3 / figures["res_pin"], delta=0.1)
+
+
+class PeakPair(BenchTest):
+    # RFN sits at VSS, so RFP swings by the whole amplitude and VOUT holds 1 V
+    def peak(self, pairs):
+        vpeak = f"set vpeak_save = ( v(rfp) v(vout) )\nset vpeak_pairs = ( {pairs} )"
+        run = self.simulate("steady.sp", netlist=RESISTIVE, power=1.25e-3, amplitude=0, vpeak=vpeak)
+        return self.assertFigures(run, "res_ok", "res_vpeak", "res_vpeak_at")
+
+    def test_largest_pair_in_either_order(self):
+        amplitude = math.sqrt(2 * RF_LOAD * 1.25e-3)
+        for pairs, place in (("v(vout) v(rfp)", 2), ("v(rfp) v(vout)", 1)):
+            with self.subTest(pairs=pairs):
+                figures = self.peak(pairs)
+                self.assertEqual(figures["res_vpeak_at"], place)
+                self.assertRelative(figures["res_vpeak"], amplitude, 0.005, "res_vpeak")
+
+    def test_pair_under_another(self):
+        figures = self.peak("v(vout) v(rfp)-v(vout)")
+        self.assertEqual(figures["res_vpeak_at"], 2)
 
 
 class PowerTolerance(BenchTest):
@@ -251,8 +271,8 @@ class HeldAgainstPlain(BenchTest):
 
 
 class Decode(BenchTest):
-    def decode(self, netlist, instance="", kit=False, modes=ALL_MODES):
-        return self.simulate("decode.sp", kit=kit, netlist=netlist, instance=instance, **modes)
+    def decode(self, netlist, instance="", kit=False, modes=ALL_MODES, rail_points=""):
+        return self.simulate("decode.sp", kit=kit, netlist=netlist, instance=instance, rail_points=rail_points, **modes)
 
     def wrong_gates(self, run):
         return sorted(set(re.findall(r"^decode: (G\d) wrong", run.log, re.MULTILINE)))
@@ -287,12 +307,35 @@ class Decode(BenchTest):
         # sits on VSS as the mode table says and on RFN as well, which must count
         with open(os.path.join(ROOT, "cells", "modenet.spice")) as cell:
             text = cell.read()
-        stuck = re.sub(r"^(XS1P G1) DN ", r"\1 VSS ", text, count=1, flags=re.MULTILINE)
-        self.assertNotEqual(stuck, text, "cells/modenet.spice has no XS1P G1 DN")
+        stuck = re.sub(r"^(XS1P G1) DNHN ", r"\1 VSS ", text, count=1, flags=re.MULTILINE)
+        self.assertNotEqual(stuck, text, "cells/modenet.spice has no XS1P G1 DNHN")
         run = self.decode(KIT_MODELS + "\n" + stuck, kit=True)
         figures = self.assertFigures(run, "decode_errors")
         self.assertEqual(figures["decode_errors"], 1, run.tail())
         self.assertEqual(self.wrong_gates(run), ["G1"])
+
+    def test_previous_network_fails_beyond_the_rails(self):
+        # Its off switch NMOS of G3 is gated at VSS, so with RFN at -0.7 V in ALL-D
+        # (point 7 of benches/lib/rail_points.ctl) it pulls G3 towards RFN
+        run = self.decode(KIT_MODELS + "\n.include $ROOT/tests/cases/modenet_rf_enabled.spice", kit=True)
+        figures = self.assertFigures(run, "decode_errors")
+        self.assertEqual(figures["decode_errors"], 4, run.tail())
+        self.assertRegex(run.log, r"decode: G3 wrong at point 7 beyond the rails, mode 3")
+        self.assertNotRegex(run.log, r"wrong in mode", "the previous network decodes right inside the rails")
+
+    def test_switch_pmos_gated_at_vout(self):
+        # The cell with one change: the switch PMOS of G3 is gated by DP, so while off
+        # it sits at VOUT and conducts once RFN is a threshold above it
+        cell = topology(os.path.join(ROOT, "cells", "modenet.spice"))
+        copy = topology(os.path.join(CASES, "modenet_switch_pmos_at_vout.spice"))
+        expected = [[*words[:2], "DP", *words[3:]] if words[0] == "XS3P" else words for words in cell]
+        self.assertEqual(copy, expected, "tests/cases/modenet_switch_pmos_at_vout.spice no longer follows cells/modenet.spice")
+
+        run = self.decode(KIT_MODELS + "\n.include $ROOT/tests/cases/modenet_switch_pmos_at_vout.spice", kit=True)
+        figures = self.assertFigures(run, "decode_errors")
+        self.assertEqual(figures["decode_errors"], 1, run.tail())
+        self.assertEqual(self.wrong_gates(run), ["G3"])
+        self.assertNotRegex(run.log, r"wrong in mode", "the fault shows only beyond the rails")
 
     def test_half_level_in_a_mode(self):
         run = self.decode(IDEAL_MODENET, modes={"mode_dn": "0 0 0.5 1", "mode_dp": "0 1 0 1"})
@@ -317,13 +360,35 @@ class Decode(BenchTest):
     def test_leak_just_under_off_ratio(self):
         self.assertWrongGates("on1=10k leak1=1010k", [])
 
+    # 0.7 V across 350 kOhm moves a gate held through 10 kOhm by exactly 20 mV
+    def test_path_above_vout_just_over_shift_max(self):
+        self.assertWrongGates("above3=340k", ["G3"])
+
+    def test_path_above_vout_just_under_shift_max(self):
+        self.assertWrongGates("above3=360k", [])
+
+    def test_path_below_vss_just_over_shift_max(self):
+        self.assertWrongGates("below1=340k", ["G1"])
+
+    def test_path_below_vss_just_under_shift_max(self):
+        self.assertWrongGates("below1=360k", [])
+
+    def test_point_beyond_the_rails_without_its_mode(self):
+        bad = ".control\nsetplot const\nlet exc_mode[3] = 4\n.endc"
+        run = self.decode(IDEAL_MODENET, rail_points=bad)
+        self.assertNoFigure(run, "decode_errors", "i_mode_ua")
+        self.assertIn("names no mode", run.log)
+
     def test_worst_draw_in_either_order(self):
         # DN is high in the first mode and DP in the second, each loaded to VSS
         hybrid = {"mode_dn": "1 0", "mode_dp": "0 1"}
         for draw_dn, draw_dp in ((1e-6, 3e-6), (3e-6, 1e-6)):
             with self.subTest(draw_dn=draw_dn, draw_dp=draw_dp):
                 instance = f"rdn={VDD / draw_dn:.6g} rdp={VDD / draw_dp:.6g}"
-                figures = self.assertFigures(self.decode(IDEAL_MODENET, instance, modes=hybrid), "i_mode_ua")
+                # Two modes only, so every point beyond the rails goes to the first
+                rail_points = ".control\nsetplot const\nlet exc_mode = exc_mode * 0\n.endc"
+                run = self.decode(IDEAL_MODENET, instance, modes=hybrid, rail_points=rail_points)
+                figures = self.assertFigures(run, "i_mode_ua")
                 self.assertAlmostEqual(figures["i_mode_ua"], 3.0, delta=0.01)
 
 
@@ -338,7 +403,7 @@ class MissingInput(BenchTest):
         self.assertFailedWithoutFigure(self.simulate("steady_no_task.sp"), "task_power")
 
     def test_decode_without_modenet(self):
-        run = self.simulate("decode.sp", netlist="* no modenet in this deck", instance="", **ALL_MODES)
+        run = self.simulate("decode.sp", netlist="* no modenet in this deck", instance="", rail_points="", **ALL_MODES)
         self.assertFailedWithoutFigure(run, "modenet")
 
 
