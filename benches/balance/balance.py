@@ -385,6 +385,9 @@ def search(folder, common):
     for name, values in columns.items():
         tasks.append(f"let {name} = vector({count}) * 0")
         tasks += [f"let {name}[{index}] = {value!r}" for index, value in enumerate(values) if value]
+
+    # Every task starts from its own guess
+    tasks.append(f"let task_from = vector({count}) * 0 - 1")
     text = fill(SEARCH_DECK, tasks="\n".join(tasks), steady=STEADY, **common)
     lines = ngspice(folder, "search.sp", text, SEARCH_END)
 

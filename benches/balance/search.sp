@@ -12,11 +12,9 @@ set numdgt=12
 setplot const
 let frequency = %frequency
 %tasks
-.endc
 
 .include %steady
 
-.control
 * One line a result and task, at full precision for the window runs
 setplot const
 let k = 0

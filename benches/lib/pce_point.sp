@@ -9,11 +9,10 @@ let task_dn = task_power * 0
 let task_dp = task_power * 0
 let task_amp = task_power * 0 + 1.05
 let task_vout = task_power * 0
-.endc
+let task_from = task_power * 0 - 1
 
 .include $ROOT/benches/lib/steady.ctl
 
-.control
 setplot const
 if res_ok > 0
   let pce_percent = res_pce * 100

@@ -1,148 +1,233 @@
 * Held steady state and input-power search of the rect4 fixture
 *
-* For each task it finds the amplitude at which the fixture takes the task's input
-* power. At each amplitude a secant search on the mean current of the source that
-* holds VOUT finds the held steady state, in runs of four periods. Near the target
-* power the free fixture starts from that VOUT and is accepted when two successive
-* 20-period windows agree on mean VOUT within 0.1 %. Inputs and results are vectors
-* of the const plot, one element a task. A task that fails keeps res_ok at 0 and
-* its figures at 0, so that the bench prints nothing for it.
-.control
+* For each task it finds the amplitude at which the free fixture takes the task's
+* input power. Held runs of four periods fix VOUT with a DC source and give the mean
+* current of that source and the input power. A Newton step on the two, with slopes
+* carried over from the neighbouring point, moves the held VOUT and the amplitude
+* together. Once the held state is within reach of the target, the free fixture
+* starts from it and is accepted when two successive 20-period windows agree on mean
+* VOUT within 0.1 % and its input power is within 0.5 % of the target.
+*
+* This file holds control lines only, so that a bench includes it inside its own
+* .control block, as often as it adds tasks. Each include runs the tasks that no
+* earlier include has run. A failed task keeps res_ok at 0 and its figures at 0.
 setplot const
 
-* Inputs, set by the bench before this file
+* Inputs, vectors of the const plot with one element a task, set by the bench
 *   frequency                          RF frequency, Hz
-*   task_power                         target input power, W
+*   task_power                         target input power, W; tasks fill the vector
+*                                      from the start and 0 marks unused elements
 *   task_dn task_dp                    mode pins, 0 or 1
-*   task_amp task_vout                 first guesses, V, or 0 for our own
+*   task_amp task_vout                 hand guess, V, or 0 for our own
+*   task_from                          earlier task to start from, or -1
 *   vpeak_save vpeak_pairs             variables, optional: nets to save and terminal
 *                                      pairs whose peak gives res_vpeak
-let ntask = length(task_power)
-let task_index = vector(ntask)
-let res_ok = task_power * 0
-let res_pce = task_power * 0
-let res_vout = task_power * 0
-let res_amp = task_power * 0
-let res_pin = task_power * 0
-let res_vhold = task_power * 0
-let res_steps = task_power * 0
-let res_vpeak = task_power * 0
-let steady_runs = 0
-let mode_slope = 0.5
-let mode_vout_slope = 0.75
-let steady_sim_us = 0
+if $?steady_begun
+  let ntask = floor(mean(task_power gt 0) * ncap + 0.5)
+else
+  set steady_begun
+  let ncap = length(task_power)
+  let ntask = floor(mean(task_power gt 0) * ncap + 0.5)
+  let task_index = vector(ncap)
+  let res_ok = task_power * 0
+  let res_pce = task_power * 0
+  let res_vout = task_power * 0
+  let res_amp = task_power * 0
+  let res_pin = task_power * 0
+  let res_vhold = task_power * 0
+  let res_steps = task_power * 0
+  let res_vpeak = task_power * 0
 
-* Search limits, by count
-let max_held = 12
-let max_steps = 8
-let max_extensions = 3
-let power_tolerance = 0.005
-let settle_tolerance = 0.001
-let held_tolerance = 1e-4
-let held_current_tolerance = 1e-3
+  * What a later task starts from: slopes of log amplitude over log power and of
+  * held VOUT over log amplitude, slopes of held current and of log power over VOUT
+  * at one amplitude, and the ratio of free to held power
+  let res_amp_slope = task_power * 0
+  let res_vout_slope = task_power * 0
+  let res_gain = task_power * 0
+  let res_power_slope = task_power * 0
+  let res_ratio = task_power * 0
 
-let period = 1 / frequency
-let tstep = period / 200
-let held_periods = 4
-let window_periods = 20
-let rload = @rl[resistance]
+  * Cost of each task
+  let res_held = task_power * 0
+  let res_free = task_power * 0
+  let res_us = task_power * 0
+  let steady_runs = 0
+  let steady_sim_us = 0
+  let steady_next = 0
 
-* A reset drops the save list, so each run below saves its own vectors again
-alterparam frequency = $&frequency
+  * Search limits, by count
+  let max_attempts = 2
+  let max_held = 12
+  let max_steps = 8
+  let max_extensions = 3
+  let power_tolerance = 0.005
+  let settle_tolerance = 0.001
+  let held_tolerance = 1e-4
+  let held_current_tolerance = 1e-3
 
-let k = 0
-while k < ntask
+  * A Newton correction of the held VOUT under 0.1 % of VOUT is taken without
+  * another held run once the slope of the held current is measured, and one
+  * under 1 % may move the amplitude as well. In a diode mode the held power falls
+  * by up to 15 % for 1 % more VOUT, so the power that goes with a correction is
+  * trusted only while that change of power stays under 0.2 %.
+  let free_reach = 1e-3
+  let step_reach = 1e-2
+  let power_reach = 2e-3
+
+  let period = 1 / frequency
+  let tstep = period / 200
+  let held_periods = 4
+  let window_periods = 20
+  let rload = @rl[resistance]
+
+  * Start of a task without a neighbour
+  let first_amp = 1.0
+  let first_vout_ratio = 0.75
+  let first_gain = 3 / rload
+  let first_amp_slope = 0.5
+
+  * A reset drops the save list, so each run below saves its own vectors again
+  alterparam frequency = $&frequency
+end
+
+let chain_power = vector(2)
+let chain_amp = vector(2)
+let chain_vout = vector(2)
+
+let k = steady_next
+while k lt ntask
   setplot const
 
-  * Elements are picked by mask, because ngspice cannot index a vector of length 1
+  * Elements are picked by mask, because ngspice cannot index a vector of length 1.
+  * A mean times the length is not always a whole number, so counts are rounded.
   let pick = task_index eq k
-  let ptarget = mean(task_power * pick) * ntask
-  let dn_now = mean(task_dn * pick) * ntask
-  let dp_now = mean(task_dp * pick) * ntask
+  let ptarget = mean(task_power * pick) * ncap
+  let dn_now = floor(mean(task_dn * pick) * ncap + 0.5)
+  let dp_now = floor(mean(task_dp * pick) * ncap + 0.5)
+  let guess_amp = mean(task_amp * pick) * ncap
+  let guess_vout = mean(task_vout * pick) * ncap
   alterparam dn = $&dn_now
   alterparam dp = $&dp_now
 
-  * First amplitude and VOUT: the task's, or the last task's when it was of the
-  * same mode, moved along the slopes that it found, or 1 V and 0.75 of it
-  let amp = mean(task_amp * pick) * ntask
-  let vguess = mean(task_vout * pick) * ntask
-  let slope_start = 0.5
-  let same_mode = 0
-  if k > 0
-    let pick_previous = task_index eq (k - 1)
-    let same_dn = mean(task_dn * pick_previous) * ntask eq dn_now
-    let same_dp = mean(task_dp * pick_previous) * ntask eq dp_now
-    if (mean(res_ok * pick_previous) > 0) & same_dn & same_dp
-      let same_mode = 1
+  * The neighbour and, when it has one, its own neighbour, both settled
+  let chain = 0
+  let link = floor(mean(task_from * pick) * ncap + 0.5)
+  while (chain lt 2) & (link ge 0) & (link lt k)
+    let pick_link = task_index eq link
+    if mean(res_ok * pick_link) = 0
+      break
     end
-  end
-  if same_mode > 0
-    let slope_start = mode_slope
-    if amp <= 0
-      let amp_previous = mean(res_amp * pick_previous) * ntask
-      let power_previous = mean(task_power * pick_previous) * ntask
-      let amp = amp_previous * exp(slope_start * ln(ptarget / power_previous))
-      if vguess <= 0
-        let vguess = mean(res_vhold * pick_previous) * ntask + (amp - amp_previous) * mode_vout_slope
-      end
+    let chain_power[chain] = ln(mean(res_pin * pick_link) * ncap)
+    let chain_amp[chain] = ln(mean(res_amp * pick_link) * ncap)
+    let chain_vout[chain] = mean(res_vhold * pick_link) * ncap
+    if chain = 0
+      let pick_near = pick_link
     end
+    let chain = chain + 1
+    let link = floor(mean(task_from * pick_link) * ncap + 0.5)
   end
-  if amp <= 0
-    let amp = 1.0
+  let attempts = 1
+  if chain gt 0
+    let attempts = max_attempts
   end
-  if vguess <= 0
-    let vguess = 0.75 * amp
-  end
-  let vout_slope = vguess / amp
 
-  * Amplitude secant on log amplitude against log input power
-  let log_amp_last = 0
-  let log_p_last = 0
-  let have_last = 0
-  let step = 0
-  let free_ratio = 1
+  let task_held = 0
+  let task_free = 0
+  let task_us = 0
   let done = 0
-  let failed = 0
-  while step < max_steps
+  let attempt = 0
+  while (attempt lt attempts) & (done = 0)
     setplot const
-    let step = step + 1
+    let attempt = attempt + 1
 
-    * Held secant on the mean held current
-    alterparam amplitude = $&amp
-    alterparam rhold = 1m
-    let v_last = 0
-    let f_last = 0
-    let vtry = vguess
+    * Warm start: along the chord of the two neighbours, or by the ratio of the
+    * hand guesses here and at the one neighbour, or along the slopes that it found.
+    * After a miss, or with no neighbour, the hand guess.
+    if (attempt = 1) & (chain gt 0)
+      let log_target = ln(ptarget)
+      let amp_slope = mean(res_amp_slope * pick_near) * ncap
+      let vout_slope = mean(res_vout_slope * pick_near) * ncap
+      let gain = mean(res_gain * pick_near) * ncap
+      let power_slope = mean(res_power_slope * pick_near) * ncap
+      let ratio = mean(res_ratio * pick_near) * ncap
+      let gain_known = 1
+      let log_amp = chain_amp[0] + amp_slope * (log_target - chain_power[0])
+      let vtry = chain_vout[0] + vout_slope * (log_amp - chain_amp[0])
+      let guess_amp_near = mean(task_amp * pick_near) * ncap
+      let guess_vout_near = mean(task_vout * pick_near) * ncap
+      if (guess_amp gt 0) & (guess_vout gt 0) & (guess_amp_near gt 0) & (guess_vout_near gt 0)
+        let log_amp = chain_amp[0] + ln(guess_amp / guess_amp_near)
+        let vtry = chain_vout[0] * guess_vout / guess_vout_near
+      end
+      if chain gt 1
+        let chord = chain_power[0] - chain_power[1]
+        if abs(chord) gt 1e-6
+          let log_amp = chain_amp[0] + (chain_amp[0] - chain_amp[1]) * (log_target - chain_power[0]) / chord
+          let vtry = chain_vout[0] + (chain_vout[0] - chain_vout[1]) * (log_target - chain_power[0]) / chord
+        end
+      end
+      let amp = exp(log_amp)
+      echo "steady: task $&k starts from its neighbour at amplitude $&amp, VOUT $&vtry"
+    else
+      let amp = first_amp
+      if guess_amp gt 0
+        let amp = guess_amp
+      end
+      let vtry = first_vout_ratio * amp
+      if guess_vout gt 0
+        let vtry = guess_vout
+      end
+      let amp_slope = first_amp_slope
+      let vout_slope = vtry
+      let gain = first_gain
+      let power_slope = 0
+      let ratio = 1
+      let gain_known = 0
+      echo "steady: task $&k starts from the hand guess at amplitude $&amp, VOUT $&vtry"
+    end
+
+    let step = 1
     let held = 0
+    let free_runs = 0
+    let failed = 0
+    let same_amp = 0
     let have_below = 0
     let have_above = 0
     let v_below = 0
     let v_above = 0
     let f_below = 0
     let f_above = 0
-    let last_side = 0
-    let converged = 0
-    let p_held = 0
-    while held < max_held
+    let have_previous = 0
+    alterparam amplitude = $&amp
+    while (done = 0) & (failed = 0)
       setplot const
+      if held ge max_held
+        echo "steady: task $&k found no held steady state in $&max_held runs"
+        let failed = 1
+        break
+      end
       let held = held + 1
-      alterparam vstart = $&vtry
 
-      * A held run is periodic after a few cycles in ALL-S, but in a diode mode the
-      * RF common mode can take many more, so a run whose last two periods disagree
-      * is made again twice as long, up to twice. The last run steers the search
-      * even when it still disagrees, since only the free run below gives a figure.
+      * Held run. A held run is periodic after a few cycles in ALL-S, but in a diode
+      * mode the RF common mode can take many more, so a run whose last two periods
+      * disagree goes on to twice its length, up to twice. The last part steers the
+      * search even when it still disagrees, since only the free run gives a figure.
+      alterparam rhold = 1m
+      alterparam vstart = $&vtry
+      reset
+      save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
       let held_length = held_periods
-      while held_length <= 4 * held_periods
-        setplot const
-        reset
-        save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
-        let tstop = held_length * period
-        tran $&tstep $&tstop 0 $&tstep
-        set run_plot = $curplot
-        let t_from = (held_length - 2) * period
-        let t_mid = (held_length - 1) * period
-        let t_to = held_length * period
+      let tstop = 4 * held_periods * period
+      let t_check = held_length * period
+      stop when time > $&t_check
+      tran $&tstep $&tstop 0 $&tstep
+      set run_plot = $curplot
+      while 1
+        setplot $run_plot
+        let last = length(time) - 1
+        let t_to = time[last]
+        let t_mid = t_to - period
+        let t_from = t_to - 2 * period
         let p_src = -v(rfp,rfn) * i(vsrc)
 
         * Means from the running integrals; meas avg reads a window's edges off the
@@ -152,228 +237,278 @@ while k < ntask
         meas tran charge_from find held_charge at=$&t_from
         meas tran charge_mid find held_charge at=$&t_mid
         meas tran energy_from find held_energy at=$&t_from
-        let last = length(time) - 1
         let held_current = (held_charge[last] - charge_from) / (t_to - t_from)
         let held_power = (held_energy[last] - energy_from) / (t_to - t_from)
         let period_change = abs((held_charge[last] - charge_mid) - (charge_mid - charge_from)) / period
         set held_current_text = "$&held_current"
         set held_power_text = "$&held_power"
         set period_change_text = "$&period_change"
+        set held_to_text = "$&t_to"
         setplot const
-        destroy $run_plot
-        let steady_runs = steady_runs + 1
-        let steady_sim_us = steady_sim_us + tstop * 1e6
-        if $period_change_text < held_current_tolerance * vtry / rload
+        let held_change = $period_change_text
+        if (held_change lt held_current_tolerance * vtry / rload) | (held_length ge 4 * held_periods)
           break
         end
         let held_length = 2 * held_length
+        let t_check = held_length * period
+        delete all
+        if held_length lt 4 * held_periods
+          stop when time > $&t_check
+        end
+        resume
       end
+      setplot const
+      delete all
+      destroy $run_plot
+      let steady_runs = steady_runs + 1
+      let task_held = task_held + 1
+      let run_us = $held_to_text * 1e6
+      let steady_sim_us = steady_sim_us + run_us
+      let task_us = task_us + run_us
 
       * The source delivers -i(vhold) into VOUT; zero is the steady state
       let f_try = -$held_current_text
-      let p_held = $held_power_text
-      * Done when the held current is small, since a held run carries some noise
-      * near the steady state
-      if abs(f_try) < held_current_tolerance * vtry / rload
-        let converged = 1
-        break
-      end
+      let log_held = ln($held_power_text)
 
-      * The held current rises with VOUT, so each run narrows a bracket of the
-      * steady state. Inside a bracket the next VOUT is the false position between
-      * its ends, with the end that stays twice in a row weighted down by half.
-      if f_try < 0
-        if (have_below = 0) | (vtry > v_below)
+      * Two runs at one amplitude give the slopes of held current and of log power
+      * over VOUT. The held current rises with VOUT, so each run also narrows a
+      * bracket of the steady state.
+      if same_amp gt 0
+        if abs(vtry - v_last) gt 2e-4 * vtry
+          let gain_run = (f_try - f_last) / (vtry - v_last)
+          if gain_run gt 0.1 / rload
+            let gain = gain_run
+            let gain_known = 1
+            let power_slope = (log_held - log_last) / (vtry - v_last)
+            if abs(power_slope * vtry) gt 20
+              let power_slope = 20 / vtry * power_slope / abs(power_slope)
+            end
+          end
+        end
+      end
+      if f_try lt 0
+        if (have_below = 0) | (vtry gt v_below)
           let v_below = vtry
           let f_below = f_try
           let have_below = 1
-          if last_side < 0
-            let f_above = f_above / 2
-          end
-          let last_side = -1
         end
       else
-        if (have_above = 0) | (vtry < v_above)
+        if (have_above = 0) | (vtry lt v_above)
           let v_above = vtry
           let f_above = f_try
           let have_above = 1
-          if last_side > 0
-            let f_below = f_below / 2
-          end
-          let last_side = 1
         end
       end
-      if (have_below > 0) & (have_above > 0)
-        if v_above - v_below < held_tolerance
+
+      * Newton estimate of the held steady state at this amplitude, kept inside the
+      * bracket and to half of VOUT a step
+      let v_steady = vtry - f_try / gain
+      if abs(v_steady - vtry) gt 0.5 * vtry
+        let v_steady = vtry + 0.5 * vtry * (v_steady - vtry) / abs(v_steady - vtry)
+      end
+      if (have_below gt 0) & (have_above gt 0)
+        if (v_steady le v_below) | (v_steady ge v_above)
+          let v_steady = v_below - f_below * (v_above - v_below) / (f_above - f_below)
+        end
+      end
+      let correction = abs(v_steady - vtry) / vtry
+      let log_steady = log_held + power_slope * (v_steady - vtry)
+      let power_error = log_steady + ln(ratio) - ln(ptarget)
+      let power_doubt = abs(power_slope * (v_steady - vtry))
+      if gain_known = 0
+        let power_doubt = power_doubt + 0.01
+      end
+      let converged = (abs(f_try) lt held_current_tolerance * vtry / rload) | (gain_known & (correction lt free_reach))
+      let converged = converged & (power_doubt lt power_reach)
+      if (have_below gt 0) & (have_above gt 0)
+        if v_above - v_below lt held_tolerance
           let converged = 1
-          let vtry = (v_below + v_above) / 2
-          break
-        end
-        let v_next = v_below - f_below * (v_above - v_below) / (f_above - f_below)
-      else
-        * No bracket yet: a secant step, or a tenth of VOUT towards the steady state
-        let v_next = vtry * (1 - 0.1 * f_try / abs(f_try))
-        if held > 1
-          if f_try ne f_last
-            let v_next = vtry - f_try * (vtry - v_last) / (f_try - f_last)
-          end
-        end
-        let step_limit = 0.5 * vtry
-        if abs(v_next - vtry) > step_limit
-          let v_next = vtry + step_limit * (v_next - vtry) / abs(v_next - vtry)
         end
       end
+      echo "steady: task $&k step $&step amplitude $&amp held VOUT $&vtry power $held_power_text run $&held"
       let v_last = vtry
       let f_last = f_try
-      let vtry = v_next
-    end
-    if converged = 0
-      let failed = 1
-      break
-    end
-    let vguess = vtry
-    echo "steady: task $&k step $&step amplitude $&amp held VOUT $&vtry power $&p_held after $&held runs"
+      let log_last = log_held
+      let same_amp = 1
 
-    * Free fixture from the held VOUT, once the held power is close enough. The
-    * held power reads a little off the free one in the diode modes (0.3 to 0.8 %
-    * at tt_27), so after the first free run we scale it by the ratio found there.
-    let p_point = p_held * free_ratio
-    if abs(p_point / ptarget - 1) < power_tolerance
-      alterparam rhold = 1e12
-      alterparam vstart = $&vtry
-      reset
-      save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
-      if $?vpeak_save
-        save $vpeak_save
-      end
-      let extension = 0
-      let settled = 0
-      while extension <= max_extensions
-        setplot const
-        let windows = 2 + extension
-        let tstop = windows * window_periods * period
-        tran $&tstep $&tstop 0 $&tstep
-        set run_plot = $curplot
-        let t_mid = tstop - window_periods * period
-        let t_first = t_mid - window_periods * period
-        let p_src = -v(rfp,rfn) * i(vsrc)
-        let vout_integral = integ(v(vout))
-        let energy = integ(p_src)
-        meas tran integral_first find vout_integral at=$&t_first
-        meas tran integral_mid find vout_integral at=$&t_mid
-        meas tran energy_mid find energy at=$&t_mid
-        let last = length(time) - 1
-        let window_length = tstop - t_mid
-        let window_first = (integral_mid - integral_first) / window_length
-        let window_last = (vout_integral[last] - integral_mid) / window_length
-        let window_power = (energy[last] - energy_mid) / window_length
-        set first_text = "$&window_first"
-        set last_text = "$&window_last"
-        set power_text = "$&window_power"
-
-        * Peak device voltage over the last window, where a bench gives the probe pairs
-        set vpeak_text = "0"
-        if $?vpeak_pairs
-          let in_window = time ge t_mid
-          let vpeak_run = 0
-          foreach pair $vpeak_pairs
-            let across = vecmax(abs($pair) * in_window)
-            if across > vpeak_run
-              let vpeak_run = across
-            end
-          end
-          set vpeak_text = "$&vpeak_run"
-        end
-        setplot const
-        destroy $run_plot
-        let steady_runs = steady_runs + 1
-        let steady_sim_us = steady_sim_us + tstop * 1e6
-        let vout_first = $first_text
-        let vout_last = $last_text
-        let p_free = $power_text
-        let vpeak_free = $vpeak_text
-        echo "steady: task $&k free run of $&windows windows, VOUT $&vout_first then $&vout_last, power $&p_free"
-        if abs(vout_last - vout_first) < settle_tolerance * abs(vout_last)
-          let settled = 1
+      * Free fixture from the held steady state, once its power is close enough. The
+      * held power reads a little off the free one in the diode modes (0.3 to 0.8 %
+      * at tt_27), so we scale it by the ratio that the last free run found.
+      let free_miss = 0
+      if converged & (abs(power_error) lt ln(1 + power_tolerance))
+        if free_runs ge max_steps
+          echo "steady: task $&k found no steady state at the target power in $&step steps"
+          let failed = 1
           break
         end
-        let extension = extension + 1
-      end
-      if settled = 0
-        echo "steady: task $&k did not settle in $&max_extensions extensions"
-        let failed = 1
-        break
-      end
-      let p_point = p_free
-      let free_ratio = p_free / p_held
-      if abs(p_free / ptarget - 1) < power_tolerance
-        let res_ok = res_ok + pick
-        let res_pin = res_pin + pick * p_free
-        let res_vout = res_vout + pick * vout_last
-        let res_pce = res_pce + pick * vout_last * vout_last / rload / p_free
-        let res_amp = res_amp + pick * amp
-        let res_vhold = res_vhold + pick * vtry
-        let res_steps = res_steps + pick * step
-        let res_vpeak = res_vpeak + pick * vpeak_free
-        let mode_slope = slope_start
-        if have_last > 0
-          if abs(ln(p_free) - log_p_last) > 1e-6
-            let mode_slope = (ln(amp) - log_amp_last) / (ln(p_free) - log_p_last)
-          end
-          if abs(amp - amp_last) > 1e-6
-            let vout_slope = (vtry - vhold_last) / (amp - amp_last)
-          end
+        let free_runs = free_runs + 1
+        alterparam rhold = 1e12
+        alterparam vstart = $&v_steady
+        reset
+        save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
+        if $?vpeak_save
+          save $vpeak_save
         end
-        if mode_slope < 0.05
-          let mode_slope = 0.05
-        end
-        if mode_slope > 1
-          let mode_slope = 1
-        end
-        let mode_vout_slope = vout_slope
-        let done = 1
-        break
-      end
-    end
 
-    * Next amplitude: slope 0.5 until two points exist, then the secant's, held
-    * between 0.05 and 1 and to a factor of 2 a step, so that a flat or noisy power
-    * cannot send the amplitude off. A diode mode near its threshold has P_IN
-    * rising as the seventh power of the amplitude, a slope of about 0.14.
-    let log_amp = ln(amp)
-    let log_p = ln(p_point)
-    let slope = slope_start
-    if have_last > 0
-      if abs(log_p - log_p_last) > 1e-6
-        let slope = (log_amp - log_amp_last) / (log_p - log_p_last)
+        * One transient that pauses after each window, so an extension goes on from
+        * where the last check stopped
+        let windows = 2
+        let settled = 0
+        let tstop = (2 + max_extensions) * window_periods * period
+        let t_check = windows * window_periods * period
+        stop when time > $&t_check
+        tran $&tstep $&tstop 0 $&tstep
+        set run_plot = $curplot
+        while 1
+          setplot $run_plot
+          let last = length(time) - 1
+          let t_to = time[last]
+          let t_mid = t_to - window_periods * period
+          let t_first = t_mid - window_periods * period
+          let p_src = -v(rfp,rfn) * i(vsrc)
+          let vout_integral = integ(v(vout))
+          let energy = integ(p_src)
+          meas tran integral_first find vout_integral at=$&t_first
+          meas tran integral_mid find vout_integral at=$&t_mid
+          meas tran energy_mid find energy at=$&t_mid
+          let window_length = t_to - t_mid
+          let window_first = (integral_mid - integral_first) / window_length
+          let window_last = (vout_integral[last] - integral_mid) / window_length
+          let window_power = (energy[last] - energy_mid) / window_length
+          set first_text = "$&window_first"
+          set last_text = "$&window_last"
+          set power_text = "$&window_power"
+          set free_to_text = "$&t_to"
+
+          * Peak device voltage over the last window, where a bench gives the probe pairs
+          set vpeak_text = "0"
+          if $?vpeak_pairs
+            let in_window = time ge t_mid
+            let vpeak_run = 0
+            foreach pair $vpeak_pairs
+              let across = vecmax(abs($pair) * in_window)
+              if across gt vpeak_run
+                let vpeak_run = across
+              end
+            end
+            set vpeak_text = "$&vpeak_run"
+          end
+          setplot const
+          let vout_first = $first_text
+          let vout_last = $last_text
+          let p_free = $power_text
+          let vpeak_free = $vpeak_text
+          echo "steady: task $&k free run of $&windows windows, VOUT $&vout_first then $&vout_last, power $&p_free"
+          if abs(vout_last - vout_first) lt settle_tolerance * abs(vout_last)
+            let settled = 1
+            break
+          end
+          if windows ge 2 + max_extensions
+            break
+          end
+          let windows = windows + 1
+          let t_check = windows * window_periods * period
+          delete all
+          if windows lt 2 + max_extensions
+            stop when time > $&t_check
+          end
+          resume
+        end
+        setplot const
+        delete all
+        destroy $run_plot
+        let steady_runs = steady_runs + 1
+        let task_free = task_free + 1
+        let run_us = $free_to_text * 1e6
+        let steady_sim_us = steady_sim_us + run_us
+        let task_us = task_us + run_us
+        if settled = 0
+          echo "steady: task $&k did not settle in $&max_extensions extensions"
+          let failed = 1
+          break
+        end
+        let ratio = p_free / exp(log_steady)
+        if abs(p_free / ptarget - 1) lt power_tolerance
+          let res_ok = res_ok + pick
+          let res_pin = res_pin + pick * p_free
+          let res_vout = res_vout + pick * vout_last
+          let res_pce = res_pce + pick * vout_last * vout_last / rload / p_free
+          let res_amp = res_amp + pick * amp
+          let res_vhold = res_vhold + pick * v_steady
+          let res_steps = res_steps + pick * step
+          let res_vpeak = res_vpeak + pick * vpeak_free
+          let res_amp_slope = res_amp_slope + pick * amp_slope
+          let res_vout_slope = res_vout_slope + pick * vout_slope
+          let res_gain = res_gain + pick * gain
+          let res_power_slope = res_power_slope + pick * power_slope
+          let res_ratio = res_ratio + pick * ratio
+          let done = 1
+          break
+        end
+        let power_error = ln(p_free / ptarget)
+        let power_doubt = 0
+        let free_miss = 1
       end
-      if abs(amp - amp_last) > 1e-6
-        let vout_slope = (vtry - vhold_last) / (amp - amp_last)
+
+      * Next amplitude, once the held state is near: the slopes come from the steady
+      * estimates at the last two amplitudes, held between 0.05 and 1 for log
+      * amplitude over log power and to a factor of 2 a step, so that a flat or noisy
+      * power cannot send the amplitude off. A diode mode near its threshold has P_IN
+      * rising as the seventh power of the amplitude, a slope of about 0.14.
+      if (free_miss gt 0) | ((correction lt step_reach) & (abs(power_error) ge ln(1 + power_tolerance) + 2 * power_doubt))
+        if step ge max_steps
+          echo "steady: task $&k found no steady state at the target power in $&step steps"
+          let failed = 1
+          break
+        end
+        let log_amp = ln(amp)
+        if have_previous gt 0
+          if abs(log_steady - log_previous) gt 4 * (power_doubt + doubt_previous) + 1e-6
+            let amp_slope = (log_amp - log_amp_previous) / (log_steady - log_previous)
+          end
+          if abs(log_amp - log_amp_previous) gt 1e-6
+            let vout_slope = (v_steady - v_previous) / (log_amp - log_amp_previous)
+          end
+        end
+        if amp_slope lt 0.05
+          let amp_slope = 0.05
+        end
+        if amp_slope gt 1
+          let amp_slope = 1
+        end
+        if vout_slope lt 0
+          let vout_slope = 0
+        end
+        let log_amp_previous = log_amp
+        let log_previous = log_steady
+        let doubt_previous = power_doubt
+        let v_previous = v_steady
+        let have_previous = 1
+        let log_step = -amp_slope * power_error
+        if abs(log_step) gt ln(2)
+          let log_step = ln(2) * log_step / abs(log_step)
+        end
+        let amp = exp(log_amp + log_step)
+        let vtry = v_steady + vout_slope * log_step
+        let step = step + 1
+        let same_amp = 0
+        let have_below = 0
+        let have_above = 0
+        alterparam amplitude = $&amp
+      else
+        let vtry = v_steady
       end
     end
-    if slope < 0.05
-      let slope = 0.05
-    end
-    if slope > 1
-      let slope = 1
-    end
-    let log_amp_last = log_amp
-    let log_p_last = log_p
-    let amp_last = amp
-    let vhold_last = vtry
-    let have_last = 1
-    let log_step = slope * (ln(ptarget) - log_p)
-    if abs(log_step) > ln(2)
-      let log_step = ln(2) * log_step / abs(log_step)
-    end
-    let next_amp = exp(log_amp + log_step)
-    let vguess = vtry + (next_amp - amp) * vout_slope
-    let amp = next_amp
   end
-  if done = 0
-    echo "steady: task $&k found no steady state at the target power in $&step steps"
+  let res_held = res_held + pick * task_held
+  let res_free = res_free + pick * task_free
+  let res_us = res_us + pick * task_us
+  if done gt 0
+    echo "steady: task $&k settled after $&task_held held and $&task_free free runs, $&task_us us"
+  else
+    echo "steady: task $&k failed after $&task_held held and $&task_free free runs, $&task_us us"
   end
   let k = k + 1
 end
+let steady_next = ntask
 setplot const
-.endc

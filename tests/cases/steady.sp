@@ -12,11 +12,10 @@ let task_dn = task_power * 0
 let task_dp = task_power * 0
 let task_amp = task_power * 0 + %amplitude
 let task_vout = task_power * 0
-.endc
+let task_from = task_power * 0 - 1
 
 .include $ROOT/benches/lib/steady.ctl
 
-.control
 setplot const
 echo "res_ok = $&res_ok"
 if res_ok > 0

@@ -11,11 +11,10 @@ let task_dn = vector(1) * 0
 let task_dp = task_dn
 let task_amp = task_dn
 let task_vout = task_dn
-.endc
+let task_from = task_dn - 1
 
 .include $ROOT/benches/lib/steady.ctl
 
-.control
 setplot const
 if res_ok > 0
   echo "res_pce = $&res_pce"
