@@ -1,4 +1,4 @@
-rect4 range: best mode from 0.05 mW upward, on a 2 dB grid
+rect4 range: best mode in 2 dB steps from 0.05 mW, and both 80 % edges by bisection
 .include $ROOT/benches/lib/fixture.sp
 .include $ROOT/benches/rect4_probes.ctl
 
@@ -7,56 +7,252 @@ set num_threads=1
 setplot const
 let frequency = 13.56e6
 
-* ALL-S on the whole grid. The hybrids from 0.5 mW: below it VOUT in a diode mode is
-* under the half volt that the mode network needs to hold its gates. ALL-D is left out.
-let grid = vector(10) * 0
-let p = 0
-while p < 10
-  let grid[p] = 0.05e-3 * 10 ^ (p / 5)
-  let p = p + 1
-end
-let task_power = vector(20) * 0
-let task_dn = vector(20) * 0
-let task_dp = vector(20) * 0
-let task_amp = vector(20) * 0
-let task_vout = vector(20) * 0
-let k = 0
-while k < 10
-  let task_power[k] = grid[k]
-  let k = k + 1
-end
-let task_amp[0] = 0.3
-let task_vout[0] = 0.15
-let k = 10
-while k < 15
-  let task_power[k] = grid[k - 5]
-  let task_dp[k] = 1
-  let task_power[k + 5] = grid[k - 5]
-  let task_dn[k + 5] = 1
-  let k = k + 1
-end
-let task_amp[10] = 0.9
-let task_vout[10] = 0.55
-let task_amp[15] = 0.95
-let task_vout[15] = 0.55
-.endc
+.include $ROOT/benches/lib/modes.ctl
+
+* Limits, by count, and the levels that end the range
+let step_limit = 16
+let bisections = 3
+let vpeak_cap = 1.95
+let fraction = 0.8
+let first_power = 0.05e-3
+
+* Below 0.5 mW VOUT in a hybrid mode is under the half volt that the mode network
+* needs to hold its gates, so the hybrids start there. ALL-D is never the best mode
+* of the sweep, so it is left out.
+let hybrid_power = 0.5e-3
+
+let point_limit = step_limit + 2 * bisections
+let capacity = 3 * point_limit
+let task_power = vector(capacity) * 0
+let task_dn = vector(capacity) * 0
+let task_dp = vector(capacity) * 0
+let task_amp = vector(capacity) * 0
+let task_vout = vector(capacity) * 0
+let task_from = vector(capacity) * 0 - 1
+let task_mode = vector(capacity) * 0
+let task_point = vector(capacity) * 0
+let point_power = vector(point_limit) * 0
+let point_ok = vector(point_limit) * 0
+let point_pce = vector(point_limit) * 0
+let point_vpeak = vector(point_limit) * 0
+let point_mode = vector(point_limit) * 0 - 1
+let point_task = vector(3 * point_limit) * 0 - 1
+
+* Phases: 0 the steps, 1 the lower edge, 2 the upper edge, 3 done. An edge is
+* bracketed by a point inside the range and one outside it, where the best mode is
+* under 80 % of the peak or at its cap.
+let phase = 0
+let point = 0
+let n = 0
+let steps = 0
+let halvings = 0
+let low_ok = 0
+let high_ok = 0
+while phase lt 3
+  setplot const
+
+  * Power of this point, the modes to run and where each starts from
+  let run_mode = vector(3) * 0
+  let run_from = vector(3) * 0 - 1
+  if phase = 0
+    let power = first_power * 10 ^ (point / 5)
+    let run_mode[0] = 1
+    if power gt 0.999 * hybrid_power
+      let run_mode[1] = 1
+      let run_mode[2] = 1
+    end
+    if point gt 0
+      let m = 0
+      while m lt 3
+        let run_from[m] = point_task[3 * (point - 1) + m]
+        let m = m + 1
+      end
+    end
+  else
+    if phase = 1
+      let edge_in = low_in
+      let edge_out = low_out
+    else
+      let edge_in = high_in
+      let edge_out = high_out
+    end
+    let power = sqrt(point_power[edge_in] * point_power[edge_out])
+    let mm = point_mode[edge_in]
+    let run_mode[mm] = 1
+    let mm = point_mode[edge_out]
+    if mm ge 0
+      let run_mode[mm] = 1
+    end
+    let m = 0
+    while m lt 3
+      let run_from[m] = point_task[3 * edge_out + m]
+      if point_task[3 * edge_in + m] ge 0
+        let run_from[m] = point_task[3 * edge_in + m]
+      end
+      let m = m + 1
+    end
+  end
+  let point_power[point] = power
+  let m = 0
+  while m lt 3
+    if run_mode[m] gt 0
+      let task_power[n] = power
+      let task_dn[n] = mode_dn[m]
+      let task_dp[n] = mode_dp[m]
+      let task_amp[n] = hand_amp[m] * exp(hand_amp_power[m] * ln(power / 2e-3))
+      let task_vout[n] = hand_vout[m] * exp(hand_vout_power[m] * ln(power / 2e-3))
+      let task_from[n] = run_from[m]
+      let task_mode[n] = m
+      let task_point[n] = point
+      let point_task[3 * point + m] = n
+      let n = n + 1
+    end
+    let m = m + 1
+  end
 
 .include $ROOT/benches/lib/steady.ctl
 
-.control
-* One line a point that reached a steady state, for benches/post/range.py
+  * Best mode of the point, among those that settled
+  setplot const
+  let m = 0
+  while m lt 3
+    let pick = task_index eq point_task[3 * point + m]
+    if (point_task[3 * point + m] ge 0) & (mean(res_ok * pick) gt 0)
+      let pce_mode = mean(res_pce * pick) * ncap
+      if (point_ok[point] = 0) | (pce_mode gt point_pce[point])
+        let point_ok[point] = 1
+        let point_pce[point] = pce_mode
+        let point_vpeak[point] = mean(res_vpeak * pick) * ncap
+        let point_mode[point] = m
+      end
+    end
+    let m = m + 1
+  end
+  let inside = point_ok[point] & (point_vpeak[point] lt vpeak_cap)
+
+  * After the steps: the peak, and the steps that bracket each edge
+  if phase = 0
+    let steps = point + 1
+    if (point_ok[point] & (point_vpeak[point] ge vpeak_cap)) | (steps ge step_limit)
+      let phase = 3
+      let peak = -1
+      let j = 0
+      while j lt steps
+        if point_ok[j]
+          if (peak lt 0) | (point_pce[j] gt point_pce[peak])
+            let peak = j
+          end
+        end
+        let j = j + 1
+      end
+      if (peak gt 0) & (peak lt steps - 1)
+        let level = fraction * point_pce[peak]
+        let j = peak
+        while j gt 0
+          let j = j - 1
+          if point_ok[j] = 0
+            break
+          end
+          if point_pce[j] lt level
+            let low_in = j + 1
+            let low_out = j
+            let low_ok = 1
+            break
+          end
+        end
+        let j = peak
+        while j lt steps - 1
+          let j = j + 1
+          if point_ok[j] = 0
+            break
+          end
+          if (point_pce[j] lt level) | (point_vpeak[j] ge vpeak_cap)
+            let high_in = j - 1
+            let high_out = j
+            let high_ok = 1
+            break
+          end
+        end
+      end
+      if high_ok
+        let phase = 2
+      end
+      if low_ok
+        let phase = 1
+      end
+    end
+  else
+
+    * Bisection: this point replaces the end of the bracket on its own side, and a
+    * point where no mode settled leaves the edge undecided
+    if point_ok[point] = 0
+      if phase = 1
+        let low_ok = 0
+      else
+        let high_ok = 0
+      end
+      let halvings = bisections
+    else
+      let halvings = halvings + 1
+      if inside & (point_pce[point] ge level)
+        if phase = 1
+          let low_in = point
+        else
+          let high_in = point
+        end
+      else
+        if phase = 1
+          let low_out = point
+        else
+          let high_out = point
+        end
+      end
+    end
+    if halvings ge bisections
+      let halvings = 0
+      if (phase = 1) & high_ok
+        let phase = 2
+      else
+        let phase = 3
+      end
+    end
+  end
+  let point = point + 1
+end
+
+* One line a task and a point for benches/post/range.py
 setplot const
 let k = 0
-while k < ntask
+while k lt ntask
   let pick = task_index eq k
-  if mean(res_ok * pick) > 0
-    let mode_code = mean(task_dn * pick) * ntask * 2 + mean(task_dp * pick) * ntask
-    let power_point = mean(task_power * pick) * ntask
-    let pce_point = mean(res_pce * pick) * ntask * 100
-    let vpeak_point = mean(res_vpeak * pick) * ntask
-    echo "range point: mode $&mode_code power $&power_point pce $&pce_point vpeak $&vpeak_point"
+  let m = floor(mean(task_mode * pick) * ncap + 0.5)
+  let item = m + 1
+  set mode = $mode_names[$&item]
+  let power_mw = mean(task_power * pick) * ncap * 1e3
+  if mean(res_ok * pick) gt 0
+    echo "range task $&k: $mode $&power_mw mW settled"
+  else
+    echo "range task $&k: $mode $&power_mw mW unsettled"
   end
   let k = k + 1
+end
+let j = 0
+while j lt point
+  let power_mw = point_power[j] * 1e3
+  set kind = "edge"
+  if j lt steps
+    set kind = "step"
+  end
+  if point_ok[j]
+    let item = point_mode[j] + 1
+    set mode = $mode_names[$&item]
+    let pce_point = point_pce[j] * 100
+    let vpeak_point = point_vpeak[j]
+    echo "range point $&j: $kind $&power_mw mW $mode pce $&pce_point vpeak $&vpeak_point"
+  else
+    echo "range point $&j: $kind $&power_mw mW none"
+  end
+  let j = j + 1
 end
 echo "range_runs = $&steady_runs"
 echo "range_sim_us = $&steady_sim_us"

@@ -66,13 +66,14 @@ else
   let held_current_tolerance = 1e-3
 
   * A Newton correction of the held VOUT under 0.1 % of VOUT is taken without
-  * another held run once the slope of the held current is measured, and one
-  * under 1 % may move the amplitude as well. In a diode mode the held power falls
-  * by up to 15 % for 1 % more VOUT, so the power that goes with a correction is
-  * trusted only while that change of power stays under 0.2 %.
+  * another held run once the slope of the held current is known, and one under
+  * 1 % may move the amplitude as well. In a diode mode the held power falls by up
+  * to 15 % for 1 % more VOUT, so the power that goes with a correction counts as
+  * uncertain by a quarter of that change once the slopes are measured at this
+  * point, and by all of it while they come from the neighbour.
   let free_reach = 1e-3
   let step_reach = 1e-2
-  let power_reach = 2e-3
+  let measured_doubt = 0.25
 
   let period = 1 / frequency
   let tstep = period / 200
@@ -151,20 +152,41 @@ while k lt ntask
       let power_slope = mean(res_power_slope * pick_near) * ncap
       let ratio = mean(res_ratio * pick_near) * ncap
       let gain_known = 1
+      let doubt_weight = 1
       let log_amp = chain_amp[0] + amp_slope * (log_target - chain_power[0])
       let vtry = chain_vout[0] + vout_slope * (log_amp - chain_amp[0])
       let guess_amp_near = mean(task_amp * pick_near) * ncap
       let guess_vout_near = mean(task_vout * pick_near) * ncap
       if (guess_amp gt 0) & (guess_vout gt 0) & (guess_amp_near gt 0) & (guess_vout_near gt 0)
         let log_amp = chain_amp[0] + ln(guess_amp / guess_amp_near)
-        let vtry = chain_vout[0] * guess_vout / guess_vout_near
+        if abs(guess_amp - guess_amp_near) gt 1e-6
+          let vtry = chain_vout[0] + (guess_vout - guess_vout_near) / (guess_amp - guess_amp_near) * (exp(log_amp) - exp(chain_amp[0]))
+        end
       end
+
+      * VOUT follows the amplitude along a nearly straight line, much straighter
+      * than it follows the log of the power
       if chain gt 1
         let chord = chain_power[0] - chain_power[1]
-        if abs(chord) gt 1e-6
+        let amp_chord = exp(chain_amp[0]) - exp(chain_amp[1])
+        if (abs(chord) gt 1e-6) & (abs(amp_chord) gt 1e-6)
           let log_amp = chain_amp[0] + (chain_amp[0] - chain_amp[1]) * (log_target - chain_power[0]) / chord
-          let vtry = chain_vout[0] + (chain_vout[0] - chain_vout[1]) * (log_target - chain_power[0]) / chord
+          let vtry = chain_vout[0] + (chain_vout[0] - chain_vout[1]) * (exp(log_amp) - exp(chain_amp[0])) / amp_chord
         end
+      end
+
+      * The slopes of the steady curve along the same line, where it spans enough
+      if abs(log_target - chain_power[0]) gt 5e-3
+        let amp_slope = (log_amp - chain_amp[0]) / (log_target - chain_power[0])
+      end
+      if abs(log_amp - chain_amp[0]) gt 5e-3
+        let vout_slope = (vtry - chain_vout[0]) / (log_amp - chain_amp[0])
+      end
+      if amp_slope lt 0.05
+        let amp_slope = 0.05
+      end
+      if amp_slope gt 1
+        let amp_slope = 1
       end
       let amp = exp(log_amp)
       echo "steady: task $&k starts from its neighbour at amplitude $&amp, VOUT $&vtry"
@@ -183,6 +205,7 @@ while k lt ntask
       let power_slope = 0
       let ratio = 1
       let gain_known = 0
+      let doubt_weight = 1
       echo "steady: task $&k starts from the hand guess at amplitude $&amp, VOUT $&vtry"
     end
 
@@ -279,6 +302,7 @@ while k lt ntask
           if gain_run gt 0.1 / rload
             let gain = gain_run
             let gain_known = 1
+            let doubt_weight = measured_doubt
             let power_slope = (log_held - log_last) / (vtry - v_last)
             if abs(power_slope * vtry) gt 20
               let power_slope = 20 / vtry * power_slope / abs(power_slope)
@@ -314,18 +338,17 @@ while k lt ntask
       let correction = abs(v_steady - vtry) / vtry
       let log_steady = log_held + power_slope * (v_steady - vtry)
       let power_error = log_steady + ln(ratio) - ln(ptarget)
-      let power_doubt = abs(power_slope * (v_steady - vtry))
+      let power_doubt = doubt_weight * abs(power_slope * (v_steady - vtry))
       if gain_known = 0
         let power_doubt = power_doubt + 0.01
       end
       let converged = (abs(f_try) lt held_current_tolerance * vtry / rload) | (gain_known & (correction lt free_reach))
-      let converged = converged & (power_doubt lt power_reach)
       if (have_below gt 0) & (have_above gt 0)
         if v_above - v_below lt held_tolerance
           let converged = 1
         end
       end
-      echo "steady: task $&k step $&step amplitude $&amp held VOUT $&vtry power $held_power_text run $&held"
+      echo "steady: task $&k step $&step amplitude $&amp held VOUT $&vtry current $&f_try power $held_power_text run $&held"
       let v_last = vtry
       let f_last = f_try
       let log_last = log_held
@@ -335,7 +358,7 @@ while k lt ntask
       * held power reads a little off the free one in the diode modes (0.3 to 0.8 %
       * at tt_27), so we scale it by the ratio that the last free run found.
       let free_miss = 0
-      if converged & (abs(power_error) lt ln(1 + power_tolerance))
+      if converged & (abs(power_error) + power_doubt lt ln(1 + power_tolerance))
         if free_runs ge max_steps
           echo "steady: task $&k found no steady state at the target power in $&step steps"
           let failed = 1
@@ -450,12 +473,14 @@ while k lt ntask
         let free_miss = 1
       end
 
-      * Next amplitude, once the held state is near: the slopes come from the steady
-      * estimates at the last two amplitudes, held between 0.05 and 1 for log
-      * amplitude over log power and to a factor of 2 a step, so that a flat or noisy
-      * power cannot send the amplitude off. A diode mode near its threshold has P_IN
-      * rising as the seventh power of the amplitude, a slope of about 0.14.
-      if (free_miss gt 0) | ((correction lt step_reach) & (abs(power_error) ge ln(1 + power_tolerance) + 2 * power_doubt))
+      * Next amplitude, once the held state is near and its power estimate is off by
+      * more than its own correction, with the held VOUT moved along with it. The
+      * slopes come from the neighbours or from the steady estimates at the last two
+      * amplitudes, held between 0.05 and 1 for log amplitude over log power and to a
+      * factor of 2 a step, so that a flat or noisy power cannot send the amplitude
+      * off. A diode mode near its threshold has P_IN rising as the seventh power of
+      * the amplitude, a slope of about 0.14.
+      if (free_miss gt 0) | ((correction lt step_reach) & (abs(power_error) ge ln(1 + power_tolerance) + power_doubt))
         if step ge max_steps
           echo "steady: task $&k found no steady state at the target power in $&step steps"
           let failed = 1
@@ -463,10 +488,10 @@ while k lt ntask
         end
         let log_amp = ln(amp)
         if have_previous gt 0
-          if abs(log_steady - log_previous) gt 4 * (power_doubt + doubt_previous) + 1e-6
-            let amp_slope = (log_amp - log_amp_previous) / (log_steady - log_previous)
-          end
-          if abs(log_amp - log_amp_previous) gt 1e-6
+          if abs(log_amp - log_amp_previous) gt 5e-3
+            if abs(log_steady - log_previous) gt 4 * (power_doubt + doubt_previous) + 1e-6
+              let amp_slope = (log_amp - log_amp_previous) / (log_steady - log_previous)
+            end
             let vout_slope = (v_steady - v_previous) / (log_amp - log_amp_previous)
           end
         end
