@@ -15,6 +15,8 @@ let bisections = 3
 let vpeak_cap = 1.95
 let fraction = 0.8
 let first_power = 0.05e-3
+let first_amp_alls = 0.56
+let first_vout_alls = 0.10
 
 * Below 0.5 mW VOUT in a hybrid mode is under the half volt that the mode network
 * needs to hold its gates, so the hybrids start there. ALL-D is never the best mode
@@ -101,6 +103,13 @@ while phase lt 3
       let task_dp[n] = mode_dp[m]
       let task_amp[n] = hand_amp[m] * exp(hand_amp_power[m] * ln(power / 2e-3))
       let task_vout[n] = hand_vout[m] * exp(hand_vout_power[m] * ln(power / 2e-3))
+
+      * The power laws of the hand guess run low near the threshold of ALL-S, so the
+      * first step has a guess of its own, from the tt_27 steady state at 0.08 mW
+      if n = 0
+        let task_amp[n] = first_amp_alls
+        let task_vout[n] = first_vout_alls
+      end
       let task_from[n] = run_from[m]
       let task_mode[n] = m
       let task_point[n] = point
@@ -135,17 +144,23 @@ while phase lt 3
     let steps = point + 1
     if (point_ok[point] & (point_vpeak[point] ge vpeak_cap)) | (steps ge step_limit)
       let phase = 3
-      let peak = -1
+      * Both sides of | are evaluated, so the search never indexes with -1
+      let peak = 0
+      let have_peak = 0
       let j = 0
       while j lt steps
         if point_ok[j]
-          if (peak lt 0) | (point_pce[j] gt point_pce[peak])
+          if have_peak = 0
+            let peak = j
+            let have_peak = 1
+          end
+          if point_pce[j] gt point_pce[peak]
             let peak = j
           end
         end
         let j = j + 1
       end
-      if (peak gt 0) & (peak lt steps - 1)
+      if have_peak & (peak gt 0) & (peak lt steps - 1)
         let level = fraction * point_pce[peak]
         let j = peak
         while j gt 0

@@ -60,7 +60,9 @@ def run_bench(name, netlist):
 
 class BenchRun(unittest.TestCase):
     def assertClean(self, log, status, stderr):
-        errors = [line for line in log.splitlines() if line.startswith("Error") or "not available" in line]
+        # signoff voids a run on a warning of ngspice as well, and so do we
+        errors = [line for line in log.splitlines()
+                  if line.startswith(("Error", "Warning")) or "not available" in line]
         self.assertEqual(errors, [], log[-3000:])
         self.assertEqual(status, 0, stderr)
 

@@ -39,11 +39,13 @@ else
   let res_vpeak = task_power * 0
 
   * What a later task starts from: slopes of log amplitude over log power and of
-  * held VOUT over log amplitude, slopes of held current and of log power over VOUT
-  * at one amplitude, and the ratio of free to held power
+  * held VOUT over log amplitude, slopes of held current, of the log of the block's
+  * current and of log power over VOUT at one amplitude, and the ratio of free to
+  * held power
   let res_amp_slope = task_power * 0
   let res_vout_slope = task_power * 0
   let res_gain = task_power * 0
+  let res_current_slope = task_power * 0
   let res_power_slope = task_power * 0
   let res_ratio = task_power * 0
 
@@ -75,6 +77,11 @@ else
   let step_reach = 1e-2
   let measured_doubt = 0.25
 
+  * Under half of the target power, with the block giving under a tenth of the
+  * load current, the amplitude is below the threshold and there is no steady VOUT
+  * to converge on, so the amplitude moves at once
+  let far_error = ln(2)
+
   let period = 1 / frequency
   let tstep = period / 200
   let held_periods = 4
@@ -85,6 +92,7 @@ else
   let first_amp = 1.0
   let first_vout_ratio = 0.75
   let first_gain = 3 / rload
+  let first_current_slope = -2
   let first_amp_slope = 0.5
 
   * A reset drops the save list, so each run below saves its own vectors again
@@ -149,6 +157,7 @@ while k lt ntask
       let amp_slope = mean(res_amp_slope * pick_near) * ncap
       let vout_slope = mean(res_vout_slope * pick_near) * ncap
       let gain = mean(res_gain * pick_near) * ncap
+      let current_slope = mean(res_current_slope * pick_near) * ncap
       let power_slope = mean(res_power_slope * pick_near) * ncap
       let ratio = mean(res_ratio * pick_near) * ncap
       let gain_known = 1
@@ -202,6 +211,7 @@ while k lt ntask
       let amp_slope = first_amp_slope
       let vout_slope = vtry
       let gain = first_gain
+      let current_slope = first_current_slope / vtry
       let power_slope = 0
       let ratio = 1
       let gain_known = 0
@@ -289,13 +299,15 @@ while k lt ntask
       let steady_sim_us = steady_sim_us + run_us
       let task_us = task_us + run_us
 
-      * The source delivers -i(vhold) into VOUT; zero is the steady state
+      * The source delivers -i(vhold) into VOUT; zero is the steady state, where
+      * the block delivers all of the load current
       let f_try = -$held_current_text
+      let block_current = vtry / rload - f_try
       let log_held = ln($held_power_text)
 
-      * Two runs at one amplitude give the slopes of held current and of log power
-      * over VOUT. The held current rises with VOUT, so each run also narrows a
-      * bracket of the steady state.
+      * Two runs at one amplitude give the slopes of held current, of the log of the
+      * block's current and of log power over VOUT. The held current rises with
+      * VOUT, so each run also narrows a bracket of the steady state.
       if same_amp gt 0
         if abs(vtry - v_last) gt 2e-4 * vtry
           let gain_run = (f_try - f_last) / (vtry - v_last)
@@ -306,6 +318,12 @@ while k lt ntask
             let power_slope = (log_held - log_last) / (vtry - v_last)
             if abs(power_slope * vtry) gt 20
               let power_slope = 20 / vtry * power_slope / abs(power_slope)
+            end
+            if (block_current gt 0) & (current_last gt 0)
+              let current_slope = (ln(block_current) - ln(current_last)) / (vtry - v_last)
+              if current_slope gt 0
+                let current_slope = 0
+              end
             end
           end
         end
@@ -325,8 +343,23 @@ while k lt ntask
       end
 
       * Newton estimate of the held steady state at this amplitude, kept inside the
-      * bracket and to half of VOUT a step
+      * bracket and to half of VOUT a step. The block's current falls about
+      * exponentially with VOUT in a diode mode and nearly in a straight line in
+      * ALL-S, so we take its log as straight in VOUT and solve for the VOUT at
+      * which it meets the load current, in a few Newton steps of our own.
       let v_steady = vtry - f_try / gain
+      if block_current gt 0
+        let v_steady = vtry
+        let solve = 0
+        while solve lt 6
+          let mismatch = ln(v_steady / rload) - ln(block_current) - current_slope * (v_steady - vtry)
+          let v_steady = v_steady - mismatch / (1 / v_steady - current_slope)
+          if v_steady le 0
+            let v_steady = vtry / 2
+          end
+          let solve = solve + 1
+        end
+      end
       if abs(v_steady - vtry) gt 0.5 * vtry
         let v_steady = vtry + 0.5 * vtry * (v_steady - vtry) / abs(v_steady - vtry)
       end
@@ -351,6 +384,7 @@ while k lt ntask
       echo "steady: task $&k step $&step amplitude $&amp held VOUT $&vtry current $&f_try power $held_power_text run $&held"
       let v_last = vtry
       let f_last = f_try
+      let current_last = block_current
       let log_last = log_held
       let same_amp = 1
 
@@ -463,6 +497,7 @@ while k lt ntask
           let res_amp_slope = res_amp_slope + pick * amp_slope
           let res_vout_slope = res_vout_slope + pick * vout_slope
           let res_gain = res_gain + pick * gain
+          let res_current_slope = res_current_slope + pick * current_slope
           let res_power_slope = res_power_slope + pick * power_slope
           let res_ratio = res_ratio + pick * ratio
           let done = 1
@@ -480,7 +515,8 @@ while k lt ntask
       * factor of 2 a step, so that a flat or noisy power cannot send the amplitude
       * off. A diode mode near its threshold has P_IN rising as the seventh power of
       * the amplitude, a slope of about 0.14.
-      if (free_miss gt 0) | ((correction lt step_reach) & (abs(power_error) ge ln(1 + power_tolerance) + power_doubt))
+      let far = (power_error lt -far_error) & (block_current lt 0.1 * vtry / rload)
+      if (free_miss gt 0) | far | ((correction lt step_reach) & (abs(power_error) ge ln(1 + power_tolerance) + power_doubt))
         if step ge max_steps
           echo "steady: task $&k found no steady state at the target power in $&step steps"
           let failed = 1
@@ -515,6 +551,9 @@ while k lt ntask
         end
         let amp = exp(log_amp + log_step)
         let vtry = v_steady + vout_slope * log_step
+        if vtry lt 0.5 * v_steady
+          let vtry = 0.5 * v_steady
+        end
         let step = step + 1
         let same_amp = 0
         let have_below = 0
