@@ -23,8 +23,8 @@ set grid_labels = ( "0p50mw" "0p63mw" "0p79mw" "1p00mw" "1p26mw" "1p58mw" "2p00m
 
 * Each of the three modes from 1 mW up to 2 mW and then down to 0.5 mW, each point
 * starting from the one before it in that order, and ALL-D at 2 mW from its hand
-* guess. The rest of the vectors is room for the crossings.
-let capacity = 40
+* guess. The rest of the vectors is room for the retries and the crossings.
+let capacity = 80
 let task_power = vector(capacity) * 0
 let task_dn = vector(capacity) * 0
 let task_dp = vector(capacity) * 0
@@ -76,6 +76,60 @@ end
 
 .include $ROOT/benches/lib/steady.ctl
 
+* A grid point that settled neither from its neighbour nor from the hand guess is
+* tried once more from a settled neighbour on either side, the one nearer 1 mW
+* first, in the same outward order, so that a miss at 1 mW does not leave the
+* rest of its mode to hand guesses
+setplot const
+let first_retry_task = n
+let m = 0
+while m lt 3
+  let q = 0
+  while q lt 7
+    let p = order[q]
+    let pick = task_index eq grid_task[7 * m + p]
+    if mean(res_ok * pick) = 0
+      let inner = p - 1
+      let outer = p + 1
+      if p lt 3
+        let inner = p + 1
+        let outer = p - 1
+      end
+      if p = 3
+        let inner = 4
+        let outer = 2
+      end
+      let source_task = -1
+      if (outer ge 0) & (outer lt 7)
+        let pick = task_index eq grid_task[7 * m + outer]
+        if mean(res_ok * pick) gt 0
+          let source_task = grid_task[7 * m + outer]
+        end
+      end
+      let pick = task_index eq grid_task[7 * m + inner]
+      if (mean(res_ok * pick) gt 0) | (grid_task[7 * m + inner] ge first_retry_task)
+        let source_task = grid_task[7 * m + inner]
+      end
+      if source_task ge 0
+        let task_power[n] = grid[p]
+        let task_dn[n] = mode_dn[m]
+        let task_dp[n] = mode_dp[m]
+        let task_amp[n] = hand_amp[m] * exp(hand_amp_power[m] * ln(grid[p] / 2e-3))
+        let task_vout[n] = hand_vout[m] * exp(hand_vout_power[m] * ln(grid[p] / 2e-3))
+        let task_from[n] = source_task
+        let task_mode[n] = m
+        let task_point[n] = p
+        let grid_task[7 * m + p] = n
+        let n = n + 1
+      end
+    end
+    let q = q + 1
+  end
+  let m = m + 1
+end
+
+.include $ROOT/benches/lib/steady.ctl
+
 * Start from 0 V in ALL-S at the 0.5 mW amplitude, to 90 % of the held VOUT or
 * 150 us. A block that stalls there never has the supply to change its mode, so
 * without the crossing no mode gives a 0.5 mW figure.
@@ -108,6 +162,7 @@ if start_crossed = 0
   let first_interval = 1
 end
 let crossings = 0
+let first_crossing_task = n
 let i = first_interval
 while i lt 6
   let a = 0
@@ -185,11 +240,33 @@ end
 
 .include $ROOT/benches/lib/steady.ctl
 
-* One line a task for benches/post/sweep.py, and the figures of each task that
-* settled. The 0.5 mW points give figures only after the start from 0 V.
+* One line a point for benches/post/sweep.py, from its last task, and the figures
+* of each point that settled. The 0.5 mW points give figures only after the start
+* from 0 V.
 setplot const
-let k = 0
+let point_tasks = vector(22 + 2 * crossings)
+let j = 0
+let m = 0
+while m lt 4
+  let p = 0
+  while p lt 7
+    if (m lt 3) | (p = 6)
+      let point_tasks[j] = grid_task[7 * m + p]
+      let j = j + 1
+    end
+    let p = p + 1
+  end
+  let m = m + 1
+end
+let k = first_crossing_task
 while k lt ntask
+  let point_tasks[j] = k
+  let j = j + 1
+  let k = k + 1
+end
+let j = 0
+while j lt length(point_tasks)
+  let k = point_tasks[j]
   let pick = task_index eq k
   let m = floor(mean(task_mode * pick) * ncap + 0.5)
   let p = floor(mean(task_point * pick) * ncap + 0.5)
@@ -214,7 +291,7 @@ while k lt ntask
   else
     echo "sweep task $&k: $mode $point unsettled"
   end
-  let k = k + 1
+  let j = j + 1
 end
 echo "sweep_runs = $&steady_runs"
 echo "sweep_sim_us = $&steady_sim_us"

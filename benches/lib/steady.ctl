@@ -59,7 +59,7 @@ else
 
   * Search limits, by count
   let max_attempts = 2
-  let max_held = 12
+  let max_held = 20
   let max_steps = 8
   let max_extensions = 3
   let power_tolerance = 0.005
@@ -118,21 +118,23 @@ while k lt ntask
   alterparam dn = $&dn_now
   alterparam dp = $&dp_now
 
-  * The neighbour and, when it has one, its own neighbour, both settled
+  * The nearest two settled tasks along the line of neighbours, passing over
+  * those that did not settle, four links at most
   let chain = 0
+  let links = 0
   let link = floor(mean(task_from * pick) * ncap + 0.5)
-  while (chain lt 2) & (link ge 0) & (link lt k)
+  while (chain lt 2) & (links lt 4) & (link ge 0) & (link lt k)
     let pick_link = task_index eq link
-    if mean(res_ok * pick_link) = 0
-      break
+    let links = links + 1
+    if mean(res_ok * pick_link) gt 0
+      let chain_power[chain] = ln(mean(res_pin * pick_link) * ncap)
+      let chain_amp[chain] = ln(mean(res_amp * pick_link) * ncap)
+      let chain_vout[chain] = mean(res_vhold * pick_link) * ncap
+      if chain = 0
+        let pick_near = pick_link
+      end
+      let chain = chain + 1
     end
-    let chain_power[chain] = ln(mean(res_pin * pick_link) * ncap)
-    let chain_amp[chain] = ln(mean(res_amp * pick_link) * ncap)
-    let chain_vout[chain] = mean(res_vhold * pick_link) * ncap
-    if chain = 0
-      let pick_near = pick_link
-    end
-    let chain = chain + 1
     let link = floor(mean(task_from * pick_link) * ncap + 0.5)
   end
   let attempts = 1
@@ -303,7 +305,15 @@ while k lt ntask
       * the block delivers all of the load current
       let f_try = -$held_current_text
       let block_current = vtry / rload - f_try
-      let log_held = ln($held_power_text)
+
+      * A held VOUT above the RF peaks sends power back into the source. Such a run
+      * still steers VOUT but says nothing of the power.
+      let input_power = $held_power_text
+      let power_valid = input_power gt 0
+      let log_held = ln(ptarget) - 10
+      if power_valid
+        let log_held = ln(input_power)
+      end
 
       * Two runs at one amplitude give the slopes of held current, of the log of the
       * block's current and of log power over VOUT. The held current rises with
@@ -315,9 +325,11 @@ while k lt ntask
             let gain = gain_run
             let gain_known = 1
             let doubt_weight = measured_doubt
-            let power_slope = (log_held - log_last) / (vtry - v_last)
-            if abs(power_slope * vtry) gt 20
-              let power_slope = 20 / vtry * power_slope / abs(power_slope)
+            if power_valid & valid_last
+              let power_slope = (log_held - log_last) / (vtry - v_last)
+              if abs(power_slope * vtry) gt 20
+                let power_slope = 20 / vtry * power_slope / abs(power_slope)
+              end
             end
             if (block_current gt 0) & (current_last gt 0)
               let current_slope = (ln(block_current) - ln(current_last)) / (vtry - v_last)
@@ -386,13 +398,14 @@ while k lt ntask
       let f_last = f_try
       let current_last = block_current
       let log_last = log_held
+      let valid_last = power_valid
       let same_amp = 1
 
       * Free fixture from the held steady state, once its power is close enough. The
       * held power reads a little off the free one in the diode modes (0.3 to 0.8 %
       * at tt_27), so we scale it by the ratio that the last free run found.
       let free_miss = 0
-      if converged & (abs(power_error) + power_doubt lt ln(1 + power_tolerance))
+      if converged & power_valid & (abs(power_error) + power_doubt lt ln(1 + power_tolerance))
         if free_runs ge max_steps
           echo "steady: task $&k found no steady state at the target power in $&step steps"
           let failed = 1
@@ -484,6 +497,11 @@ while k lt ntask
           let failed = 1
           break
         end
+        if p_free le 0
+          echo "steady: task $&k took no power in its free run"
+          let failed = 1
+          break
+        end
         let ratio = p_free / exp(log_steady)
         if abs(p_free / ptarget - 1) lt power_tolerance
           let res_ok = res_ok + pick
@@ -515,8 +533,9 @@ while k lt ntask
       * factor of 2 a step, so that a flat or noisy power cannot send the amplitude
       * off. A diode mode near its threshold has P_IN rising as the seventh power of
       * the amplitude, a slope of about 0.14.
-      let far = (power_error lt -far_error) & (block_current lt 0.1 * vtry / rload)
-      if (free_miss gt 0) | far | ((correction lt step_reach) & (abs(power_error) ge ln(1 + power_tolerance) + power_doubt))
+      let far = (power_error lt -far_error) & (block_current ge 0) & (block_current lt 0.1 * vtry / rload)
+      let near = power_valid & (correction lt step_reach) & (abs(power_error) ge ln(1 + power_tolerance) + power_doubt)
+      if (free_miss gt 0) | far | near
         if step ge max_steps
           echo "steady: task $&k found no steady state at the target power in $&step steps"
           let failed = 1
