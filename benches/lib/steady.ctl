@@ -68,18 +68,22 @@ else
   let held_current_tolerance = 1e-3
 
   * A Newton correction of the held VOUT under 0.1 % of VOUT is taken without
-  * another held run once the slope of the held current is known, and one under
-  * 1 % may move the amplitude as well. In a diode mode the held power falls by up
-  * to 15 % for 1 % more VOUT, so the power that goes with a correction counts as
-  * uncertain by a quarter of that change once the slopes are measured at this
-  * point, and by all of it while they come from the neighbour.
+  * another held run once the slope of the held current is known. In a diode mode
+  * at a cold corner the held power falls by up to 60 % for 1 % more VOUT, so the
+  * power that goes with a correction counts as uncertain by a quarter of that
+  * change once the slopes are measured at this point, and by all of it while they
+  * come from the neighbour. The amplitude moves only from a held state whose
+  * power is that certain within 0.25 %.
   let free_reach = 1e-3
   let step_reach = 1e-2
   let measured_doubt = 0.25
+  let step_doubt = 2.5e-3
 
   * Under half of the target power, with the block giving under a tenth of the
-  * load current, the amplitude is below the threshold and there is no steady VOUT
-  * to converge on, so the amplitude moves at once
+  * load current after three held runs at one amplitude, the amplitude is below
+  * the threshold and there is no steady VOUT to converge on, so the amplitude
+  * moves at once. A diode mode held a few per cent too high gives as little, so
+  * one or two such runs are not enough.
   let far_error = ln(2)
 
   let period = 1 / frequency
@@ -399,7 +403,7 @@ while k lt ntask
       let current_last = block_current
       let log_last = log_held
       let valid_last = power_valid
-      let same_amp = 1
+      let same_amp = same_amp + 1
 
       * Free fixture from the held steady state, once its power is close enough. The
       * held power reads a little off the free one in the diode modes (0.3 to 0.8 %
@@ -526,15 +530,17 @@ while k lt ntask
         let free_miss = 1
       end
 
-      * Next amplitude, once the held state is near and its power estimate is off by
-      * more than its own correction, with the held VOUT moved along with it. The
+      * Next amplitude, once the held state is that near and its power is outside the
+      * tolerance, with the held VOUT moved along with it. The
       * slopes come from the neighbours or from the steady estimates at the last two
       * amplitudes, held between 0.05 and 1 for log amplitude over log power and to a
       * factor of 2 a step, so that a flat or noisy power cannot send the amplitude
       * off. A diode mode near its threshold has P_IN rising as the seventh power of
       * the amplitude, a slope of about 0.14.
       let far = (power_error lt -far_error) & (block_current ge 0) & (block_current lt 0.1 * vtry / rload)
-      let near = power_valid & (correction lt step_reach) & (abs(power_error) ge ln(1 + power_tolerance) + power_doubt)
+      let far = far & (same_amp ge 3)
+      let near = power_valid & (correction lt step_reach) & (power_doubt lt step_doubt)
+      let near = near & (abs(power_error) ge ln(1 + power_tolerance))
       if (free_miss gt 0) | far | near
         if step ge max_steps
           echo "steady: task $&k found no steady state at the target power in $&step steps"
