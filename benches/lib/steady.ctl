@@ -11,6 +11,8 @@
 * This file holds control lines only, so that a bench includes it inside its own
 * .control block, as often as it adds tasks. Each include runs the tasks that no
 * earlier include has run. A failed task keeps res_ok at 0 and its figures at 0.
+* Its working vectors share the const plot with the bench's own, so a bench that
+* includes it inside a loop keeps its names clear of those used here.
 setplot const
 
 * Inputs, vectors of the const plot with one element a task, set by the bench
@@ -49,10 +51,6 @@ else
   let res_power_slope = task_power * 0
   let res_ratio = task_power * 0
 
-  * Cost of each task
-  let res_held = task_power * 0
-  let res_free = task_power * 0
-  let res_us = task_power * 0
   let steady_runs = 0
   let steady_sim_us = 0
   let steady_next = 0
@@ -82,9 +80,15 @@ else
   * Under half of the target power, with the block giving under a tenth of the
   * load current after three held runs at one amplitude, the amplitude is below
   * the threshold and there is no steady VOUT to converge on, so the amplitude
-  * moves at once. A diode mode held a few per cent too high gives as little, so
-  * one or two such runs are not enough.
+  * moves at once, by a quarter at most. A diode mode held a few per cent too high
+  * gives as little, so one or two such runs are not enough.
   let far_error = ln(2)
+  let far_step = ln(1.25)
+
+  * Near the threshold of ALL-S the input power rises as the twelfth power of the
+  * amplitude, so the first amplitude step from a hand guess, taken before any
+  * slope is measured, moves the amplitude by 2 % at most
+  let first_step = ln(1.02)
 
   let period = 1 / frequency
   let tstep = period / 200
@@ -158,7 +162,8 @@ while k lt ntask
     * Warm start: along the chord of the two neighbours, or by the ratio of the
     * hand guesses here and at the one neighbour, or along the slopes that it found.
     * After a miss, or with no neighbour, the hand guess.
-    if (attempt = 1) & (chain gt 0)
+    let cold = (attempt gt 1) | (chain = 0)
+    if cold = 0
       let log_target = ln(ptarget)
       let amp_slope = mean(res_amp_slope * pick_near) * ncap
       let vout_slope = mean(res_vout_slope * pick_near) * ncap
@@ -571,8 +576,15 @@ while k lt ntask
         let v_previous = v_steady
         let have_previous = 1
         let log_step = -amp_slope * power_error
-        if abs(log_step) gt ln(2)
-          let log_step = ln(2) * log_step / abs(log_step)
+        let amp_step_limit = ln(2)
+        if cold & (step = 1)
+          let amp_step_limit = first_step
+        end
+        if far
+          let amp_step_limit = far_step
+        end
+        if abs(log_step) gt amp_step_limit
+          let log_step = amp_step_limit * log_step / abs(log_step)
         end
         let amp = exp(log_amp + log_step)
         let vtry = v_steady + vout_slope * log_step
@@ -589,9 +601,6 @@ while k lt ntask
       end
     end
   end
-  let res_held = res_held + pick * task_held
-  let res_free = res_free + pick * task_free
-  let res_us = res_us + pick * task_us
   if done gt 0
     echo "steady: task $&k settled after $&task_held held and $&task_free free runs, $&task_us us"
   else
