@@ -78,8 +78,10 @@ and a *listed miss* when the part is built and the case still fails.
      - medium
      - Each grid point is found on its own, warm-started from its neighbour, and
        the pce bench holds nothing but the 1 mW ALL-S point.
-     - the sweep bench is written and finds each point on its own, but is not in
-       sign-off.
+     - the sweep bench in sign-off: each mode works outward from 1 mW, each
+       point warm-started from its neighbour (Sweep and range benches, The
+       sweep). A corner still costs 2 to 5 CPU-minutes, so the rerun by a fault
+       is dear.
      - open
    * - R7
      - Scoring a candidate against every row takes about 350 settled transients,
@@ -96,10 +98,11 @@ and a *listed miss* when the part is built and the case still fails.
      - The hand equations give each mode's 2 mW amplitude, fs_m40 and sf_m40
        are sizing corners with vpeak in the objective, and vpeak is taken at a
        searched power.
-     - the sweep bench takes vpeak at 2 mW from the probe list (1.83 V in NS-PD
-       at tt_27), but ALL-D finds no steady state at 10 corners and the bench is
-       not in sign-off.
-     - open
+     - the sweep bench in sign-off takes vpeak at 2 mW from the probe list in
+       every mode: 1.88 V in ND-PS at tt_27 and 1.84 V at ff_85. ALL-D finds no
+       steady state at 2 mW at ss_m40, sf_27 and sf_m40, so vpeak_2mw has no
+       value there (Sweep and range benches, Results).
+     - listed miss
    * - R9
      - The feasibility sizes leave about one point of margin on the ALL-S row
        at ff_85 and fs_85 before any wiring.
@@ -125,9 +128,10 @@ and a *listed miss* when the part is built and the case still fails.
      - low
      - A range bench of its own runs from 0.05 mW and prints dr_db only when
        the peak and both edges are bracketed.
-     - the tests of the range post script, with an edge just inside and just
-       outside. The bench is not in sign-off.
-     - open
+     - the range bench in sign-off, and its tests on an ideal stand-in with
+       known edges, an edge just outside the first step and a cap that ends the
+       range (tests/test_sweep_range.py, tests/test_post.py).
+     - covered
    * - R12
      - The budget priced one configuration and left out the nvt comparison,
        the build, the patched copies and the Verilog-A check.
@@ -188,7 +192,9 @@ and a *listed miss* when the part is built and the case still fails.
      - A reduced extraction no dearer than the schematic, at most 3 CPU s a
        sweep or range point, 2 dB range steps with bisected edges, and the nvt
        comparison at three corners.
-     - not built.
+     - a sweep point now costs 4 to 7 simulated us and 5 to 9 CPU s, since its
+       free run of 40 periods alone costs more than 3 CPU s (Sweep and range
+       benches, Cost). The reduced extraction is not built.
      - open
    * - R20
      - The sweep missed healthy points from its warm-start guesses, so rules
@@ -197,16 +203,21 @@ and a *listed miss* when the part is built and the case still fails.
      - A failed point is retried from the hand guess, the sweep works outward
        from 1 mW, best-mode figures take the best settled mode, and the count of
        unsettled points is printed apart.
-     - not built.
-     - open
+     - the sweep bench, and the post tests with an unsettled mode in both orders.
+       At sf_m40 ALL-S at 0.5 mW settles only from its hand guess, on a second
+       branch at 58.6 %, since the neighbours' branch ends above 0.5 mW (Sweep
+       and range benches, Results).
+     - covered
    * - R21
      - At ss_m40 and 0.5 mW ALL-S stalls from 0 V at 0.086 V, but the sweep
        starts from the held state and passes pce_best_0p5mw.
      - high
      - The sweep starts ALL-S at 0.5 mW from 0 V first and prints no 0.5 mW
        figure when it does not reach 90 % in 150 us.
-     - not built.
-     - open
+     - the sweep bench, whose stand-in tests cross at 149.5 us, cross at 150.5 us
+       and stall. At ss_m40 the start stalls and the sweep prints no 0.5 mW
+       figure.
+     - covered
    * - R22
      - A clear NMOS on VL(RFN) gated from DN at 0 V conducts when RFN falls
        below VSS, so NG1 cannot follow RFP and M1 conducts in its wrong

@@ -138,4 +138,4 @@ The benches run on the schematic netlists, where a simulated microsecond of the 
 | draw | 15 corners | DC only | 1 | 14 |
 | sweep | 15 corners | 160 to 490 | 164 to 504 | 4,185 |
 
-The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode network, Diode modes). A pce run made 4 to 11 ngspice transients in all, held runs and free fixture runs together, and a sweep corner 324 to 880. On the extracted top the same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list.
+The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode network, Diode modes). A pce run made 4 to 11 ngspice transients in all, held runs and free fixture runs together, and a sweep corner 324 to 880. On the extracted top the same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list. The sweep and range benches have since been reworked and put in the sign-off, and Sweep and range benches (Cost) gives their cost a point and a corner. Both stay over their lines of the budget, because the free run of a point costs more than the 3 CPU s that the plan allows for the whole point.

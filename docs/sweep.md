@@ -1,0 +1,125 @@
+# Sweep and range benches
+
+The sweep bench finds every mode of rect4 on the 1 dB grid from 0.5 to 2 mW and prints the best-mode rows of the specification. The range bench follows the best mode in 2 dB steps from 0.05 mW upward and prints the dynamic range. Both are ngspice decks run by signoff at every corner, each followed by a Python script that checks the log and makes the figures. Every point comes from the held steady-state routine `benches/lib/steady.ctl`, and this page says how that routine finds a point cheaply.
+
+## The sweep
+
+The deck runs ALL-S, NS-PD and ND-PS at the seven grid points and ALL-D at 2 mW. Each of the three modes starts at 1 mW from its hand guess and works outward, up to 2 mW and then down to 0.5 mW, each point starting from the point before it. ALL-D starts from its own hand guess. The hand guesses are in `benches/lib/modes.ctl`, as the amplitude and VOUT of each mode at 2 mW and the powers of the input power that they follow, from the tt_27 steady states.
+
+A point that does not settle from its neighbour is tried again from the hand guess. A grid point that misses both is tried once more from a settled neighbour on either side, in the same outward order, so that a miss at 1 mW does not leave the rest of its mode to hand guesses. A point that misses all of these counts as unsettled.
+
+Then the deck starts ALL-S from 0 V at the amplitude that it found for 0.5 mW, with the fixture free and VOUT from 0 (`benches/lib/start.ctl`), and stops at the 90 % crossing of the held VOUT of that point or at 150 us. When VOUT does not cross, the deck prints no 0.5 mW figure in any mode, because a block that stalls in ALL-S never has the supply to change its mode. It does the same when ALL-S has no steady state at 0.5 mW to start from.
+
+Last, the deck places the crossings. In each interval of the grid, two modes whose PCE, taken as straight lines in log power between the two grid points, changes order there cross where the two lines meet, unless the third mode lies above both at that power. Each crossing runs both of its modes, starting from the end of the interval whose own neighbour is the other end. The interval from 0.5 to 0.63 mW is left out when the start from 0 V failed.
+
+`benches/post/sweep.py` reads the log and prints the figures.
+
+| figure | what it is |
+|---|---|
+| pce_best_0p5mw, pce_best_1mw, pce_best_2mw | best PCE of the modes that settled at that point |
+| pce_best_min | least best-mode PCE over the grid points and the crossings |
+| gain_hybrid_pts | best-mode PCE minus the better of NS-PD and ND-PS, at 1 mW, in points |
+| vpeak_2mw | largest \|Vgs\|, \|Vgd\| or \|Vds\| of any transistor of `benches/rect4_probes.ctl` in any of the four modes at 2 mW |
+| unsettled_points | points, grid and crossings, that found no steady state |
+
+The best-mode figures are the best of the modes that settled, so a missing mode can only make them read low. pce_best_min needs a value at every grid point and at every crossing, and it is left out when the best mode changes across an interval where no crossing could be placed, because one of the two modes is missing at an end. gain_hybrid_pts needs both hybrids at 1 mW, and vpeak_2mw needs all four modes at 2 mW. A figure that cannot be given is named on stderr and the script still exits 0, so that signoff judges the others and fails that row as not measured.
+
+The script recomputes the crossings from the grid values and fails when they are not the ones the deck ran. It also fails, with no figure at all, on a log that has a line of ours it cannot read, misses a planned point, prints a figure for a point that gave none or has no totals at its end.
+
+## The range
+
+The deck runs ALL-S at every step from 0.05 mW and both hybrids from 0.5 mW, where VOUT in a hybrid mode first reaches the half volt that the mode network needs to hold its gates. ALL-D is left out, since it is never the best mode of the sweep. Each mode starts from its own result at the step below. The first step of ALL-S has a guess of its own, because the power laws of the hand guess run low near the threshold of ALL-S.
+
+The steps end at the first one where the best mode's own peak device voltage reaches 1.95 V, or after 16 steps. The peak is the best step. Going down from it and up from it, the first step under 80 % of the peak, or at the voltage cap on the way up, brackets an edge, and three halvings in log power narrow each bracket to a quarter of a step. A halving point runs the best modes of the two ends of its bracket.
+
+`benches/post/range.py` finds, on each side of the peak, the last point inside the range and the first outside it, and interpolates the edge between them in log power, on PCE or on the peak voltage, whichever crosses first. It prints dr_db, range_peak_pce, range_peak_mw, range_low_mw and range_high_mw only when the peak lies at neither end of the steps and both edges are bracketed within a quarter of a step. It always prints range_unsettled_points.
+
+## The steady-state search
+
+A held run holds VOUT with a DC source for four periods and gives, over its last two periods, the mean current of that source and the input power. The block's own current into VOUT falls about exponentially with VOUT in a diode mode and nearly in a straight line in ALL-S, so the routine takes the log of that current as straight in VOUT and solves for the VOUT at which it meets the load current. The slopes of that log, of the held current and of log input power over VOUT come from two runs at one amplitude, or from the neighbouring point until then.
+
+In a diode mode at a cold corner the held power falls by up to 60 % for 1 % more VOUT, so the power at the estimated steady state is only as good as the correction that led to it. The routine counts a quarter of the power change of its last VOUT correction as uncertain once the slopes are measured at the point, and all of it while they come from the neighbour. It moves the amplitude only from a held state whose power is that certain within 0.25 %, and moves VOUT along with it. The slopes of the steady curve come from the chord of the two nearest settled neighbours, with VOUT taken as straight in the amplitude rather than in the log of the power, which is much closer to the truth.
+
+The free fixture starts from the estimated steady state once its power is within 0.5 % of the target after that uncertainty. The free run pauses after two windows of 20 periods and is accepted when their mean VOUT agrees within 0.1 % and its input power is within 0.5 % of the target. A run that has not settled goes on by a window at a time, up to three more, without starting again.
+
+| limit | count |
+|---|---|
+| tries of a point | 2, from the neighbour and from the hand guess |
+| held runs a try | 20 |
+| amplitudes a try | 8 |
+| periods of a held run | 4, going on to 8 and 16 while its last two periods disagree |
+| windows of a free run | 2, going on to 5 |
+| range steps | 16 |
+| halvings of each range edge | 3 |
+
+## Cost
+
+The cost of a sweep is the free runs. A free run of 40 periods is 2.95 us, and with the mode network a simulated microsecond of the schematic costs 0.9 CPU s on an idle core of this machine and 1.2 to 1.4 while the machine is shared, so the free run alone costs 2.7 to 4.1 CPU s. A point therefore cannot cost less than the free run, and the held search is what we could cut.
+
+The sweep as written before this work made 493 transients in 267 simulated us at tt_27 (28 points, of which 25 settled), and took 328 CPU s. Of that, 467 transients and 190 us were held runs, and 140 of the held runs were reruns at twice or four times the length. Each amplitude step needed a held search of its own, in three to six runs, and the held runs of the diode modes mostly needed the longer lengths. ALL-D at 1.26, 1.58 and 2 mW, which find no steady state at tt_27, took 56 held runs at 1.26 mW alone.
+
+After this work the same corner made 134 transients in 111 simulated us and took 146 CPU s. The table gives each corner of the final runs, each made on its own with `signoff sim signoff/rect4.toml sweep --corner CORNER --schematic --out build/signoff/gsw-CORNER`, at most three at a time on a machine that other work shared. A settled point cost 4.2 to 6.8 simulated us, a free run and 4 to 7 held runs, or 5.2 to 8.9 CPU s at the rate of its run. The start from 0 V and the points that did not settle are counted apart.
+
+| started (UTC) | corner | transients | simulated us | CPU s | CPU s per us | points settled | us a settled point | start from 0 V, us | unsettled points, us |
+|---|---|---|---|---|---|---|---|---|---|
+| 06:04 | tt_27 | 134 | 111.1 | 146 | 1.32 | 24 of 24 | 4.38 | 6.0 | none |
+| 06:04 | ss_m40 | 165 | 274.8 | 331 | 1.21 | 23 of 24 | 5.17 | 150.0 | 5.9 |
+| 06:07 | ff_85 | 123 | 104.7 | 131 | 1.25 | 24 of 24 | 4.15 | 5.0 | none |
+| 06:08 | sf_27 | 169 | 132.4 | 179 | 1.35 | 23 of 24 | 5.19 | 7.0 | 5.9 |
+| 06:04 | sf_m40 | 202 | 173.5 | 227 | 1.31 | 23 of 24 | 6.82 | 9.5 | 7.1 |
+
+A point costs under half of what it did, but still more than the 3 CPU s that the plan allows, because the free run alone costs more than that at these rates. The held part of a settled point is now 1.2 to 3.9 us, the most where a point needs its retry. The rest of a corner's cost is the start from 0 V, which runs the full 150 us wherever ALL-S stalls, and ALL-D where it finds no steady state, at 20 held runs. At these five corners a sweep corner costs 2.2 to 5.5 CPU-minutes, so 15 corners would take about 50 CPU-minutes against the 20 of the budget.
+
+A range corner costs much the same. It ran with `signoff sim signoff/rect4.toml range --corner CORNER --schematic --out build/signoff/grg-CORNER` in the same way.
+
+| started (UTC) | corner | transients | simulated us | CPU s | CPU s per us | points settled | us a settled point | unsettled points, us |
+|---|---|---|---|---|---|---|---|---|
+| 06:11 | tt_27 | 171 | 126.0 | 169 | 1.35 | 26 of 26 | 4.84 | none |
+| 06:11 | ss_m40 | 273 | 179.7 | 254 | 1.41 | 18 of 23 | 6.77 | 57.8 |
+| 06:14 | ff_85 | 146 | 96.5 | 127 | 1.31 | 20 of 20 | 4.82 | none |
+| 06:15 | sf_27 | 219 | 137.8 | 181 | 1.32 | 20 of 23 | 5.13 | 35.1 |
+| 06:11 | sf_m40 | 286 | 252.8 | 350 | 1.38 | 21 of 26 | 7.78 | 89.4 |
+
+A range corner costs 2.1 to 5.8 CPU-minutes, about 60 CPU-minutes for 15 corners against the 10 of the budget.
+
+## Results
+
+The final runs of the table above gave these figures, on the schematic.
+
+| corner | pce_best_0p5mw (%) | pce_best_1mw (%) | pce_best_2mw (%) | pce_best_min (%) | gain_hybrid_pts | vpeak_2mw (V) | unsettled_points |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 69.55 | 63.03 | 63.18 | 58.99 | 6.34 | 1.881 | 0 |
+| ss_m40 | none | 66.68 | 60.23 | none | 10.32 | none | 1 |
+| ff_85 | 65.04 | 61.32 | 65.93 | 59.56 | 0 | 1.839 | 0 |
+| sf_27 | 68.41 | 62.95 | 61.02 | 56.88 | 10.02 | none | 1 |
+| sf_m40 | 58.63 | 66.68 | 61.61 | 58.08 | 13.86 | none | 1 |
+
+Each corner has one crossing. At tt_27 ALL-S and NS-PD cross at 1.255 mW, where both give 58.98 %, the least best-mode PCE of the range. At ff_85 they cross at 0.786 mW, and at ss_m40, sf_27 and sf_m40 ALL-S meets ND-PS between 1.38 and 1.57 mW. At ff_85 NS-PD is already the best mode at 1 mW, so gain_hybrid_pts is 0 there.
+
+ALL-D at 2 mW settled at tt_27 (43.8 %, amplitude 1.91 V, VOUT 0.937 V, peak device voltage 1.69 V) and at ff_85 (40.8 %, 1.58 V), and found no steady state at ss_m40, sf_27 and sf_m40, so vpeak_2mw has no value there. Where it settled it was the least efficient mode. The largest peak voltage at 2 mW was in ND-PS at both corners.
+
+At ss_m40 ALL-S stalls from 0 V at the 0.5 mW amplitude (0.867 V), with VOUT under 90 % of 0.583 V after 150 us, so no mode gives a 0.5 mW figure there.
+
+ALL-S at 0.5 mW at sf_m40 lies on a second branch. Its neighbours extrapolate the upper branch down to 0.868 V of amplitude, where the block cannot carry the load: held runs there with VOUT anywhere from 0.50 to 0.70 V, 16 periods each, all needed the source to give 0.25 to 0.46 mA into VOUT, and the only steady state is near 0.25 V. From the hand guess the search finds a state at 0.923 V of amplitude and 0.542 V of VOUT, with 58.6 %, close to the amplitude at which the 0.63 mW point gives 67.3 % at 0.651 V. The block reaches it from 0 V in 9.5 us. That point took 37 held runs. Where the block has more than one steady state at an amplitude, which one the sweep reports depends on where its search starts, and only the start from 0 V at 0.5 mW checks that the block gets there.
+
+The range bench gave dr_db at two of the five corners.
+
+| corner | dr_db (dB) | peak | lower edge (mW) | upper edge (mW) | range_unsettled_points |
+|---|---|---|---|---|---|
+| tt_27 | 9.50 | 69.55 % at 0.50 mW | 0.260 | 2.316 | 0 |
+| ss_m40 | none | 70.21 % at 0.79 mW | none | 2.23 to 2.37 | 5 |
+| ff_85 | none | at the last step | none | none | 0 |
+| sf_27 | none | 68.42 % at 0.50 mW | none | 2.11 to 2.23 | 3 |
+| sf_m40 | 7.18 | 69.15 % at 0.79 mW | 0.438 | 2.290 | 5 |
+
+The upper edge is the voltage cap wherever it is given: NS-PD at tt_27 and ND-PS at sf_m40 reach 1.95 V while still above 80 % of the peak. At ff_85 NS-PD is still rising where it reaches the cap (68.6 % at 3.16 mW), so the peak lies at the end of the steps, the deck halves no bracket and no dr_db is printed. At ss_m40 ALL-S finds no steady state at any step under 0.5 mW, and at sf_27 it misses the step at 0.2 mW that lies inside the lower bracket, so neither corner brackets its lower edge. At sf_m40 the steps under 0.63 mW lie on the second branch of ALL-S that the sweep found at 0.5 mW, whose PCE falls under 80 % of the peak between 0.42 and 0.45 mW.
+
+## What is missing
+
+A sweep or range point costs more than 3 CPU s, and a corner of either bench costs two to six times its line of the budget. No search can bring a point under the cost of its free run, so meeting the budget needs a cheaper simulated microsecond or fewer points.
+
+The retry of a grid point from a settled neighbour also tries the hand guess again when the neighbour does not help, which repeats up to 20 held runs that the first pass already spent.
+
+The peak of the range is the best of the 2 dB steps, so it can read low by a fraction of a point, which widens dr_db a little.
+
+ALL-D at 2 mW found no steady state at three of the five corners, which the mode network causes (Mode network, Diode modes). The other ten corners of the specification were not run with these benches, and neither was the extracted netlist.
