@@ -28,7 +28,7 @@ The script recomputes the crossings from the grid values and fails when they are
 
 ## The range
 
-The deck runs ALL-S at every step from 0.05 mW and both hybrids from 0.5 mW, where VOUT in a hybrid mode first reaches the half volt that the mode network needs to hold its gates. ALL-D is left out, since it is never the best mode of the sweep. Each mode starts from its own result at the step below. The first step of ALL-S has a guess of its own, because the power laws of the hand guess run low near the threshold of ALL-S.
+The deck runs ALL-S at every step from 0.05 mW and both hybrids from 0.5 mW, where VOUT in a hybrid mode first reaches the half volt that the mode network needs to hold its gates. ALL-D is left out, since it is the least efficient mode wherever the sweep finds it. Each mode starts from its own result at the step below. The first step of ALL-S has a guess of its own, because the power laws of the hand guess run low near the threshold of ALL-S.
 
 The steps end at the first one where the best mode's own peak device voltage reaches 1.95 V, or after 16 steps. The peak is the best step. Going down from it and up from it, the first step under 80 % of the peak, or at the voltage cap on the way up, brackets an edge, and three halvings in log power narrow each bracket to a quarter of a step. A halving point runs the best modes of the two ends of its bracket.
 
@@ -54,11 +54,11 @@ The free fixture starts from the estimated steady state once its power is within
 
 ## Cost
 
-The cost of a sweep is the free runs. A free run of 40 periods is 2.95 us, and with the mode network a simulated microsecond of the schematic costs 0.9 CPU s on an idle core of this machine and 1.2 to 1.4 while the machine is shared, so the free run alone costs 2.7 to 4.1 CPU s. A point therefore cannot cost less than the free run, and the held search is what we could cut.
+Most of the cost of a point is its free run. A free run of 40 periods is 2.95 us, and with the mode network a simulated microsecond of the schematic costs 0.9 CPU s on an idle core of this machine and 1.2 to 1.4 while the machine is shared, so the free run alone costs 2.7 to 4.1 CPU s. A point therefore cannot cost less than the free run, and the held search is what we could cut.
 
-The sweep as written before this work made 493 transients in 267 simulated us at tt_27 (28 points, of which 25 settled), and took 328 CPU s. Of that, 467 transients and 190 us were held runs, and 140 of the held runs were reruns at twice or four times the length. Each amplitude step needed a held search of its own, in three to six runs, and the held runs of the diode modes mostly needed the longer lengths. ALL-D at 1.26, 1.58 and 2 mW, which find no steady state at tt_27, took 56 held runs at 1.26 mW alone.
+The sweep as it stood before these changes made 493 transients in 267 simulated us at tt_27 (28 points, of which 25 settled), and took 328 CPU s, in a run of 2026-12-24 at 04:29 UTC with `signoff sim signoff/rect4.toml sweep --corner tt_27 --schematic`, 9.5 us and 11.8 CPU s a point. Of that, 467 transients and 190 us were held runs, and 140 of the held runs were reruns at twice or four times the length. Each amplitude step needed a held search of its own, in three to six runs, and the held runs of the diode modes mostly needed the longer lengths. ALL-D at 1.26, 1.58 and 2 mW, which that search did not find, took 56 held runs at 1.26 mW alone.
 
-After this work the same corner made 134 transients in 111 simulated us and took 146 CPU s. The table gives each corner of the final runs, each made on its own with `signoff sim signoff/rect4.toml sweep --corner CORNER --schematic --out build/signoff/gsw-CORNER`, at most three at a time on a machine that other work shared. A settled point cost 4.2 to 6.8 simulated us, a free run and 4 to 7 held runs, or 5.2 to 8.9 CPU s at the rate of its run. The start from 0 V and the points that did not settle are counted apart.
+After these changes the same corner made 134 transients in 111 simulated us and took 146 CPU s. The table gives each corner of the final runs, each made on its own with `signoff sim signoff/rect4.toml sweep --corner CORNER --schematic --out build/signoff/gsw-CORNER`, at most three at a time on a machine that other work shared. A settled point cost 4.2 to 6.8 simulated us, a free run and 4 to 7 held runs, or 5.2 to 8.9 CPU s at the rate of its run. The start from 0 V and the points that did not settle are counted apart.
 
 | started (UTC) | corner | transients | simulated us | CPU s | CPU s per us | points settled | us a settled point | start from 0 V, us | unsettled points, us |
 |---|---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ After this work the same corner made 134 transients in 111 simulated us and took
 | 06:08 | sf_27 | 169 | 132.4 | 179 | 1.35 | 23 of 24 | 5.19 | 7.0 | 5.9 |
 | 06:04 | sf_m40 | 202 | 173.5 | 227 | 1.31 | 23 of 24 | 6.82 | 9.5 | 7.1 |
 
-A point costs under half of what it did, but still more than the 3 CPU s that the plan allows, because the free run alone costs more than that at these rates. The held part of a settled point is now 1.2 to 3.9 us, the most where a point needs its retry. The rest of a corner's cost is the start from 0 V, which runs the full 150 us wherever ALL-S stalls, and ALL-D where it finds no steady state, at 20 held runs. At these five corners a sweep corner costs 2.2 to 5.5 CPU-minutes, so 15 corners would take about 50 CPU-minutes against the 20 of the budget.
+A point costs under half of what it did, but still more than the 3 CPU s that the plan allows, because the free run alone costs more than that at these rates. The held part of a settled point is now 1.2 to 3.9 us on average, the most at sf_m40, where ALL-S at 0.5 mW needs its second try. The rest of a corner's cost is the start from 0 V, which runs the full 150 us wherever ALL-S stalls, and ALL-D where it finds no steady state, at 20 held runs. At these five corners a sweep corner costs 2.2 to 5.5 CPU-minutes, so 15 corners would take about 50 CPU-minutes against the 20 of the budget.
 
 A range corner costs much the same. It ran with `signoff sim signoff/rect4.toml range --corner CORNER --schematic --out build/signoff/grg-CORNER` in the same way.
 
