@@ -15,12 +15,16 @@ let bisections = 3
 let vpeak_cap = 1.95
 let fraction = 0.8
 let first_power = 0.05e-3
-let first_amp_alls = 0.56
-let first_vout_alls = 0.10
+
+* The steps start at 0.5 mW, where every mode settles from its hand guess, and go
+* up to the cap and then down to 0.05 mW, each from the step before it. Near the
+* threshold of ALL-S its input power rises so steeply with the amplitude that a
+* start from below misses.
+let start_step = 5
 
 * Below 0.5 mW VOUT in a hybrid mode is under the half volt that the mode network
-* needs to hold its gates, so the hybrids start there. ALL-D is never the best mode
-* of the sweep, so it is left out.
+* needs to hold its gates, so the hybrids run from there up. ALL-D is the least
+* efficient mode wherever the sweep finds it, so it is left out.
 let hybrid_power = 0.5e-3
 
 let point_limit = step_limit + 2 * bisections
@@ -39,39 +43,47 @@ let point_pce = vector(point_limit) * 0
 let point_vpeak = vector(point_limit) * 0
 let point_mode = vector(point_limit) * 0 - 1
 let point_task = vector(3 * point_limit) * 0 - 1
+let step_point = vector(step_limit) * 0 - 1
 
-* Phases: 0 the steps, 1 the lower edge, 2 the upper edge, 3 done. An edge is
-* bracketed by a point inside the range and one outside it, where the best mode is
-* under 80 % of the peak or at its cap.
+* Phases: 0 the steps up, 1 the steps down, 2 the lower edge, 3 the upper edge,
+* 4 done. Points are numbered as they run, and step_point gives the point of each
+* step. An edge is bracketed by a point inside the range and one outside it, where
+* the best mode is under 80 % of the peak or at its cap.
 let phase = 0
 let point = 0
+let range_step = start_step
 let n = 0
-let steps = 0
+let top_step = start_step
 let halvings = 0
 let low_ok = 0
 let high_ok = 0
-while phase lt 3
+while phase lt 4
   setplot const
 
   * Power of this point, the modes to run and where each starts from
   let run_mode = vector(3) * 0
   let run_from = vector(3) * 0 - 1
-  if phase = 0
-    let power = first_power * 10 ^ (point / 5)
+  if phase lt 2
+    let power = first_power * 10 ^ (range_step / 5)
+    let step_point[range_step] = point
     let run_mode[0] = 1
     if power gt 0.999 * hybrid_power
       let run_mode[1] = 1
       let run_mode[2] = 1
     end
-    if point gt 0
+    let neighbour = range_step - 1
+    if phase = 1
+      let neighbour = range_step + 1
+    end
+    if range_step ne start_step
       let m = 0
       while m lt 3
-        let run_from[m] = point_task[3 * (point - 1) + m]
+        let run_from[m] = point_task[3 * step_point[neighbour] + m]
         let m = m + 1
       end
     end
   else
-    if phase = 1
+    if phase = 2
       let edge_in = low_in
       let edge_out = low_out
     else
@@ -103,13 +115,6 @@ while phase lt 3
       let task_dp[n] = mode_dp[m]
       let task_amp[n] = hand_amp[m] * exp(hand_amp_power[m] * ln(power / 2e-3))
       let task_vout[n] = hand_vout[m] * exp(hand_vout_power[m] * ln(power / 2e-3))
-
-      * The power laws of the hand guess run low near the threshold of ALL-S, so the
-      * first step has a guess of its own, from the tt_27 steady state at 0.08 mW
-      if n = 0
-        let task_amp[n] = first_amp_alls
-        let task_vout[n] = first_vout_alls
-      end
       let task_from[n] = run_from[m]
       let task_mode[n] = m
       let task_point[n] = point
@@ -139,103 +144,121 @@ while phase lt 3
   end
   let inside = point_ok[point] & (point_vpeak[point] lt vpeak_cap)
 
-  * After the steps: the peak, and the steps that bracket each edge
+  * Next step: up until the cap or the last step, then down to the first
   if phase = 0
-    let steps = point + 1
-    if (point_ok[point] & (point_vpeak[point] ge vpeak_cap)) | (steps ge step_limit)
-      let phase = 3
-      * Both sides of | are evaluated, so the search never indexes with -1
-      let peak = 0
-      let have_peak = 0
-      let j = 0
-      while j lt steps
-        if point_ok[j]
-          if have_peak = 0
-            let peak = j
-            let have_peak = 1
-          end
-          if point_pce[j] gt point_pce[peak]
-            let peak = j
-          end
-        end
-        let j = j + 1
-      end
-      if have_peak & (peak gt 0) & (peak lt steps - 1)
-        let level = fraction * point_pce[peak]
-        let j = peak
-        while j gt 0
-          let j = j - 1
-          if point_ok[j] = 0
-            break
-          end
-          if point_pce[j] lt level
-            let low_in = j + 1
-            let low_out = j
-            let low_ok = 1
-            break
-          end
-        end
-        let j = peak
-        while j lt steps - 1
-          let j = j + 1
-          if point_ok[j] = 0
-            break
-          end
-          if (point_pce[j] lt level) | (point_vpeak[j] ge vpeak_cap)
-            let high_in = j - 1
-            let high_out = j
-            let high_ok = 1
-            break
-          end
-        end
-      end
-      if high_ok
-        let phase = 2
-      end
-      if low_ok
-        let phase = 1
-      end
+    let top_step = range_step
+    let range_step = range_step + 1
+    if (point_ok[point] & (point_vpeak[point] ge vpeak_cap)) | (range_step ge step_limit)
+      let phase = 1
+      let range_step = start_step - 1
     end
   else
+    if phase = 1
+      let range_step = range_step - 1
+    end
+  end
 
-    * Bisection: this point replaces the end of the bracket on its own side, and a
-    * point where no mode settled leaves the edge undecided
-    if point_ok[point] = 0
-      if phase = 1
-        let low_ok = 0
-      else
-        let high_ok = 0
-      end
-      let halvings = bisections
-    else
-      let halvings = halvings + 1
-      if inside & (point_pce[point] ge level)
-        if phase = 1
-          let low_in = point
-        else
-          let high_in = point
+  * After the steps: the peak, and the steps that bracket each edge
+  if (phase = 1) & (range_step lt 0)
+    let phase = 4
+
+    * Both sides of | are evaluated, so the search never indexes with -1
+    let peak = 0
+    let have_peak = 0
+    let j = 0
+    while j le top_step
+      let q = step_point[j]
+      if point_ok[q]
+        if have_peak = 0
+          let peak = j
+          let have_peak = 1
         end
-      else
-        if phase = 1
-          let low_out = point
-        else
-          let high_out = point
+        if point_pce[q] gt point_pce[step_point[peak]]
+          let peak = j
+        end
+      end
+      let j = j + 1
+    end
+    if have_peak & (peak gt 0) & (peak lt top_step)
+      let level = fraction * point_pce[step_point[peak]]
+      let j = peak
+      while j gt 0
+        let j = j - 1
+        let q = step_point[j]
+        if point_ok[q] = 0
+          break
+        end
+        if point_pce[q] lt level
+          let low_in = step_point[j + 1]
+          let low_out = q
+          let low_ok = 1
+          break
+        end
+      end
+      let j = peak
+      while j lt top_step
+        let j = j + 1
+        let q = step_point[j]
+        if point_ok[q] = 0
+          break
+        end
+        if (point_pce[q] lt level) | (point_vpeak[q] ge vpeak_cap)
+          let high_in = step_point[j - 1]
+          let high_out = q
+          let high_ok = 1
+          break
         end
       end
     end
-    if halvings ge bisections
-      let halvings = 0
-      if (phase = 1) & high_ok
-        let phase = 2
+    if high_ok
+      let phase = 3
+    end
+    if low_ok
+      let phase = 2
+    end
+  else
+    if phase ge 2
+
+      * Bisection: this point replaces the end of the bracket on its own side, and a
+      * point where no mode settled leaves the edge undecided
+      if point_ok[point] = 0
+        if phase = 2
+          let low_ok = 0
+        else
+          let high_ok = 0
+        end
+        let halvings = bisections
       else
-        let phase = 3
+        let halvings = halvings + 1
+        if inside & (point_pce[point] ge level)
+          if phase = 2
+            let low_in = point
+          else
+            let high_in = point
+          end
+        else
+          if phase = 2
+            let low_out = point
+          else
+            let high_out = point
+          end
+        end
+      end
+      if halvings ge bisections
+        let halvings = 0
+        if (phase = 2) & high_ok
+          let phase = 3
+        else
+          let phase = 4
+        end
       end
     end
   end
   let point = point + 1
 end
 
-* One line a task and a point for benches/post/range.py
+* One line a task, and one a point in rising power with the steps first, for
+* benches/post/range.py
 setplot const
 let k = 0
 while k lt ntask
@@ -251,22 +274,27 @@ while k lt ntask
   end
   let k = k + 1
 end
+let line = 0
 let j = 0
 while j lt point
-  let power_mw = point_power[j] * 1e3
-  set kind = "edge"
-  if j lt steps
+  if j le top_step
+    let q = step_point[j]
     set kind = "step"
-  end
-  if point_ok[j]
-    let item = point_mode[j] + 1
-    set mode = $mode_names[$&item]
-    let pce_point = point_pce[j] * 100
-    let vpeak_point = point_vpeak[j]
-    echo "range point $&j: $kind $&power_mw mW $mode pce $&pce_point vpeak $&vpeak_point"
   else
-    echo "range point $&j: $kind $&power_mw mW none"
+    let q = j
+    set kind = "edge"
   end
+  let power_mw = point_power[q] * 1e3
+  if point_ok[q]
+    let item = point_mode[q] + 1
+    set mode = $mode_names[$&item]
+    let pce_point = point_pce[q] * 100
+    let vpeak_point = point_vpeak[q]
+    echo "range point $&line: $kind $&power_mw mW $mode pce $&pce_point vpeak $&vpeak_point"
+  else
+    echo "range point $&line: $kind $&power_mw mW none"
+  end
+  let line = line + 1
   let j = j + 1
 end
 echo "range_runs = $&steady_runs"
