@@ -79,7 +79,7 @@ end
 * A grid point that settled neither from its neighbour nor from the hand guess is
 * tried once more from a settled neighbour on either side, the one nearer 1 mW
 * first, in the same outward order, so that a miss at 1 mW does not leave the
-* rest of its mode to hand guesses
+* rest of its mode to hand guesses. The hand guess is not tried again.
 setplot const
 let first_retry_task = n
 let m = 0
@@ -114,8 +114,8 @@ while m lt 3
         let task_power[n] = grid[p]
         let task_dn[n] = mode_dn[m]
         let task_dp[n] = mode_dp[m]
-        let task_amp[n] = hand_amp[m] * exp(hand_amp_power[m] * ln(grid[p] / 2e-3))
-        let task_vout[n] = hand_vout[m] * exp(hand_vout_power[m] * ln(grid[p] / 2e-3))
+        let task_amp[n] = -1
+        let task_vout[n] = -1
         let task_from[n] = source_task
         let task_mode[n] = m
         let task_point[n] = p

@@ -23,13 +23,14 @@ MODES = ("alls", "nspd", "ndps", "alld")
 T90_US = 10.0 * math.log(10)
 
 
-def stand_in(lines, start_delay_us=0.0):
+def stand_in(lines, start_delay_us=0.0, drift_mw=1.0, drift=0.0):
     """Netlist lines: lines maps a mode to (a, b, c) of PCE = a + b x + c x^2, x = ln(P_IN / 1 mW)."""
     params = []
     for index, mode in enumerate(MODES):
         a, b, c = lines[mode]
         params.append(f".param line_a{index}={a} line_b{index}={b} line_c{index}={c}")
     params.append(f".param start_delay={start_delay_us}u")
+    params.append(f".param drift={drift} drift_amplitude={math.sqrt(drift_mw):.9g}")
     return "\n".join(params) + "\n.include $ROOT/tests/cases/rect4_lines.spice\n" + STAND_IN_PROBES
 
 
@@ -126,6 +127,24 @@ class Sweep(BenchRun):
     def test_start_that_stalls(self):
         log, figures = self.start(1e6)
         self.assertNoHalfMilliwatt(log, figures)
+
+    def test_point_that_never_settles(self):
+        # NS-PD drifts at 1 mW, so its cold start there fails, 1.26 and 0.79 mW start
+        # from their hand guesses, and the retry from 1.26 mW fails too
+        log, status, figures, stderr = run_bench("sweep", stand_in(CROSSING, drift=1e4))
+        self.assertClean(log, status, stderr)
+        self.assertEqual(figures["unsettled_points"], 1)
+        self.assertIn("sweep task ", log)
+        retries = [line for line in log.splitlines() if line.endswith(": nspd 1p00mw unsettled")]
+        self.assertEqual(len(retries), 1)
+        task = retries[0].split()[2].rstrip(":")
+        self.assertGreaterEqual(int(task), 22)
+        starts = [line for line in log.splitlines() if line.startswith(f"steady: task {task} starts")]
+        self.assertEqual(len(starts), 1, starts)
+        self.assertIn("from its neighbour", starts[0])
+        self.assertAlmostEqual(figures["pce_best_1mw"], 63.0, delta=0.1)
+        self.assertNotIn("gain_hybrid_pts", figures)
+        self.assertIn("pce_best_min", figures)
 
     def test_netlist_without_the_block_fails(self):
         log, status, figures, _ = run_bench("sweep", "* no rect4 here\n" + STAND_IN_PROBES)

@@ -20,7 +20,9 @@ setplot const
 *   task_power                         target input power, W; tasks fill the vector
 *                                      from the start and 0 marks unused elements
 *   task_dn task_dp                    mode pins, 0 or 1
-*   task_amp task_vout                 hand guess, V, or 0 for our own
+*   task_amp task_vout                 hand guess, V, 0 for our own, or -1 for
+*                                      none, so that the task runs only from its
+*                                      neighbour
 *   task_from                          earlier task to start from, or -1
 *   vpeak_save vpeak_pairs             variables, optional: nets to save and terminal
 *                                      pairs whose peak gives res_vpeak
@@ -85,9 +87,8 @@ else
   let far_error = ln(2)
   let far_step = ln(1.25)
 
-  * Near the threshold of ALL-S the input power rises as the twelfth power of the
-  * amplitude, so the first amplitude step from a hand guess, taken before any
-  * slope is measured, moves the amplitude by 2 % at most
+  * The first amplitude step from a hand guess, taken before any slope is
+  * measured, moves the amplitude by 2 % at most
   let first_step = ln(1.02)
 
   let period = 1 / frequency
@@ -148,6 +149,9 @@ while k lt ntask
   let attempts = 1
   if chain gt 0
     let attempts = max_attempts
+  end
+  if guess_amp lt 0
+    let attempts = chain gt 0
   end
 
   let task_held = 0
@@ -536,12 +540,12 @@ while k lt ntask
       end
 
       * Next amplitude, once the held state is that near and its power is outside the
-      * tolerance, with the held VOUT moved along with it. The
-      * slopes come from the neighbours or from the steady estimates at the last two
-      * amplitudes, held between 0.05 and 1 for log amplitude over log power and to a
-      * factor of 2 a step, so that a flat or noisy power cannot send the amplitude
-      * off. A diode mode near its threshold has P_IN rising as the seventh power of
-      * the amplitude, a slope of about 0.14.
+      * tolerance, with the held VOUT moved along with it. The slopes come from the
+      * neighbours or from the steady estimates at the last two amplitudes, held
+      * between 0.05 and 1 for log amplitude over log power, and a step moves the
+      * amplitude by 10 % at most, so that a flat or noisy power cannot send it off.
+      * A diode mode near its threshold has P_IN rising as the seventh power of the
+      * amplitude, a slope of about 0.14, and ALL-S near its own as the twelfth.
       let far = (power_error lt -far_error) & (block_current ge 0) & (block_current lt 0.1 * vtry / rload)
       let far = far & (same_amp ge 3)
       let near = power_valid & (correction lt step_reach) & (power_doubt lt step_doubt)
@@ -576,7 +580,7 @@ while k lt ntask
         let v_previous = v_steady
         let have_previous = 1
         let log_step = -amp_slope * power_error
-        let amp_step_limit = ln(2)
+        let amp_step_limit = ln(1.1)
         if cold & (step = 1)
           let amp_step_limit = first_step
         end

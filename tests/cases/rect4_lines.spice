@@ -3,7 +3,9 @@
 *
 * The including deck sets line_a0 to line_c3 for the modes ALL-S, NS-PD, ND-PS and
 * ALL-D, and start_delay, for which the current stays off in a run from 0 V. P_IN is
-* A^2 / 1 kOhm, so x is 2 ln A, and the current is sqrt(PCE * P_IN / 1 kOhm).
+* A^2 / 1 kOhm, so x is 2 ln A, and the current is sqrt(PCE * P_IN / 1 kOhm). In
+* NS-PD within 0.5 % of the amplitude drift_amplitude the current also grows by the
+* fraction drift a second, so that no run settles there.
 
 .subckt rect4 RFP RFN VOUT VSS DN DP
 RIN RFP RFN 500
@@ -14,7 +16,8 @@ RIN RFP RFN 500
 .param line_c = {alls * line_c0 + nspd * line_c1 + ndps * line_c2 + alld * line_c3}
 .param pce = {max(line_a + line_b * x + line_c * x * x, 1e-3)}
 .param current = {sqrt(pce * amplitude * amplitude / 1e6)}
-BOUT VSS VOUT I = {current} * ({vstart} > 0 ? 1 : (time > {start_delay} ? 1 : 0))
+.param drifting = {nspd * (abs(amplitude / drift_amplitude - 1) < 0.005)}
+BOUT VSS VOUT I = {current} * ({vstart} > 0 ? 1 : (time > {start_delay} ? 1 : 0)) * (1 + {drift * drifting} * time)
 
 * DC reference for the floating RF side, it carries no current
 RREF RFN VSS 1meg
