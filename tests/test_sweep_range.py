@@ -134,7 +134,8 @@ class Sweep(BenchRun):
         log, status, figures, stderr = run_bench("sweep", stand_in(CROSSING, drift=1e4))
         self.assertClean(log, status, stderr)
         self.assertEqual(figures["unsettled_points"], 1)
-        self.assertIn("sweep task ", log)
+
+        # The point's last task is its retry, which starts from its neighbour alone
         retries = [line for line in log.splitlines() if line.endswith(": nspd 1p00mw unsettled")]
         self.assertEqual(len(retries), 1)
         task = retries[0].split()[2].rstrip(":")

@@ -212,6 +212,10 @@ while k lt ntask
       if amp_slope gt 1
         let amp_slope = 1
       end
+      * A steep stretch of the curve can send the line through zero
+      if vtry lt 0.25 * chain_vout[0]
+        let vtry = 0.25 * chain_vout[0]
+      end
       let amp = exp(log_amp)
       echo "steady: task $&k starts from its neighbour at amplitude $&amp, VOUT $&vtry"
     else
