@@ -6,7 +6,7 @@ The sweep bench finds every mode of rect4 on the 1 dB grid from 0.5 to 2 mW and 
 
 The deck runs ALL-S, NS-PD and ND-PS at the seven grid points and ALL-D at 2 mW. Each of the three modes starts at 1 mW from its hand guess and works outward, up to 2 mW and then down to 0.5 mW, each point starting from the point before it. ALL-D starts from its own hand guess. The hand guesses are in `benches/lib/modes.ctl`, as the amplitude and VOUT of each mode at 2 mW and the powers of the input power that they follow, from the tt_27 steady states.
 
-A point that does not settle from its neighbour is tried again from the hand guess. A grid point that misses both is tried once more from a settled neighbour on either side, in the same outward order, so that a miss at 1 mW does not leave the rest of its mode to hand guesses. A point that misses all of these counts as unsettled.
+A point that does not settle from its neighbour is tried again from the hand guess. A grid point that misses both is tried once more from a settled neighbour on either side, in the same outward order and from that neighbour only, so that a miss at 1 mW does not leave the rest of its mode to hand guesses. A point that misses all of these counts as unsettled.
 
 Then the deck starts ALL-S from 0 V at the amplitude that it found for 0.5 mW, with the fixture free and VOUT from 0 (`benches/lib/start.ctl`), and stops at the 90 % crossing of the held VOUT of that point or at 150 us. When VOUT does not cross, the deck prints no 0.5 mW figure in any mode, because a block that stalls in ALL-S never has the supply to change its mode. It does the same when ALL-S has no steady state at 0.5 mW to start from.
 
@@ -28,9 +28,9 @@ The script recomputes the crossings from the grid values and fails when they are
 
 ## The range
 
-The deck runs ALL-S at every step from 0.05 mW and both hybrids from 0.5 mW, where VOUT in a hybrid mode first reaches the half volt that the mode network needs to hold its gates. ALL-D is left out, since it is the least efficient mode wherever the sweep finds it. Each mode starts from its own result at the step below. The first step of ALL-S has a guess of its own, because the power laws of the hand guess run low near the threshold of ALL-S.
+The deck runs ALL-S at every step from 0.05 mW and both hybrids from 0.5 mW, where VOUT in a hybrid mode first reaches the half volt that the mode network needs to hold its gates. ALL-D is left out, since it is the least efficient mode wherever the sweep finds it. The steps start at 0.5 mW from the hand guesses, go up to the cap and then down to 0.05 mW, and each mode starts from its own result at the step before. Near the threshold of ALL-S its input power rises so steeply with the amplitude that a start from below misses.
 
-The steps end at the first one where the best mode's own peak device voltage reaches 1.95 V, or after 16 steps. The peak is the best step. Going down from it and up from it, the first step under 80 % of the peak, or at the voltage cap on the way up, brackets an edge, and three halvings in log power narrow each bracket to a quarter of a step. A halving point runs the best modes of the two ends of its bracket.
+The steps up end at the first one where the best mode's own peak device voltage reaches 1.95 V, or after 16 steps from 0.05 mW. The peak is the best step. Going down from it and up from it, the first step under 80 % of the peak, or at the voltage cap on the way up, brackets an edge, and three halvings in log power narrow each bracket to a quarter of a step. A halving point runs the best modes of the two ends of its bracket.
 
 `benches/post/range.py` finds, on each side of the peak, the last point inside the range and the first outside it, and interpolates the edge between them in log power, on PCE or on the peak voltage, whichever crosses first. It prints dr_db, range_peak_pce, range_peak_mw, range_low_mw and range_high_mw only when the peak lies at neither end of the steps and both edges are bracketed within a quarter of a step. It always prints range_unsettled_points.
 
@@ -47,6 +47,7 @@ The free fixture starts from the estimated steady state once its power is within
 | tries of a point | 2, from the neighbour and from the hand guess |
 | held runs a try | 20 |
 | amplitudes a try | 8 |
+| amplitude step | 10 %, 2 % for the first from a hand guess, 25 % where the block gives no current |
 | periods of a held run | 4, going on to 8 and 16 while its last two periods disagree |
 | windows of a free run | 2, going on to 5 |
 | range steps | 16 |
@@ -58,29 +59,29 @@ Most of the cost of a point is its free run. A free run of 40 periods is 2.95 us
 
 The sweep as it stood before these changes made 493 transients in 267 simulated us at tt_27 (28 points, of which 25 settled), and took 328 CPU s, in a run of 2026-12-24 at 04:29 UTC with `signoff sim signoff/rect4.toml sweep --corner tt_27 --schematic`, 9.5 us and 11.8 CPU s a point. Of that, 467 transients and 190 us were held runs, and 140 of the held runs were reruns at twice or four times the length. Each amplitude step needed a held search of its own, in three to six runs, and the held runs of the diode modes mostly needed the longer lengths. ALL-D at 1.26, 1.58 and 2 mW, which that search did not find, took 56 held runs at 1.26 mW alone.
 
-After these changes the same corner made 134 transients in 111 simulated us and took 146 CPU s. The table gives each corner of the final runs, each made on its own with `signoff sim signoff/rect4.toml sweep --corner CORNER --schematic --out build/signoff/gsw-CORNER`, at most three at a time on a machine that other work shared. A settled point cost 4.2 to 6.8 simulated us, a free run and 4 to 7 held runs, or 5.2 to 8.9 CPU s at the rate of its run. The start from 0 V and the points that did not settle are counted apart.
+After these changes the same corner made 135 transients in 114 simulated us and took 144 CPU s. The table gives each corner of the final runs, each made on its own with `signoff sim signoff/rect4.toml sweep --corner CORNER --schematic --out build/signoff/isw-CORNER`, at most three at a time on a machine that other work shared, before the last change to the routine, which touches none of these points. A settled point cost 4.2 to 6.8 simulated us, a free run and 4 to 7 held runs, or 5.7 to 9.0 CPU s at the rate of its run. The start from 0 V and the points that did not settle are counted apart.
 
 | started (UTC) | corner | transients | simulated us | CPU s | CPU s per us | points settled | us a settled point | start from 0 V, us | unsettled points, us |
 |---|---|---|---|---|---|---|---|---|---|
-| 06:04 | tt_27 | 134 | 111.1 | 146 | 1.32 | 24 of 24 | 4.38 | 6.0 | none |
-| 06:04 | ss_m40 | 165 | 274.8 | 331 | 1.21 | 23 of 24 | 5.17 | 150.0 | 5.9 |
-| 06:07 | ff_85 | 123 | 104.7 | 131 | 1.25 | 24 of 24 | 4.15 | 5.0 | none |
-| 06:08 | sf_27 | 169 | 132.4 | 179 | 1.35 | 23 of 24 | 5.19 | 7.0 | 5.9 |
-| 06:04 | sf_m40 | 202 | 173.5 | 227 | 1.31 | 23 of 24 | 6.82 | 9.5 | 7.1 |
+| 06:40 | tt_27 | 135 | 114.0 | 144 | 1.26 | 24 of 24 | 4.50 | 6.0 | none |
+| 06:40 | ss_m40 | 165 | 274.8 | 333 | 1.21 | 23 of 24 | 5.17 | 150.0 | 5.9 |
+| 06:43 | ff_85 | 125 | 105.3 | 142 | 1.35 | 24 of 24 | 4.18 | 5.0 | none |
+| 06:44 | sf_27 | 158 | 126.5 | 161 | 1.27 | 23 of 24 | 4.94 | 7.0 | 5.9 |
+| 06:40 | sf_m40 | 202 | 172.9 | 228 | 1.32 | 23 of 24 | 6.84 | 9.5 | 6.2 |
 
-A point costs under half of what it did, but still more than the 3 CPU s that the plan allows, because the free run alone costs more than that at these rates. The held part of a settled point is now 1.2 to 3.9 us on average, the most at sf_m40, where ALL-S at 0.5 mW needs its second try. The rest of a corner's cost is the start from 0 V, which runs the full 150 us wherever ALL-S stalls, and ALL-D where it finds no steady state, at 20 held runs. At these five corners a sweep corner costs 2.2 to 5.5 CPU-minutes, so 15 corners would take about 50 CPU-minutes against the 20 of the budget.
+A point costs under half of what it did, but still more than the 3 CPU s that the plan allows, because the free run alone costs more than that at these rates. The held part of a settled point is now 1.2 to 3.9 us on average, the most at sf_m40, where ALL-S at 0.5 mW needs its second try. The rest of a corner's cost is the start from 0 V, which runs the full 150 us wherever ALL-S stalls, and ALL-D where it finds no steady state, at 20 held runs. At these five corners a sweep corner costs 2.4 to 5.6 CPU-minutes, so 15 corners would take about 50 CPU-minutes against the 20 of the budget.
 
-A range corner costs much the same. It ran with `signoff sim signoff/rect4.toml range --corner CORNER --schematic --out build/signoff/grg-CORNER` in the same way.
+A range corner costs much the same. It ran with `signoff sim signoff/rect4.toml range --corner CORNER --schematic --out build/signoff/TAG-CORNER` in the same way, with the last change to the routine made before the runs at ss_m40 and sf_m40 and touching no point of the other three.
 
 | started (UTC) | corner | transients | simulated us | CPU s | CPU s per us | points settled | us a settled point | unsettled points, us |
 |---|---|---|---|---|---|---|---|---|
-| 06:11 | tt_27 | 171 | 126.0 | 169 | 1.35 | 26 of 26 | 4.84 | none |
-| 06:11 | ss_m40 | 273 | 179.7 | 254 | 1.41 | 18 of 23 | 6.77 | 57.8 |
-| 06:14 | ff_85 | 146 | 96.5 | 127 | 1.31 | 20 of 20 | 4.82 | none |
-| 06:15 | sf_27 | 219 | 137.8 | 181 | 1.32 | 20 of 23 | 5.13 | 35.1 |
-| 06:11 | sf_m40 | 286 | 252.8 | 350 | 1.38 | 21 of 26 | 7.78 | 89.4 |
+| 06:50 | tt_27 | 152 | 116.8 | 132 | 1.13 | 26 of 26 | 4.49 | none |
+| 07:01 | ss_m40 | 391 | 242.8 | 284 | 1.17 | 22 of 26 | 7.13 | 85.8 |
+| 06:52 | ff_85 | 125 | 90.0 | 95 | 1.06 | 20 of 20 | 4.50 | none |
+| 06:47 | sf_27 | 219 | 155.2 | 175 | 1.13 | 25 of 26 | 5.19 | 25.4 |
+| 07:02 | sf_m40 | 329 | 282.0 | 341 | 1.21 | 23 of 26 | 8.67 | 82.6 |
 
-A range corner costs 2.1 to 5.8 CPU-minutes, about 60 CPU-minutes for 15 corners against the 10 of the budget.
+A range corner costs 1.6 to 5.7 CPU-minutes, about 50 CPU-minutes for 15 corners against the 10 of the budget. The ALL-S steps under 0.2 mW at the cold corners are most of the difference, since each that finds no steady state spends its 20 held runs twice.
 
 ## Results
 
@@ -102,23 +103,23 @@ At ss_m40 ALL-S stalls from 0 V at the 0.5 mW amplitude (0.867 V), with VOUT und
 
 ALL-S at 0.5 mW at sf_m40 lies on a second branch. Its neighbours extrapolate the upper branch down to 0.868 V of amplitude, where the block cannot carry the load: held runs there with VOUT anywhere from 0.50 to 0.70 V, 16 periods each, all needed the source to give 0.25 to 0.46 mA into VOUT, and the only steady state is near 0.25 V. From the hand guess the search finds a state at 0.923 V of amplitude and 0.542 V of VOUT, with 58.6 %, close to the amplitude at which the 0.63 mW point gives 67.3 % at 0.651 V. The block reaches it from 0 V in 9.5 us. That point took 37 held runs. Where the block has more than one steady state at an amplitude, which one the sweep reports depends on where its search starts, and only the start from 0 V at 0.5 mW checks that the block gets there.
 
-The range bench gave dr_db at two of the five corners.
+The range bench gave dr_db at four of the five corners.
 
 | corner | dr_db (dB) | peak | lower edge (mW) | upper edge (mW) | range_unsettled_points |
 |---|---|---|---|---|---|
-| tt_27 | 9.50 | 69.55 % at 0.50 mW | 0.260 | 2.316 | 0 |
-| ss_m40 | none | 70.21 % at 0.79 mW | none | 2.23 to 2.37 | 5 |
+| tt_27 | 9.50 | 69.56 % at 0.50 mW | 0.260 | 2.316 | 0 |
+| ss_m40 | 8.13 | 70.21 % at 0.79 mW | 0.346 | 2.249 | 4 |
 | ff_85 | none | at the last step | none | none | 0 |
-| sf_27 | none | 68.42 % at 0.50 mW | none | 2.11 to 2.23 | 3 |
-| sf_m40 | 7.18 | 69.15 % at 0.79 mW | 0.438 | 2.290 | 5 |
+| sf_27 | 9.11 | 68.43 % at 0.50 mW | 0.274 | 2.228 | 1 |
+| sf_m40 | 7.19 | 69.16 % at 0.79 mW | 0.438 | 2.290 | 3 |
 
-The upper edge is the voltage cap wherever it is given: NS-PD at tt_27 and ND-PS at sf_m40 reach 1.95 V while still above 80 % of the peak. At ff_85 NS-PD is still rising where it reaches the cap (68.6 % at 3.16 mW), so the peak lies at the end of the steps, the deck halves no bracket and no dr_db is printed. At ss_m40 ALL-S finds no steady state at any step under 0.5 mW, and at sf_27 it misses the step at 0.2 mW that lies inside the lower bracket, so neither corner brackets its lower edge. At sf_m40 the steps under 0.63 mW lie on the second branch of ALL-S that the sweep found at 0.5 mW, whose PCE falls under 80 % of the peak between 0.42 and 0.45 mW.
+The upper edge is the voltage cap wherever it is given: NS-PD at tt_27 and ND-PS at the other three reach 1.95 V while still above 80 % of the peak. At ff_85 NS-PD is still rising where it reaches the cap (68.6 % at 3.16 mW), so the peak lies at the end of the steps, the deck halves no bracket and no dr_db is printed. The unsettled points are ALL-S steps under 0.2 mW, below the lower edges. At sf_m40 the steps under 0.63 mW lie on the second branch of ALL-S that the sweep found at 0.5 mW, whose PCE falls under 80 % of the peak between 0.42 and 0.45 mW.
+
+The lower edge at ss_m40 lies on held states of ALL-S under 0.5 mW, where the sweep shows that the block stalls when it starts from 0 V. The range bench has no start of its own, so its dr_db at ss_m40 describes states that the block does not reach and reads high.
 
 ## What is missing
 
-A sweep or range point costs more than 3 CPU s, and a corner of either bench costs two to six times its line of the budget. No search can bring a point under the cost of its free run, so meeting the budget needs a cheaper simulated microsecond or fewer points.
-
-The retry of a grid point from a settled neighbour also tries the hand guess again when the neighbour does not help, which repeats up to 20 held runs that the first pass already spent.
+A sweep or range point costs more than 3 CPU s, and 15 corners of either bench cost about two and a half (sweep) and five (range) times their lines of the budget. No search can bring a point under the cost of its free run, so meeting the budget needs a cheaper simulated microsecond or fewer points.
 
 The peak of the range is the best of the 2 dB steps, so it can read low by a fraction of a point, which widens dr_db a little.
 
