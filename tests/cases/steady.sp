@@ -12,12 +12,11 @@ let task_dn = task_power * 0
 let task_dp = task_power * 0
 let task_amp = task_power * 0 + %amplitude
 let task_vout = task_power * 0
+let task_from = task_power * 0 - 1
 %vpeak
-.endc
 
 .include $ROOT/benches/lib/steady.ctl
 
-.control
 setplot const
 echo "res_ok = $&res_ok"
 if res_ok > 0
