@@ -22,22 +22,22 @@ XUA1 DNHN DNHNB VHN VHN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 ad=0.1197 as=0.11
 XUB1 DNHNB DNHN VHN VHN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XCB1 DNHNB DN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XCA1 DNHN DNB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XZ1 DNHN VSS DN VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=8 ad=2.28 as=2.28 pd=16.57 ps=16.57
+XZ1 DNHN VSS DN VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 ad=4.56 as=4.56 pd=32.57 ps=32.57
 XUA2 DNHP DNHPB VHP VHP sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XUB2 DNHPB DNHP VHP VHP sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XCB2 DNHPB DN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XCA2 DNHP DNB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XZ2 DNHP VSS DN VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=8 ad=2.28 as=2.28 pd=16.57 ps=16.57
+XZ2 DNHP VSS DN VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 ad=4.56 as=4.56 pd=32.57 ps=32.57
 XUA3 DPHN DPHNB VHN VHN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XUB3 DPHNB DPHN VHN VHN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XCB3 DPHNB DP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XCA3 DPHN DPB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XZ3 DPHN VSS DP VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=8 ad=2.28 as=2.28 pd=16.57 ps=16.57
+XZ3 DPHN VSS DP VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 ad=4.56 as=4.56 pd=32.57 ps=32.57
 XUA4 DPHP DPHPB VHP VHP sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XUB4 DPHPB DPHP VHP VHP sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XCB4 DPHPB DP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XCA4 DPHP DPB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XZ4 DPHP VSS DP VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=8 ad=2.28 as=2.28 pd=16.57 ps=16.57
+XZ4 DPHP VSS DP VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=16 ad=4.56 as=4.56 pd=32.57 ps=32.57
 XE1 NG1 DN G2 VHP sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XC1 NG1 NC1 VLN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XNU1 NC1 VSS DN VOUT sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.57 as=0.57 pd=4.57 ps=4.57
