@@ -6,7 +6,7 @@ GROSIZE := target/release/grosize
 POWER_CELLS := rect4_mn rect4_mp
 POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 
-.PHONY: all views update-views check-rings check-lef lint test budget study-startup study-vpeak clean
+.PHONY: all views update-views check-rings check-lef lint test budget study-startup study-vpeak study-range clean
 
 all: views
 
@@ -47,6 +47,10 @@ study-startup: views
 
 study-vpeak: views
 	benches/study/vpeak/run
+
+# The range bench at every corner costs more than CI can give it, so it runs here
+study-range: views
+	signoff sim signoff/rect4_studies.toml range --schematic -j 2
 
 clean:
 	rm -rf build

@@ -26,6 +26,7 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 | `make lint` | runs Clippy with warnings as errors |
 | `make budget` | measures the cost of a simulated microsecond, schematic against extracted |
 | `make study-startup` | starts rect4 from 0 V at 1 mW and 0.5 mW at all 15 corners with the mode network and the previous one |
+| `make study-range` | runs the range bench at every corner through `signoff/rect4_studies.toml`, outside the sign-off |
 | `make study-vpeak` | finds every mode at 2 mW and names the device with the largest terminal voltage, at tt_27, ss_m40, sf_m40, fs_m40 and ff_85 (the script takes any corners) |
 | `signoff sim signoff/rect4.toml pce --corner tt_27 --schematic` | one bench at one corner, while working |
 
@@ -41,7 +42,7 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 | sweep | `benches/sweep.sp`, then `benches/post/sweep.py` | pce_best_0p5mw, pce_best_1mw, pce_best_2mw, pce_best_min, gain_hybrid_pts, vpeak_2mw, unsettled_points |
 | range | `benches/range.sp`, then `benches/post/range.py` | dr_db with its peak and edges, range_unsettled_points |
 
-The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`, which a deck includes inside its own `.control` block. The startup and sweep benches start the block from 0 V with `benches/lib/start.ctl`, and the sweep and range benches take the modes and their hand guesses from `benches/lib/modes.ctl`. The draw bench uses `benches/lib/decode.ctl` with the points beyond the rails of `benches/lib/rail_points.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells. Sweep and range benches describes the sweep and range benches, the search and their cost.
+The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`, which a deck includes inside its own `.control` block. The startup and sweep benches start the block from 0 V with `benches/lib/start.ctl`, and the sweep and range benches take the modes and their hand guesses from `benches/lib/modes.ctl`. The draw bench uses `benches/lib/decode.ctl` with the points beyond the rails of `benches/lib/rail_points.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells. Sweep and range benches describes the sweep and range benches, the search and their cost. The range bench is not in `signoff/rect4.toml`, because at 15 corners it costs more than CI can give it, and `make study-range` runs it instead.
 
 `grosize gen` reads and checks the whole design before it writes anything: names, sizes against the kit's model bins, the finger cap, the strap widths, and the area of the power devices against the area row of the specification table that the design file names under `limits`. A bad design stops it with one line that names the file, the key and the cause. It writes the views into a fresh folder and only then swaps `cells/`, `gds/`, `lef/` and `benches/` under `build/` for the new ones.
 
