@@ -81,9 +81,9 @@ and a *listed miss* when the part is built and the case still fails.
        the pce bench holds nothing but the 1 mW ALL-S point.
      - the sweep bench in sign-off: each mode works outward from 1 mW, each
        point warm-started from its neighbour (Sweep and range benches, The
-       sweep). A corner still costs 2 to 5 CPU-minutes, so the rerun by a fault
-       is dear.
-     - open
+       sweep). A corner costs 3 to 7 CPU-minutes, so the fault that reruns it
+       runs at a release only.
+     - covered
    * - R7
      - Scoring a candidate against every row takes about 350 settled transients,
        about 150 CPU-hours for 400 evaluations.
@@ -99,11 +99,11 @@ and a *listed miss* when the part is built and the case still fails.
      - The hand equations give each mode's 2 mW amplitude, fs_m40 and sf_m40
        are sizing corners with vpeak in the objective, and vpeak is taken at a
        searched power.
-     - the sweep bench in sign-off takes vpeak at 2 mW from the probe list in
-       every mode: 1.88 V in ND-PS at tt_27 and 1.84 V at ff_85. ALL-D finds no
-       steady state at 2 mW at ss_m40, sf_27 and sf_m40, so vpeak_2mw has no
-       value there (Sweep and range benches, Results).
-     - listed miss
+     - the sweep bench in sign-off takes vpeak at 2 mW in all four modes at 15
+       corners, at most 1.909 V at ss_m40 and sf_m40 (Sweep and range benches,
+       Results with the selector network), and the peak-voltage study names
+       the device (Mode network, Peak device voltage at 2 mW).
+     - covered
    * - R9
      - The feasibility sizes leave about one point of margin on the ALL-S row
        at ff_85 and fs_85 before any wiring.
@@ -121,18 +121,22 @@ and a *listed miss* when the part is built and the case still fails.
      - The patch swaps one device's two transmission gates, is run at 15
        corners before its entry is written, and a second entry holds it to
        mode_decode.
-     - the swapped-gate study waits for the sweep in sign-off.
-     - open
+     - the swapped-gate sweep at 15 corners (Mode network, Swapped gate
+       sense): pce_best_0p5mw has no figure at tt_m40 and ss_m40, where the
+       patched block stalls from 0 V, and stays above 50 % at the other 13.
+       swap_gate_decode is caught by mode_decode in the sign-off, and
+       swap_gate_sense is entered for release runs.
+     - covered
    * - R11
      - The ALL-S peak and its lower 80 % edge lie under 0.5 mW, so a grid from
        0.5 mW reports at most about 6 dB as if measured.
      - low
      - A range bench of its own runs from 0.05 mW and prints dr_db only when
        the peak and both edges are bracketed.
-     - the range bench in sign-off, and its tests on an ideal stand-in with
-       known edges, an edge just outside the first step and a cap that ends the
-       range (tests/test_sweep_range.py, tests/test_post.py).
-     - covered
+     - the range bench and its tests on an ideal stand-in with known edges
+       (tests/test_sweep_range.py, tests/test_post.py). It runs outside CI,
+       and at 15 corners it printed dr_db at seven.
+     - covered, out of CI
    * - R12
      - The budget priced one configuration and left out the nvt comparison,
        the build, the patched copies and the Verilog-A check.
@@ -197,9 +201,10 @@ and a *listed miss* when the part is built and the case still fails.
      - A reduced extraction no dearer than the schematic, at most 3 CPU s a
        sweep or range point, 2 dB range steps with bisected edges, and the nvt
        comparison at three corners.
-     - a sweep point now costs 4 to 7 simulated us and 5 to 9 CPU s, since its
-       free run of 40 periods alone costs more than 3 CPU s (Sweep and range
-       benches, Cost). The reduced extraction is not built.
+     - the sweep at 15 corners costs about 60 CPU-minutes and the range about
+       90, since a free run of 40 periods alone costs more than 3 CPU s (Sweep
+       and range benches, Results with the selector network). The range runs
+       outside CI and the reduced extraction is not built.
      - open
    * - R20
      - The sweep missed healthy points from its warm-start guesses, so rules
@@ -208,10 +213,9 @@ and a *listed miss* when the part is built and the case still fails.
      - A failed point is retried from the hand guess, the sweep works outward
        from 1 mW, best-mode figures take the best settled mode, and the count of
        unsettled points is printed apart.
-     - the sweep bench, and the post tests with an unsettled mode in both orders.
-       At sf_m40 ALL-S at 0.5 mW settles only from its hand guess, on a second
-       branch at 58.6 %, since the neighbours' branch ends above 0.5 mW (Sweep
-       and range benches, Results).
+     - the sweep bench, and the post tests with an unsettled mode in both
+       orders. At 15 corners the only unsettled points are hybrids at 0.5 mW
+       at three cold corners, and every best-mode row is met.
      - covered
    * - R21
      - At ss_m40 and 0.5 mW ALL-S stalls from 0 V at 0.086 V, but the sweep
@@ -219,9 +223,10 @@ and a *listed miss* when the part is built and the case still fails.
      - high
      - The sweep starts ALL-S at 0.5 mW from 0 V first and prints no 0.5 mW
        figure when it does not reach 90 % in 150 us.
-     - the sweep bench, whose stand-in tests cross at 149.5 us, cross at 150.5 us
-       and stall. At ss_m40 the start stalls and the sweep prints no 0.5 mW
-       figure.
+     - the sweep bench, whose stand-in tests cross at 149.5 us, cross at
+       150.5 us and stall. With the selector network the start crosses at all
+       15 corners; with the swapped-gate patch it stalls at tt_m40 and ss_m40
+       and the sweep prints no 0.5 mW figure there.
      - covered
    * - R22
      - A clear NMOS on VL(RFN) gated from DN at 0 V conducts when RFN falls

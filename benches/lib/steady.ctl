@@ -276,10 +276,17 @@ while k lt ntask
       stop when time > $&t_check
       tran $&tstep $&tstop 0 $&tstep
       set run_plot = $curplot
+      let interrupted = 0
       while 1
         setplot $run_plot
         let last = length(time) - 1
         let t_to = time[last]
+        if t_to lt t_check - tstep
+          set held_to_text = "$&t_to"
+          setplot const
+          let interrupted = 1
+          break
+        end
         let t_mid = t_to - period
         let t_from = t_to - 2 * period
         let p_src = -v(rfp,rfn) * i(vsrc)
@@ -319,6 +326,11 @@ while k lt ntask
       let run_us = $held_to_text * 1e6
       let steady_sim_us = steady_sim_us + run_us
       let task_us = task_us + run_us
+      if interrupted > 0
+        echo "steady: task $&k held run stopped short at $held_to_text s"
+        let failed = 1
+        break
+      end
 
       * The source delivers -i(vhold) into VOUT; zero is the steady state, where
       * the block delivers all of the load current
@@ -448,10 +460,20 @@ while k lt ntask
         stop when time > $&t_check
         tran $&tstep $&tstop 0 $&tstep
         set run_plot = $curplot
+        let interrupted = 0
         while 1
           setplot $run_plot
           let last = length(time) - 1
           let t_to = time[last]
+
+          * A transient that fails to converge stops short of its check, and its
+          * windows cannot be read, so the try fails
+          if t_to lt t_check - tstep
+            set free_to_text = "$&t_to"
+            setplot const
+            let interrupted = 1
+            break
+          end
           let t_mid = t_to - window_periods * period
           let t_first = t_mid - window_periods * period
           let p_src = -v(rfp,rfn) * i(vsrc)
@@ -518,6 +540,11 @@ while k lt ntask
         let run_us = $free_to_text * 1e6
         let steady_sim_us = steady_sim_us + run_us
         let task_us = task_us + run_us
+        if interrupted > 0
+          echo "steady: task $&k free run stopped short at $free_to_text s"
+          let failed = 1
+          break
+        end
         if settled = 0
           echo "steady: task $&k did not settle in $&max_extensions extensions"
           let failed = 1

@@ -111,6 +111,32 @@ The 0.5 mW start now crosses 90 % at all 15 corners. The previous network, given
 
 Every device stays at or under 1.95 V in every mode. The margin is 40 mV at sf_m40 and ss_m40, set by the gate-to-drain voltage of the power devices in the hybrids, which the sizer has to keep.
 
+## Swapped gate sense
+
+The fault swap_gate_sense (`tests/faults/swap_gate_sense.patch`) trades the selects of the two transmission gates that choose G1, so G1 is a diode to VSS where the mode table makes it a switch and the other way round. The patch changes the generator, so the schematic and a later layout change together. The sweep ran on the patched schematic at all 15 corners beside the clean one (runs of 2026-12-24 at 07:51 UTC, `signoff sim signoff/rect4.toml sweep --schematic -j 3` in a patched copy and in the project).
+
+| corner | pce_best_0p5mw, clean (%) | 0.5 mW start, clean (us) | pce_best_0p5mw, patched (%) | 0.5 mW start, patched (us) |
+|---|---|---|---|---|
+| tt_m40 | 70.09 | 7.2 | none | stalls |
+| tt_27 | 69.22 | 6.1 | 64.64 | 8.3 |
+| tt_85 | 67.24 | 5.7 | 63.20 | 7.7 |
+| ss_m40 | 67.16 | 11.7 | none | stalls |
+| ss_27 | 67.72 | 7.4 | 62.14 | 22.5 |
+| ss_85 | 67.15 | 6.5 | 61.88 | 8.5 |
+| ff_m40 | 71.82 | 5.7 | 67.84 | 14.6 |
+| ff_27 | 69.17 | 5.2 | 65.88 | 7.4 |
+| ff_85 | 65.04 | 5.0 | 62.14 | 7.0 |
+| sf_m40 | 61.03 | 8.9 | 58.30 | 17.8 |
+| sf_27 | 67.98 | 8.0 | 62.59 | 8.7 |
+| sf_85 | 66.60 | 6.0 | 62.51 | 7.5 |
+| fs_m40 | 71.63 | 7.2 | 65.69 | 9.6 |
+| fs_27 | 69.84 | 6.6 | 64.51 | 8.9 |
+| fs_85 | 65.36 | 6.5 | 59.54 | 7.8 |
+
+In ALL-S the patched block has M1 tied off as a diode, so three switches and a diode carry it. It still gives 58 to 68 % at 0.5 mW at 13 corners, over the row's 50 %. At tt_m40 and ss_m40 it stalls from 0 V, so the sweep prints no 0.5 mW figure and pce_best_0p5mw/schematic fails there, which is what catches the fault. The catch rests on those two cold starts only. Elsewhere the patch costs 2.7 to 6.0 points at 0.5 mW and slows the start by up to about 3 times.
+
+swap_gate_decode holds the same patch to mode_decode/schematic, where the draw bench finds G1 wrong, and it runs in every sign-off. swap_gate_sense reruns the sweep at 15 corners, which costs as much as the sweep itself, so its entry has `release = true` and runs only at a release. That entry has not been run yet, so its catch stands on the sweep run above.
+
 ## Draw and decode
 
 The draw bench holds VOUT at vdd and puts modenet alone through the four modes, with the RF pins at 0 V and vdd in the two opposite senses in which they move. With the gates floating it takes the current drawn from VOUT and from the mode pins that are high. Then it holds every gate at the level of its mode-table node and steps one gate at a time by 10 mV either side, which gives the DC conductance of that gate to each other source. A gate is decoded right only when the path to its own node is under 50 kOhm and every other path conducts less than a hundredth of it.

@@ -55,6 +55,8 @@ The free fixture starts from the estimated steady state once its power is within
 
 ## Cost
 
+The runs of this section were made with the previous mode network, of 24 devices, before the selector network landed. Results with the selector network gives the cost with it.
+
 Most of the cost of a point is its free run. A free run of 40 periods is 2.95 us, and with the mode network a simulated microsecond of the schematic costs 0.9 CPU s on an idle core of this machine and 1.2 to 1.4 while the machine is shared, so the free run alone costs 2.7 to 4.1 CPU s. A point therefore cannot cost less than the free run, and the held search is what we could cut.
 
 The sweep as it stood before these changes made 493 transients in 267 simulated us at tt_27 (28 points, of which 25 settled), and took 328 CPU s, in a run of 2026-12-24 at 04:29 UTC with `signoff sim signoff/rect4.toml sweep --corner tt_27 --schematic`, 9.5 us and 11.8 CPU s a point. Of that, 467 transients and 190 us were held runs, and 140 of the held runs were reruns at twice or four times the length. Each amplitude step needed a held search of its own, in three to six runs, and the held runs of the diode modes mostly needed the longer lengths. ALL-D at 1.26, 1.58 and 2 mW, which that search did not find, took 56 held runs at 1.26 mW alone.
@@ -83,9 +85,63 @@ A range corner costs much the same. It ran with `signoff sim signoff/rect4.toml 
 
 A range corner costs 1.6 to 5.7 CPU-minutes, about 50 CPU-minutes for 15 corners against the 10 of the budget. The ALL-S steps under 0.2 mW at the cold corners are most of the difference, since each that finds no steady state spends its 20 held runs twice.
 
-## Results
+## Results with the selector network
 
-The final runs of the table above gave these figures, on the schematic.
+The sweep ran at all 15 corners on the schematic with the mode network of local selectors (Mode network, Circuit), in a run of 2026-12-24 at 07:51 UTC with `signoff sim signoff/rect4.toml sweep --schematic -j 3` on three cores of a shared machine. Every binding row of the sweep is met at every corner.
+
+| corner | pce_best_0p5mw (%) | pce_best_1mw (%) | pce_best_2mw (%) | pce_best_min (%) | gain_hybrid_pts | vpeak_2mw (V) | unsettled_points |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 70.09 | 64.69 | 61.07 | 57.69 | 10.95 | 1.878 | 0 |
+| tt_27 | 69.22 | 63.11 | 63.52 | 59.26 | 6.035 | 1.885 | 0 |
+| tt_85 | 67.24 | 59.99 | 65.28 | 59.78 | 0.3166 | 1.87 | 0 |
+| ss_m40 | 67.16 | 66.82 | 58.73 | 56.43 | 16.43 | 1.909 | 2 |
+| ss_27 | 67.72 | 64.68 | 60.5 | 57.83 | 11.28 | 1.902 | 0 |
+| ss_85 | 67.15 | 63.05 | 62.55 | 58.87 | 6.879 | 1.883 | 0 |
+| ff_m40 | 71.82 | 63.32 | 64.08 | 59.47 | 5.889 | 1.861 | 0 |
+| ff_27 | 69.17 | 60.75 | 66.37 | 60.49 | 0 | 1.868 | 0 |
+| ff_85 | 65.04 | 60.95 | 65.67 | 59.3 | 0 | 1.84 | 0 |
+| sf_m40 | 61.03 | 67.28 | 60.74 | 57.81 | 15 | 1.909 | 1 |
+| sf_27 | 67.98 | 63.38 | 60.69 | 56.84 | 10.76 | 1.894 | 0 |
+| sf_85 | 66.6 | 60.93 | 61.39 | 57.18 | 6.246 | 1.868 | 0 |
+| fs_m40 | 71.63 | 66.1 | 65.32 | 61.27 | 7.13 | 1.892 | 1 |
+| fs_27 | 69.84 | 62.13 | 66.91 | 61.83 | 0.4398 | 1.893 | 0 |
+| fs_85 | 65.36 | 58.85 | 63.25 | 58.5 | 0 | 1.835 | 0 |
+
+The least figures are 61.03 % at 0.5 mW (sf_m40), 58.85 % at 1 mW (fs_85), 58.73 % at 2 mW and 56.43 % over the range (both ss_m40), all against at least 50 %, and 1.909 V of peak device voltage at ss_m40 and sf_m40 against at most 1.95 V. ALL-D settled at 2 mW at every corner. The unsettled points are NS-PD or ND-PS at 0.5 mW at ss_m40, sf_m40 and fs_m40, where ALL-S is the best mode by far. The start from 0 V at 0.5 mW crossed 90 % at every corner, in 5.0 to 11.7 us. gain_hybrid_pts, a stretch row, is 0 to 16.4 points against the reference paper's 30, and 0 where a hybrid is already the best mode at 1 mW (ff_27, ff_85 and fs_85).
+
+The sweep took 194 to 410 s of CPU a corner, 3,619 s for the 15, and 98 to 193 simulated us in 100 to 161 transients a corner. That is about 8 CPU s a point at about 2 CPU s a simulated microsecond on the shared machine, with the network now 70 devices against 24. The cold corners cost most, since the hybrids at 0.5 mW that do not settle spend their held runs twice.
+
+The range bench ran at the 15 corners in a run of 2026-12-24 at 08:58 UTC (`make study-range`, five at a time), which took 5,434 CPU s. It printed dr_db at seven corners.
+
+| corner | dr_db (dB) | peak PCE (%) | at (mW) | lower edge (mW) | upper edge (mW) | range_unsettled_points | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | none | none | none | none | none | 4 | 442 |
+| tt_27 | 9.43 | 69.22 | 0.50 | 0.261 | 2.285 | 2 | 300 |
+| tt_85 | none | none | none | none | none | 1 | 250 |
+| ss_m40 | none | none | none | none | none | 7 | 552 |
+| ss_27 | 8.83 | 67.68 | 0.50 | 0.285 | 2.177 | 3 | 482 |
+| ss_85 | 9.34 | 67.15 | 0.50 | 0.260 | 2.236 | 1 | 270 |
+| ff_m40 | none | none | none | none | none | none | 321 |
+| ff_27 | none | none | none | none | none | 1 | 243 |
+| ff_85 | none | none | none | none | none | 0 | 174 |
+| sf_m40 | 7.41 | 68.65 | 0.79 | 0.406 | 2.233 | 5 | 683 |
+| sf_27 | 8.74 | 68.01 | 0.50 | 0.295 | 2.210 | 2 | 569 |
+| sf_85 | 10.00 | 66.61 | 0.50 | 0.221 | 2.208 | 0 | 345 |
+| fs_m40 | 8.59 | 71.58 | 0.50 | 0.327 | 2.361 | 2 | 387 |
+| fs_27 | none | none | none | none | none | 0 | 212 |
+| fs_85 | none | none | none | none | none | 0 | 223 |
+
+At tt_85, ff_27, ff_85, fs_27 and fs_85 NS-PD is still rising at the last step (3.16 mW), so the peak lies at the end and no dr_db is printed. At tt_m40 and ss_m40 ALL-S finds no steady state low enough to bracket the lower edge. At ff_m40 a free run stopped short of its window when ngspice reported too many iterations without convergence, the measure that followed failed and the run gave no figure at all. The routine now fails such a try instead and goes on, but the range has not been run again since.
+
+## What is missing
+
+A sweep or range point costs more than 3 CPU s, because its free run alone costs more than that. The sweep at 15 corners is in the sign-off and costs about 60 CPU-minutes against the 20 of the budget, which fits the hour of CI only because the other lines are cheaper than planned (Simulation budget, CI wall time). The range at 15 corners costs about 90 CPU-minutes against 10, so it runs outside CI through `signoff/rect4_studies.toml`, and dynamic_range, a stretch row, is not measured in the sign-off. swap_gate_sense reruns the sweep, so it runs only at a release.
+
+The peak of the range is the best of the 2 dB steps, so it can read low by a fraction of a point, which widens dr_db a little. Where ALL-S has more than one steady state at an amplitude, which one a point reports depends on where its search starts, and only the start from 0 V at 0.5 mW checks that the block gets there. The range bench has no start of its own. No run of these benches has been made on an extracted netlist.
+
+## Results before the selector network
+
+The runs of the cost tables above, at five corners with the previous mode network, gave the figures below. They are kept because they show the search on a network whose ALL-D had no steady state at three of the five corners.
 
 | corner | pce_best_0p5mw (%) | pce_best_1mw (%) | pce_best_2mw (%) | pce_best_min (%) | gain_hybrid_pts | vpeak_2mw (V) | unsettled_points |
 |---|---|---|---|---|---|---|---|
@@ -116,11 +172,3 @@ The range bench gave dr_db at four of the five corners.
 The upper edge is the voltage cap wherever it is given: NS-PD at tt_27 and ND-PS at the other three reach 1.95 V while still above 80 % of the peak. At ff_85 NS-PD is still rising where it reaches the cap (68.6 % at 3.16 mW), so the peak lies at the end of the steps, the deck halves no bracket and no dr_db is printed. The unsettled points are ALL-S steps under 0.2 mW, below the lower edges. At sf_m40 the steps under 0.63 mW lie on the second branch of ALL-S that the sweep found at 0.5 mW, whose PCE falls under 80 % of the peak between 0.42 and 0.45 mW.
 
 The lower edge at ss_m40 lies on held states of ALL-S under 0.5 mW, where the sweep shows that the block stalls when it starts from 0 V. The range bench has no start of its own, so its dr_db at ss_m40 describes states that the block does not reach and reads high.
-
-## What is missing
-
-A sweep or range point costs more than 3 CPU s, and 15 corners of either bench cost about two and a half (sweep) and five (range) times their lines of the budget. No search can bring a point under the cost of its free run, so meeting the budget needs a cheaper simulated microsecond or fewer points.
-
-The peak of the range is the best of the 2 dB steps, so it can read low by a fraction of a point, which widens dr_db a little.
-
-ALL-D at 2 mW found no steady state at three of the five corners, which the mode network causes (Mode network, Diode modes). The other ten corners of the specification were not run with these benches, and neither was the extracted netlist.
