@@ -276,15 +276,15 @@ while k lt ntask
       stop when time > $&t_check
       tran $&tstep $&tstop 0 $&tstep
       set run_plot = $curplot
-      let interrupted = 0
+      set interrupted_text = "0"
       while 1
         setplot $run_plot
         let last = length(time) - 1
         let t_to = time[last]
         if t_to lt t_check - tstep
           set held_to_text = "$&t_to"
+          set interrupted_text = "1"
           setplot const
-          let interrupted = 1
           break
         end
         let t_mid = t_to - period
@@ -326,7 +326,7 @@ while k lt ntask
       let run_us = $held_to_text * 1e6
       let steady_sim_us = steady_sim_us + run_us
       let task_us = task_us + run_us
-      if interrupted > 0
+      if $interrupted_text > 0
         echo "steady: task $&k held run stopped short at $held_to_text s"
         let failed = 1
         break
@@ -460,7 +460,7 @@ while k lt ntask
         stop when time > $&t_check
         tran $&tstep $&tstop 0 $&tstep
         set run_plot = $curplot
-        let interrupted = 0
+        set interrupted_text = "0"
         while 1
           setplot $run_plot
           let last = length(time) - 1
@@ -470,8 +470,8 @@ while k lt ntask
           * windows cannot be read, so the try fails
           if t_to lt t_check - tstep
             set free_to_text = "$&t_to"
+            set interrupted_text = "1"
             setplot const
-            let interrupted = 1
             break
           end
           let t_mid = t_to - window_periods * period
@@ -540,7 +540,7 @@ while k lt ntask
         let run_us = $free_to_text * 1e6
         let steady_sim_us = steady_sim_us + run_us
         let task_us = task_us + run_us
-        if interrupted > 0
+        if $interrupted_text > 0
           echo "steady: task $&k free run stopped short at $free_to_text s"
           let failed = 1
           break
