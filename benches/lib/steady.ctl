@@ -289,6 +289,9 @@ while k lt ntask
         end
         let t_mid = t_to - period
         let t_from = t_to - 2 * period
+        if t_from lt 0
+          let t_from = 0
+        end
         let p_src = -v(rfp,rfn) * i(vsrc)
 
         * Means from the running integrals; meas avg reads a window's edges off the
@@ -475,7 +478,12 @@ while k lt ntask
             break
           end
           let t_mid = t_to - window_periods * period
+
+          * A step that fails at the check leaves the run a few ps short of it
           let t_first = t_mid - window_periods * period
+          if t_first lt 0
+            let t_first = 0
+          end
           let p_src = -v(rfp,rfn) * i(vsrc)
           let vout_integral = integ(v(vout))
           let energy = integ(p_src)

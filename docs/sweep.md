@@ -111,7 +111,7 @@ The least figures are 61.03 % at 0.5 mW (sf_m40), 58.85 % at 1 mW (fs_85), 58.73
 
 The sweep took 194 to 410 s of CPU a corner, 3,619 s for the 15, and 98 to 193 simulated us in 100 to 161 transients a corner. That is about 8 CPU s a point at about 2 CPU s a simulated microsecond on the shared machine, with the network now 70 devices against 24. The cold corners cost most, since the hybrids at 0.5 mW that do not settle spend their held runs twice.
 
-The range bench ran at the 15 corners in a run of 2026-12-24 at 08:58 UTC (`make study-range`, five at a time), which took 5,434 CPU s. It printed dr_db at seven corners.
+The range bench ran at the 15 corners in a run of 2026-12-24 at 08:58 UTC (`make study-range`, five at a time), which took 5,434 CPU s. It printed dr_db at seven corners, and at an eighth, ff_m40, once a fault of the routine was mended.
 
 | corner | dr_db (dB) | peak PCE (%) | at (mW) | lower edge (mW) | upper edge (mW) | range_unsettled_points | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The range bench ran at the 15 corners in a run of 2026-12-24 at 08:58 UTC (`make
 | ss_m40 | none | none | none | none | none | 7 | 552 |
 | ss_27 | 8.83 | 67.68 | 0.50 | 0.285 | 2.177 | 3 | 482 |
 | ss_85 | 9.34 | 67.15 | 0.50 | 0.260 | 2.236 | 1 | 270 |
-| ff_m40 | none | none | none | none | none | none | 321 |
+| ff_m40 | 9.38 | 71.82 | 0.50 | 0.269 | 2.326 | 2 | 321, then again |
 | ff_27 | none | none | none | none | none | 1 | 243 |
 | ff_85 | none | none | none | none | none | 0 | 174 |
 | sf_m40 | 7.41 | 68.65 | 0.79 | 0.406 | 2.233 | 5 | 683 |
@@ -131,7 +131,7 @@ The range bench ran at the 15 corners in a run of 2026-12-24 at 08:58 UTC (`make
 | fs_27 | none | none | none | none | none | 0 | 212 |
 | fs_85 | none | none | none | none | none | 0 | 223 |
 
-At tt_85, ff_27, ff_85, fs_27 and fs_85 NS-PD is still rising at the last step (3.16 mW), so the peak lies at the end and no dr_db is printed. At tt_m40 and ss_m40 ALL-S finds no steady state low enough to bracket the lower edge. At ff_m40 a free run stopped short of its window when ngspice reported too many iterations without convergence, the measure that followed failed and the run gave no figure at all. The routine now fails such a try instead and goes on, but the range has not been run again since.
+At tt_85, ff_27, ff_85, fs_27 and fs_85 NS-PD is still rising at the last step (3.16 mW), so the peak lies at the end and no dr_db is printed. At tt_m40 and ss_m40 ALL-S finds no steady state low enough to bracket the lower edge. At ff_m40 a free run lost its last step, a few ps before its check, when ngspice reported too many iterations without convergence. Its first window then began before time 0, the measure failed and the run gave no figure at all. The routine now starts such a window at 0, and fails a try whose transient stops short by more than a step. Run again alone on 2026-12-24 at about 10:40 UTC, ff_m40 gave 9.38 dB. The other 14 corners were not run again after that change.
 
 ## What is missing
 
