@@ -121,7 +121,7 @@ The range bench ran at the 15 corners in a run of 2026-12-24 at 08:58 UTC (`make
 | ss_m40 | none | none | none | none | none | 7 | 552 |
 | ss_27 | 8.83 | 67.68 | 0.50 | 0.285 | 2.177 | 3 | 482 |
 | ss_85 | 9.34 | 67.15 | 0.50 | 0.260 | 2.236 | 1 | 270 |
-| ff_m40 | 9.38 | 71.82 | 0.50 | 0.269 | 2.326 | 2 | 321, then again |
+| ff_m40 | 9.38 | 71.82 | 0.50 | 0.269 | 2.326 | 2 | 321 |
 | ff_27 | none | none | none | none | none | 1 | 243 |
 | ff_85 | none | none | none | none | none | 0 | 174 |
 | sf_m40 | 7.41 | 68.65 | 0.79 | 0.406 | 2.233 | 5 | 683 |
