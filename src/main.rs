@@ -5,6 +5,7 @@ mod design;
 mod hand;
 mod kit;
 mod layout;
+mod ngspice;
 mod spice;
 
 use std::fs;
