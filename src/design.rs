@@ -18,6 +18,12 @@ struct DesignFile {
     /// Specification table whose area row bounds the design, relative to the design file
     limits: PathBuf,
     target: Target,
+    /// Search space of `grosize size`, read by hand so that every error names its key
+    #[serde(default)]
+    size: Option<toml::Value>,
+    /// What `grosize size` wrote into a sized copy of the design: read, never used
+    #[serde(default)]
+    sized: Option<toml::Value>,
     nmos: DeviceEntry,
     pmos: DeviceEntry,
     modenet: ModeNetEntry,
@@ -94,7 +100,64 @@ pub struct Design {
     pub block: Rect4,
     /// Largest area of the block, from the specification's area row.
     pub area_limit_um2: f64,
+    /// The specification table, joined to the folder of the design file.
+    pub limits: PathBuf,
+    /// Search space of `grosize size`, when the design has a [size] table.
+    pub size: Option<Size>,
 }
+
+/// The [size] table: budget of the search, its corners, and the bounds of every size
+/// that it may pick. The bounds are those of a continuous search and need not lie on
+/// the 5 nm grid; the sizes of the [nmos] and [pmos] tables need not lie inside them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Size {
+    /// Simulated designs that a search may spend, at least `swarm`
+    pub evaluations: u32,
+    /// Designs of one generation, at least 2
+    pub swarm: u32,
+    pub seed: u64,
+    /// Corners that every candidate is judged at, from the [[corner]] tables of the limits file
+    pub corners: Vec<Corner>,
+    /// Corner of the first screening of a candidate
+    pub start_corner: Corner,
+    /// Total width of one NMOS power device, all fingers together
+    pub nmos_width_um: Range,
+    /// Total width of one PMOS power device, all fingers together
+    pub pmos_width_um: Range,
+    pub nmos_length_um: Range,
+    pub pmos_length_um: Range,
+    /// Width of one finger, shared by both power devices
+    pub finger_width_um: Range,
+    /// Multiplies the widths of the switch gates modenet.nmos_switch and modenet.pmos_switch
+    pub switch_scale: Range,
+    /// Multiplies the widths of modenet.nmos_diode and modenet.pmos_diode
+    pub diode_scale: Range,
+    /// Multiplies the widths of modenet.high_select_rail, high_select_input, low_select_rail and low_select_input
+    pub selector_scale: Range,
+}
+
+/// Closed interval `min..=max`, with `0 < min <= max`.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Range {
+    pub min: f64,
+    pub max: f64,
+}
+
+/// One [[corner]] of a limits file.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    /// One of tt ss ff sf fs
+    pub process: String,
+    /// Temperature in degrees C
+    pub temp: f64,
+}
+
+/// Process corners of the kit's models.
+pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+
+/// Largest of the pass-device scales of [size].
+pub const MAX_SCALE: f64 = 4.0;
 
 /// Most fingers that the four power devices may have together. Every finger is a
 /// device of its own in the extracted netlist, and the benches' cost grows with them.
@@ -178,9 +241,237 @@ pub fn parse(text: &str, base: &Path) -> Result<Design> {
         fet.layout().with_context(|| key.to_string())?;
     }
 
+    let size = match &file.size {
+        Some(table) => Some(size(table, &target, &limits, &file.nmos.device, &file.pmos.device)?),
+        None => None,
+    };
+    if let Some(sized) = &file.sized {
+        if !sized.is_table() {
+            bail!("sized must be a table, not {}", kind(sized));
+        }
+    }
+
     let modenet = mode_network(&file.modenet)?;
     let block = Rect4 { name: file.block, nmos, pmos, modenet };
-    Ok(Design { target, block, area_limit_um2 })
+    Ok(Design { target, block, area_limit_um2, limits, size })
+}
+
+/// Every [[corner]] of a limits file, in the order of the file.
+pub fn corners(limits: &Path) -> Result<Vec<Corner>> {
+    let file = limits.display();
+    let text = std::fs::read_to_string(limits).with_context(|| format!("{file} cannot be read"))?;
+    let table: toml::Table = toml::from_str(&text).map_err(|error| toml_error(&text, &error)).with_context(|| file.to_string())?;
+    let Some(entries) = table.get("corner") else {
+        return Ok(Vec::new());
+    };
+    let Some(entries) = entries.as_array() else {
+        bail!("{file}: corner must be an array of [[corner]] tables, not {}", kind(entries));
+    };
+    let mut corners: Vec<Corner> = Vec::new();
+    for (index, entry) in entries.iter().enumerate() {
+        let place = format!("{file}: [[corner]] number {}", index + 1);
+        let Some(entry) = entry.as_table() else {
+            bail!("{place} must be a table, not {}", kind(entry));
+        };
+        let text_of = |key: &str| -> Result<String> {
+            match entry.get(key) {
+                Some(toml::Value::String(value)) => Ok(value.clone()),
+                Some(other) => bail!("{place}: corner.{key} must be a string, not {}", kind(other)),
+                None => bail!("{place}: corner.{key} is missing"),
+            }
+        };
+        let name = text_of("name")?;
+        cell_name(&format!("{place}: corner.name"), &name)?;
+        if corners.iter().any(|corner| corner.name == name) {
+            bail!("{place}: corner.name {name:?} is already the name of an earlier corner");
+        }
+        let process = text_of("process")?;
+        if !PROCESSES.contains(&process.as_str()) {
+            bail!("{place} ({name}): corner.process {process:?} must be one of {}", PROCESSES.join(" "));
+        }
+        let temp = match entry.get("temp") {
+            Some(toml::Value::Integer(value)) => *value as f64,
+            Some(toml::Value::Float(value)) if value.is_finite() => *value,
+            Some(other) => bail!("{place} ({name}): corner.temp must be a finite number, not {}", kind(other)),
+            None => bail!("{place} ({name}): corner.temp is missing"),
+        };
+        corners.push(Corner { name, process, temp });
+    }
+    Ok(corners)
+}
+
+/// Reads and checks the [size] table against the target, the limits file and the power devices.
+fn size(value: &toml::Value, target: &Target, limits: &Path, nmos_device: &str, pmos_device: &str) -> Result<Size> {
+    const KEYS: [&str; 13] = [
+        "evaluations",
+        "swarm",
+        "seed",
+        "corners",
+        "start_corner",
+        "nmos_width_um",
+        "pmos_width_um",
+        "nmos_length_um",
+        "pmos_length_um",
+        "finger_width_um",
+        "switch_scale",
+        "diode_scale",
+        "selector_scale",
+    ];
+    let Some(table) = value.as_table() else {
+        bail!("size must be a table, not {}", kind(value));
+    };
+    if let Some(unknown) = table.keys().find(|key| !KEYS.contains(&key.as_str())) {
+        bail!("size.{unknown} is not a key of [size], which holds {}", KEYS.join(" "));
+    }
+    let get = |key: &str| -> Result<&toml::Value> { table.get(key).ok_or_else(|| anyhow!("size.{key} is missing")) };
+    let whole = |key: &str, min: i64, max: i64| -> Result<i64> {
+        match get(key)? {
+            toml::Value::Integer(value) if (min..=max).contains(value) => Ok(*value),
+            toml::Value::Integer(value) => bail!("size.{key} of {value} must lie from {min} to {max}"),
+            other => bail!("size.{key} must be a whole number, not {}", kind(other)),
+        }
+    };
+    let range = |key: &str| -> Result<Range> {
+        let bounds = match get(key)? {
+            toml::Value::Array(items) if items.len() == 2 => items
+                .iter()
+                .map(|item| match item {
+                    toml::Value::Integer(value) => Some(*value as f64),
+                    toml::Value::Float(value) => Some(*value),
+                    _ => None,
+                })
+                .collect::<Option<Vec<f64>>>(),
+            _ => None,
+        };
+        let Some([min, max]) = bounds.as_deref().map(|bounds| [bounds[0], bounds[1]]) else {
+            bail!("size.{key} must be two numbers [min, max], not {}", kind(get(key)?));
+        };
+        if !(min.is_finite() && max.is_finite()) {
+            bail!("size.{key} of [{min}, {max}] must hold finite numbers");
+        }
+        if min <= 0.0 {
+            bail!("size.{key} of [{min}, {max}] must have a positive min");
+        }
+        if min > max {
+            bail!("size.{key} of [{min}, {max}] has its min over its max");
+        }
+        Ok(Range { min, max })
+    };
+
+    let evaluations = whole("evaluations", 1, i64::from(u32::MAX))? as u32;
+    let swarm = whole("swarm", 2, i64::from(u32::MAX))? as u32;
+    if swarm > evaluations {
+        bail!("size.swarm of {swarm} is over size.evaluations of {evaluations}: a search needs one whole swarm");
+    }
+    let seed = whole("seed", 0, i64::MAX)? as u64;
+
+    // Corners by name, each one a [[corner]] of the limits file
+    let known = corners(limits)?;
+    let corner = |key: &str, value: &toml::Value| -> Result<Corner> {
+        let Some(name) = value.as_str() else {
+            bail!("{key} must name corners as strings, not {}", kind(value));
+        };
+        match known.iter().find(|corner| corner.name == name) {
+            Some(corner) => Ok(corner.clone()),
+            None => bail!("{key} names {name:?}, which is no [[corner]] of {}", limits.display()),
+        }
+    };
+    let listed = match get("corners")? {
+        toml::Value::Array(items) if !items.is_empty() => items,
+        toml::Value::Array(_) => bail!("size.corners must name at least one corner"),
+        other => bail!("size.corners must be an array of corner names, not {}", kind(other)),
+    };
+    let mut corners: Vec<Corner> = Vec::new();
+    for item in listed {
+        let next = corner("size.corners", item)?;
+        if corners.iter().any(|earlier| earlier.name == next.name) {
+            bail!("size.corners names {:?} twice", next.name);
+        }
+        corners.push(next);
+    }
+    let start_corner = corner("size.start_corner", get("start_corner")?)?;
+
+    let size = Size {
+        evaluations,
+        swarm,
+        seed,
+        corners,
+        start_corner,
+        nmos_width_um: range("nmos_width_um")?,
+        pmos_width_um: range("pmos_width_um")?,
+        nmos_length_um: range("nmos_length_um")?,
+        pmos_length_um: range("pmos_length_um")?,
+        finger_width_um: range("finger_width_um")?,
+        switch_scale: range("switch_scale")?,
+        diode_scale: range("diode_scale")?,
+        selector_scale: range("selector_scale")?,
+    };
+
+    // Bounds of the kit's models and of the power cell's drawing
+    for (key, range, device) in [("nmos_length_um", size.nmos_length_um, nmos_device), ("pmos_length_um", size.pmos_length_um, pmos_device)] {
+        within(&format!("size.{key}"), range, kit::LVT_MIN_LENGTH_NM, kit::BIN_MAX_LENGTH_NM, &format!("the L of the {device} model bins"))?;
+    }
+    within(
+        "size.finger_width_um",
+        size.finger_width_um,
+        crate::cell::power_fet::MIN_FINGER_WIDTH_NM,
+        kit::BIN_MAX_WIDTH_NM,
+        "the finger width of the power cells and the model bins",
+    )?;
+    for (key, range) in [("switch_scale", size.switch_scale), ("diode_scale", size.diode_scale), ("selector_scale", size.selector_scale)] {
+        if range.max > MAX_SCALE {
+            bail!("size.{key} of [{}, {}] reaches over the largest scale of {MAX_SCALE}", range.min, range.max);
+        }
+    }
+
+    // The narrowest devices of the search must be drawable within the finger cap
+    for (key, range) in [("nmos_width_um", size.nmos_width_um), ("pmos_width_um", size.pmos_width_um)] {
+        if range.min * 1000.0 < size.finger_width_um.min * 1000.0 - 1e-6 {
+            bail!(
+                "size.{key} min of {} um is under one finger of size.finger_width_um min {} um",
+                range.min,
+                size.finger_width_um.min
+            );
+        }
+    }
+    let fewest = |width: Range| ((width.min * 1000.0 - 1e-6) / (size.finger_width_um.max * 1000.0)).ceil().max(1.0);
+    let fewest_fingers = 2.0 * (fewest(size.nmos_width_um) + fewest(size.pmos_width_um));
+    if fewest_fingers > f64::from(target.max_power_fingers) {
+        bail!(
+            "size.nmos_width_um and size.pmos_width_um at their min take at least {fewest_fingers} fingers of size.finger_width_um max {} um, over target.max_power_fingers of {}",
+            size.finger_width_um.max,
+            target.max_power_fingers
+        );
+    }
+    Ok(size)
+}
+
+/// Checks that a range in um lies inside `min_nm` to `max_nm`, the bounds of `what`.
+fn within(key: &str, range: Range, min_nm: i64, max_nm: i64, what: &str) -> Result<()> {
+    if range.min * 1000.0 < min_nm as f64 - 1e-6 || range.max * 1000.0 > max_nm as f64 + 1e-6 {
+        bail!(
+            "{key} of [{}, {}] um reaches outside {} to {} um, {what}",
+            range.min,
+            range.max,
+            spice::microns(min_nm),
+            spice::microns(max_nm)
+        );
+    }
+    Ok(())
+}
+
+/// What a TOML value is, for an error: its type and, when short, the value.
+fn kind(value: &toml::Value) -> String {
+    match value {
+        toml::Value::String(text) if text.chars().count() <= 32 => format!("the string {text:?}"),
+        toml::Value::String(_) => "a string".to_string(),
+        toml::Value::Integer(number) => format!("the integer {number}"),
+        toml::Value::Float(number) => format!("the number {number}"),
+        toml::Value::Boolean(flag) => format!("{flag}"),
+        toml::Value::Datetime(_) => "a date".to_string(),
+        toml::Value::Array(items) => format!("an array of {} values", items.len()),
+        toml::Value::Table(_) => "a table".to_string(),
+    }
 }
 
 /// The largest area that the specification table gives for `block`, in um2.
@@ -361,6 +652,20 @@ input_power_min_mw = 0.5
 input_power_max_mw = 2.0
 conduction_angle_deg = 90
 max_power_fingers = 64
+[size]
+evaluations = 400
+swarm = 16
+seed = 1
+corners = ["tt_27", "ss_m40", "sf_m40", "fs_m40", "ff_85", "fs_85"]
+start_corner = "ss_m40"
+nmos_width_um = [20, 200]
+pmos_width_um = [80, 600]
+nmos_length_um = [0.35, 0.6]
+pmos_length_um = [0.35, 0.6]
+finger_width_um = [10, 40]
+switch_scale = [0.5, 2]
+diode_scale = [0.5, 2]
+selector_scale = [0.75, 2]
 [nmos]
 name = "rect4_mn"
 device = "nfet_01v8_lvt"
@@ -433,6 +738,175 @@ pmos_diode = { model = "pfet_01v8_lvt", width_um = 32, length_um = 0.5 }
         fails_naming(&GOOD.replace("\nclear = { model = \"nfet_01v8_lvt\"", "\nclear = { model = \"pfet_01v8_lvt\""), "modenet.clear");
         assert!(parse(&GOOD.replace("\nclear = { model = \"nfet_01v8_lvt\"", "\nclear = { model = \"nokit_nfet\"")).is_err());
         fails_naming(&GOOD.replace("model = \"nfet_03v3_nvt\", width_um = 8, length_um = 0.5", "model = \"nfet_03v3_nvt\", width_um = 8, length_um = 1"), "modenet.shifter_native.length_um");
+    }
+
+    /// GOOD with `from`, which must occur once, replaced by `to`.
+    fn edited(from: &str, to: &str) -> String {
+        assert_eq!(GOOD.matches(from).count(), 1, "{from:?} must occur once in GOOD");
+        GOOD.replace(from, to)
+    }
+
+    /// GOOD with one line of its [size] table, `key = ...`, set to `key = value`.
+    fn with_size(key: &str, value: &str) -> String {
+        let start = GOOD.find("[size]\n").unwrap();
+        let line = GOOD[start..].lines().find(|line| line.starts_with(&format!("{key} = "))).unwrap();
+        edited(&format!("\n{line}\n"), &format!("\n{key} = {value}\n"))
+    }
+
+    fn size_of(text: &str) -> Size {
+        match parse(text) {
+            Ok(design) => design.size.unwrap(),
+            Err(error) => panic!("{error:#}"),
+        }
+    }
+
+    #[test]
+    fn reads_the_size_table() {
+        let design = parse(GOOD).unwrap();
+        assert!(design.limits.ends_with("designs/../signoff/rect4.limits.toml"), "{}", design.limits.display());
+        let size = design.size.unwrap();
+        assert_eq!((size.evaluations, size.swarm, size.seed), (400, 16, 1));
+        let names: Vec<&str> = size.corners.iter().map(|corner| corner.name.as_str()).collect();
+        assert_eq!(names, ["tt_27", "ss_m40", "sf_m40", "fs_m40", "ff_85", "fs_85"]);
+        assert_eq!(size.start_corner, Corner { name: "ss_m40".to_string(), process: "ss".to_string(), temp: -40.0 });
+        assert_eq!(size.corners[4], Corner { name: "ff_85".to_string(), process: "ff".to_string(), temp: 85.0 });
+        assert_eq!(size.nmos_width_um, Range { min: 20.0, max: 200.0 });
+        assert_eq!(size.pmos_width_um, Range { min: 80.0, max: 600.0 });
+        assert_eq!(size.nmos_length_um, Range { min: 0.35, max: 0.6 });
+        assert_eq!(size.pmos_length_um, Range { min: 0.35, max: 0.6 });
+        assert_eq!(size.finger_width_um, Range { min: 10.0, max: 40.0 });
+        assert_eq!(size.switch_scale, Range { min: 0.5, max: 2.0 });
+        assert_eq!(size.diode_scale, Range { min: 0.5, max: 2.0 });
+        assert_eq!(size.selector_scale, Range { min: 0.75, max: 2.0 });
+    }
+
+    #[test]
+    fn the_committed_design_is_the_good_one() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/rect4.toml");
+        let committed = load(&path).unwrap();
+        let good = parse(GOOD).unwrap();
+        assert_eq!(committed.size, good.size);
+        assert_eq!(committed.target, good.target);
+    }
+
+    #[test]
+    fn size_is_optional_and_sized_is_opaque() {
+        let start = GOOD.find("[size]\n").unwrap();
+        let end = GOOD.find("[nmos]\n").unwrap();
+        let without = format!("{}{}", &GOOD[..start], &GOOD[end..]);
+        let design = parse(&without).unwrap();
+        assert_eq!(design.size, None);
+        assert_eq!(design.block, parse(GOOD).unwrap().block);
+
+        let sized = format!("{GOOD}[sized]\nfrom = \"designs/rect4.toml\"\nscore = 61.5\n[sized.anything]\nkeys = [1, \"two\"]\n");
+        assert_eq!(parse(&sized).unwrap(), parse(GOOD).unwrap());
+        fails_naming(&edited("block = \"rect4\"\n", "block = \"rect4\"\nsized = 3\n"), "sized must be a table, not the integer 3");
+        fails_naming(&edited("block = \"rect4\"\n", "block = \"rect4\"\nsized = [1]\n"), "sized must be a table");
+        // Other tables stay closed
+        assert!(parse(&edited("[size]\n", "[spare]\nx = 1\n[size]\n")).is_err());
+        fails_naming(&edited("seed = 1\n", "seed = 1\nspare = 2\n"), "size.spare");
+        fails_naming(&without.replace("block = \"rect4\"\n", "block = \"rect4\"\nsize = 3\n"), "size must be a table");
+    }
+
+    #[test]
+    fn bad_size_tables_fail_and_name_the_key() {
+        // The target and devices before them
+        fails_naming(&GOOD.replace("load_ohm = 1000", "load_ohm = -1000"), "target.load_ohm");
+        fails_naming(&GOOD.replace("frequency_mhz = 13.56", "frequency_mhz = 0"), "target.frequency_mhz");
+        fails_naming(&GOOD.replace("device = \"nfet_01v8_lvt\"", "device = \"nokit_nfet\""), "nmos.device");
+
+        fails_naming(&with_size("nmos_length_um", "[0.30, 0.6]"), "size.nmos_length_um");
+        fails_naming(&with_size("pmos_length_um", "[0.30, 0.6]"), "size.pmos_length_um");
+        fails_naming(&with_size("nmos_width_um", "[200, 20]"), "size.nmos_width_um");
+        fails_naming(&with_size("finger_width_um", "[200, 20]"), "size.finger_width_um");
+        fails_naming(&with_size("corners", "[\"tt_27\", \"nokit_27\"]"), "size.corners names \"nokit_27\"");
+        fails_naming(&with_size("corners", "[\"tt_27\", \"ss_m40\", \"tt_27\"]"), "size.corners names \"tt_27\" twice");
+        fails_naming(&with_size("corners", "[]"), "size.corners");
+        fails_naming(&with_size("corners", "[1]"), "size.corners");
+        fails_naming(&with_size("start_corner", "\"nokit_27\""), "size.start_corner names \"nokit_27\"");
+        fails_naming(&with_size("evaluations", "0"), "size.evaluations");
+        fails_naming(&with_size("evaluations", "-1"), "size.evaluations");
+        fails_naming(&with_size("swarm", "1"), "size.swarm");
+        fails_naming(&with_size("swarm", "401"), "size.swarm");
+        fails_naming(&with_size("seed", "-1"), "size.seed");
+        fails_naming(&with_size("evaluations", "\"many\""), "size.evaluations must be a whole number, not the string \"many\"");
+        fails_naming(&with_size("evaluations", "400.0"), "size.evaluations");
+        fails_naming(&with_size("diode_scale", "[\"0.5\", 2]"), "size.diode_scale must be two numbers");
+        fails_naming(&with_size("diode_scale", "[0.5, 1, 2]"), "size.diode_scale must be two numbers");
+        fails_naming(&with_size("diode_scale", "0.5"), "size.diode_scale must be two numbers");
+        fails_naming(&with_size("diode_scale", "[nan, 2]"), "size.diode_scale");
+        fails_naming(&with_size("diode_scale", "[0.5, inf]"), "size.diode_scale");
+        fails_naming(&with_size("switch_scale", "[-0.5, 2]"), "size.switch_scale");
+        for key in ["evaluations", "swarm", "seed", "corners", "start_corner", "nmos_width_um", "finger_width_um", "selector_scale"] {
+            let line = GOOD.lines().find(|line| line.starts_with(&format!("{key} = "))).unwrap();
+            fails_naming(&edited(&format!("\n{line}\n"), "\n"), &format!("size.{key} is missing"));
+        }
+    }
+
+    #[test]
+    fn size_bounds_are_inclusive() {
+        // (key, just inside, just past), on the 5 nm grid
+        let cases = [
+            ("nmos_length_um", "[0.35, 0.6]", "[0.345, 0.6]"),
+            ("pmos_length_um", "[0.35, 20]", "[0.35, 20.005]"),
+            ("finger_width_um", "[10, 40]", "[9.995, 40]"),
+            ("finger_width_um", "[10, 1000]", "[10, 1000.005]"),
+            ("switch_scale", "[0.005, 4]", "[0, 4]"),
+            ("diode_scale", "[0.5, 4]", "[0.5, 4.005]"),
+            ("selector_scale", "[4, 4]", "[4, 4.005]"),
+            ("nmos_width_um", "[10, 200]", "[9.995, 200]"),
+            ("pmos_width_um", "[10, 600]", "[9.995, 600]"),
+            ("swarm", "400", "401"),
+            ("evaluations", "16", "15"),
+        ];
+        for (key, inside, past) in cases {
+            size_of(&with_size(key, inside));
+            fails_naming(&with_size(key, past), &format!("size.{key}"));
+        }
+        // Equal bounds are a fixed size
+        assert_eq!(size_of(&with_size("nmos_width_um", "[50, 50]")).nmos_width_um, Range { min: 50.0, max: 50.0 });
+        // Ranges need not lie on the grid
+        assert_eq!(size_of(&with_size("nmos_length_um", "[0.3512, 0.6]")).nmos_length_um.min, 0.3512);
+        // The current sizes need not lie inside the bounds
+        size_of(&with_size("nmos_width_um", "[150, 200]"));
+        // Narrowest devices in fingers of 40 um: 10 + 22 fingers, twice, are the cap of 64
+        let at_cap = with_size("nmos_width_um", "[400, 600]");
+        size_of(&at_cap.replace("pmos_width_um = [80, 600]", "pmos_width_um = [880, 1000]"));
+        fails_naming(&at_cap.replace("pmos_width_um = [80, 600]", "pmos_width_um = [880.005, 1000]"), "target.max_power_fingers");
+        let error = format!("{:#}", parse(&at_cap.replace("pmos_width_um = [80, 600]", "pmos_width_um = [880.005, 1000]")).unwrap_err());
+        assert!(error.contains("size.nmos_width_um and size.pmos_width_um"), "{error}");
+    }
+
+    #[test]
+    fn corners_of_the_limits_file() {
+        let limits = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/rect4.limits.toml");
+        let all = corners(&limits).unwrap();
+        assert_eq!(all.len(), 15);
+        assert_eq!(all[0], Corner { name: "tt_m40".to_string(), process: "tt".to_string(), temp: -40.0 });
+        for corner in &all {
+            assert!(PROCESSES.contains(&corner.process.as_str()), "{corner:?}");
+        }
+
+        let folder = std::env::temp_dir().join(format!("grosize-design-corners-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let file = folder.join("bad.limits.toml");
+        let good = "[[corner]]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\n";
+        let check = |text: &str, key: &str| {
+            std::fs::write(&file, text).unwrap();
+            let error = format!("{:#}", corners(&file).unwrap_err());
+            assert!(error.contains(key) && error.contains("bad.limits.toml"), "{error}");
+        };
+        check(&good.replace("\"tt\"", "\"xx\""), "corner.process");
+        check(&good.replace("temp = 27", "temp = \"hot\""), "corner.temp");
+        check(&good.replace("name = \"tt_27\"\n", ""), "corner.name");
+        check(&format!("{good}{good}"), "corner.name");
+        check("corner = 3\n", "corner");
+        check("[[corner]\n", "line 1");
+        std::fs::write(&file, good.replace("temp = 27", "temp = 27.5")).unwrap();
+        assert_eq!(corners(&file).unwrap()[0].temp, 27.5);
+        std::fs::write(&file, "kind = \"analog\"\n").unwrap();
+        assert!(corners(&file).unwrap().is_empty());
+        let _ = std::fs::remove_dir_all(&folder);
     }
 
     #[test]
