@@ -327,7 +327,8 @@ fn size(value: &toml::Value, target: &Target, limits: &Path, nmos_device: &str, 
     let whole = |key: &str, min: i64, max: i64| -> Result<i64> {
         match get(key)? {
             toml::Value::Integer(value) if (min..=max).contains(value) => Ok(*value),
-            toml::Value::Integer(value) => bail!("size.{key} of {value} must lie from {min} to {max}"),
+            toml::Value::Integer(value) if *value < min => bail!("size.{key} of {value} must be at least {min}"),
+            toml::Value::Integer(value) => bail!("size.{key} of {value} must be at most {max}"),
             other => bail!("size.{key} must be a whole number, not {}", kind(other)),
         }
     };
@@ -466,7 +467,7 @@ fn kind(value: &toml::Value) -> String {
         toml::Value::String(text) if text.chars().count() <= 32 => format!("the string {text:?}"),
         toml::Value::String(_) => "a string".to_string(),
         toml::Value::Integer(number) => format!("the integer {number}"),
-        toml::Value::Float(number) => format!("the number {number}"),
+        toml::Value::Float(number) => format!("the number {number:?}"),
         toml::Value::Boolean(flag) => format!("{flag}"),
         toml::Value::Datetime(_) => "a date".to_string(),
         toml::Value::Array(items) => format!("an array of {} values", items.len()),
@@ -830,7 +831,8 @@ pmos_diode = { model = "pfet_01v8_lvt", width_um = 32, length_um = 0.5 }
         fails_naming(&with_size("swarm", "401"), "size.swarm");
         fails_naming(&with_size("seed", "-1"), "size.seed");
         fails_naming(&with_size("evaluations", "\"many\""), "size.evaluations must be a whole number, not the string \"many\"");
-        fails_naming(&with_size("evaluations", "400.0"), "size.evaluations");
+        fails_naming(&with_size("evaluations", "400.0"), "size.evaluations must be a whole number, not the number 400.0");
+        fails_naming(&with_size("swarm", "1"), "size.swarm of 1 must be at least 2");
         fails_naming(&with_size("diode_scale", "[\"0.5\", 2]"), "size.diode_scale must be two numbers");
         fails_naming(&with_size("diode_scale", "[0.5, 1, 2]"), "size.diode_scale must be two numbers");
         fails_naming(&with_size("diode_scale", "0.5"), "size.diode_scale must be two numbers");
