@@ -77,7 +77,7 @@ fn fails_naming(name: &str, design: &str, key: &str) -> String {
 
 #[test]
 fn crossing_finger_width_bounds() {
-    let line = fails_naming("crossing", &edited("finger_width_um = [10, 40]", "finger_width_um = [200, 20]"), "size.finger_width_um");
+    let line = fails_naming("crossing", &edited("finger_width_um = [14, 40]", "finger_width_um = [200, 20]"), "size.finger_width_um");
     assert!(line.contains("min over its max"), "{line}");
 }
 
