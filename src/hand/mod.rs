@@ -1,5 +1,9 @@
 //! Hand equations of the bridge.
 
+#![allow(dead_code)] // Called by the sizer
+
+pub mod kit;
+
 use std::f64::consts::PI;
 
 /// Peak current of one power device at the largest input power, in mA.

@@ -1,0 +1,295 @@
+//! Threshold and gain of the power devices, from one DC sweep of the kit's models.
+//!
+//! One ngspice run per corner sweeps a 20 um finger of nfet_01v8_lvt and of
+//! pfet_01v8_lvt twice, once in the linear region at 50 mV and once
+//! diode-connected with the bulk on the gate, as M1 to M4 are in a diode mode.
+//! The deck prints every point and the figures are worked out here, so a
+//! missing or garbled point fails the parse.
+
+use std::path::Path;
+
+use anyhow::{bail, ensure, Context, Result};
+
+use crate::ngspice::{self, Corner};
+
+const FINGER_WIDTH_UM: f64 = 20.0;
+const LINEAR_DRAIN_V: f64 = 0.05;
+const SWEEP_STEP_V: f64 = 0.01;
+const LINEAR_POINTS: usize = 181;
+const DIODE_POINTS: usize = 101;
+
+// Overdrives of the switch gain fit, and current densities of the diode fit
+const FIT_OVERDRIVES_V: (f64, f64) = (0.2, 0.8);
+const DIODE_FIT_UA_PER_UM: (f64, f64) = (4.0, 40.0);
+
+/// Figures of one device type at one corner and length.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Device {
+    /// Threshold from the tangent at the largest gm of the linear sweep
+    pub threshold_v: f64,
+    /// mu*Cox of the linear region at zero overdrive
+    pub gain_a_per_v2: f64,
+    /// Mobility degradation, k'(Vov) = gain / (1 + degradation * Vov)
+    pub degradation_per_v: f64,
+    /// Intercept of sqrt(I) against V of the diode-connected device
+    pub diode_threshold_v: f64,
+    /// Gain of the diode-connected device, I = gain / 2 * W / L * (V - threshold)^2
+    pub diode_gain_a_per_v2: f64,
+}
+
+impl Device {
+    /// Linear-region k' at an overdrive, in A/V^2.
+    pub fn gain_at_a_per_v2(&self, overdrive_v: f64) -> f64 {
+        self.gain_a_per_v2 / (1.0 + self.degradation_per_v * overdrive_v.max(0.0))
+    }
+}
+
+/// Both power device types at one corner and length.
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitFigures {
+    pub corner: String,
+    pub length_um: f64,
+    pub nmos: Device,
+    pub pmos: Device,
+}
+
+/// Title, devices and sweeps of the run, without the corner header.
+pub fn sweep_deck(length_um: f64) -> Result<String> {
+    ensure!(length_um > 0.0 && length_um.is_finite(), "length {length_um} um is not a positive length");
+    let width = FINGER_WIDTH_UM;
+    let finger = format!("L={length_um} W={width} nf=1 ad={} as={} pd={} ps={}", width / 4.0, width / 4.0, width + 0.5, width + 0.5);
+    let last_linear = (LINEAR_POINTS - 1) as f64 * SWEEP_STEP_V;
+    let last_diode = (DIODE_POINTS - 1) as f64 * SWEEP_STEP_V;
+    Ok(format!(
+        "grosize hand: DC sweeps of nfet_01v8_lvt and pfet_01v8_lvt\n\
+         Vgate gn 0 0\n\
+         Egate gp 0 gn 0 -1\n\
+         Vnd nd 0 {LINEAR_DRAIN_V}\n\
+         Vpd pd 0 -{LINEAR_DRAIN_V}\n\
+         Xnl nd gn 0 0 sky130_fd_pr__nfet_01v8_lvt {finger}\n\
+         Xpl pd gp 0 0 sky130_fd_pr__pfet_01v8_lvt {finger}\n\
+         Vdiode dp 0 0\n\
+         Ediode dn 0 dp 0 -1\n\
+         Xnd 0 0 dn 0 sky130_fd_pr__nfet_01v8_lvt {finger}\n\
+         Xpd 0 0 dp 0 sky130_fd_pr__pfet_01v8_lvt {finger}\n\
+         .control\n\
+         set num_threads=1\n\
+         dc vgate 0 {last_linear} {SWEEP_STEP_V}\n\
+         let k = 0\n\
+         while k < length(v(gn))\n\
+         let nmos = abs(i(vnd)[k])\n\
+         let pmos = abs(i(vpd)[k])\n\
+         echo \"kit_nlin_$&k = $&nmos\"\n\
+         echo \"kit_plin_$&k = $&pmos\"\n\
+         let k = k + 1\n\
+         end\n\
+         dc vdiode 0 {last_diode} {SWEEP_STEP_V}\n\
+         let k = 0\n\
+         while k < length(v(dp))\n\
+         let nmos = abs(i(ediode)[k])\n\
+         let pmos = abs(i(vdiode)[k])\n\
+         echo \"kit_ndio_$&k = $&nmos\"\n\
+         echo \"kit_pdio_$&k = $&pmos\"\n\
+         let k = k + 1\n\
+         end\n\
+         .endc\n\
+         .end\n"
+    ))
+}
+
+/// Runs the sweep of one corner in `folder` and works out both devices.
+pub fn measure(corner: &Corner, length_um: f64, folder: &Path) -> Result<KitFigures> {
+    let header = ngspice::corner_header(corner, 1.2)?;
+    let deck = ngspice::compose(&sweep_deck(length_um)?, &header, &[], Path::new("."))?;
+    let run = ngspice::run(folder, &deck).with_context(|| format!("kit sweep at {}", corner.name))?;
+    parse(&run.text, &corner.name, length_um).with_context(|| format!("kit sweep at {} in {}", corner.name, folder.display()))
+}
+
+/// Both devices from the printed sweep points.
+pub fn parse(text: &str, corner: &str, length_um: f64) -> Result<KitFigures> {
+    let found = ngspice::figures(text, &["kit_"])?;
+    let series = |name: &str, count: usize| -> Result<Vec<f64>> {
+        let points: Vec<f64> = (0..count)
+            .map(|index| found.get(&format!("kit_{name}_{index}")).copied().with_context(|| format!("point kit_{name}_{index} is missing")))
+            .collect::<Result<_>>()?;
+        ensure!(!found.contains_key(&format!("kit_{name}_{count}")), "kit_{name} has more than {count} points");
+        Ok(points)
+    };
+    let nmos = device(&series("nlin", LINEAR_POINTS)?, &series("ndio", DIODE_POINTS)?, length_um).context("nfet_01v8_lvt")?;
+    let pmos = device(&series("plin", LINEAR_POINTS)?, &series("pdio", DIODE_POINTS)?, length_um).context("pfet_01v8_lvt")?;
+    Ok(KitFigures { corner: corner.to_string(), length_um, nmos, pmos })
+}
+
+/// Figures of one device from its linear and diode sweeps of a 20 um finger.
+pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64) -> Result<Device> {
+    ensure!(length_um > 0.0, "length {length_um} um is not positive");
+    ensure!(linear_a.len() >= 5 && diode_a.len() >= 5, "a sweep has fewer than 5 points");
+    for current in linear_a.iter().chain(diode_a) {
+        ensure!(current.is_finite() && *current >= 0.0, "a swept current of {current} A is not a magnitude");
+    }
+    let ratio = FINGER_WIDTH_UM / length_um;
+
+    // Threshold at the largest gm
+    let gm = |index: usize| (linear_a[index + 1] - linear_a[index - 1]) / (2.0 * SWEEP_STEP_V);
+    let peak = (1..linear_a.len() - 1).max_by(|a, b| gm(*a).total_cmp(&gm(*b))).unwrap_or(1);
+    ensure!(peak < linear_a.len() - 2, "gm still rises at the end of the linear sweep");
+    ensure!(gm(peak) > 0.0, "the linear sweep has no gm");
+    let threshold_v = peak as f64 * SWEEP_STEP_V - linear_a[peak] / gm(peak) - LINEAR_DRAIN_V / 2.0;
+    ensure!(threshold_v > 0.0 && threshold_v < 1.2, "threshold of {threshold_v} V is outside 0 to 1.2 V");
+
+    // Gain and degradation from two overdrives
+    let gain_at = |overdrive: f64| -> Result<f64> {
+        let current = interpolate(linear_a, (threshold_v + overdrive) / SWEEP_STEP_V)?;
+        Ok(current / (ratio * (overdrive - LINEAR_DRAIN_V / 2.0) * LINEAR_DRAIN_V))
+    };
+    let (low, high) = FIT_OVERDRIVES_V;
+    let (gain_low, gain_high) = (gain_at(low)?, gain_at(high)?);
+    ensure!(gain_low > 0.0 && gain_high > 0.0, "the linear sweep gives no gain");
+    let slope = (1.0 / gain_high - 1.0 / gain_low) / (high - low);
+    let intercept = 1.0 / gain_low - slope * low;
+    ensure!(intercept > 0.0, "the gain fit has no intercept");
+
+    // Diode line of sqrt(I) through two current densities
+    let (density_low, density_high) = DIODE_FIT_UA_PER_UM;
+    let voltage_low = crossing(diode_a, density_low * 1e-6 * FINGER_WIDTH_UM)?;
+    let voltage_high = crossing(diode_a, density_high * 1e-6 * FINGER_WIDTH_UM)?;
+    let root_slope = ((density_high * 1e-6 * FINGER_WIDTH_UM).sqrt() - (density_low * 1e-6 * FINGER_WIDTH_UM).sqrt()) / (voltage_high - voltage_low);
+    let diode_threshold_v = voltage_low - (density_low * 1e-6 * FINGER_WIDTH_UM).sqrt() / root_slope;
+
+    Ok(Device {
+        threshold_v,
+        gain_a_per_v2: 1.0 / intercept,
+        degradation_per_v: slope / intercept,
+        diode_threshold_v,
+        diode_gain_a_per_v2: 2.0 * root_slope * root_slope / ratio,
+    })
+}
+
+/// A sweep's value at a fractional index.
+fn interpolate(points: &[f64], index: f64) -> Result<f64> {
+    ensure!(index >= 0.0 && index <= (points.len() - 1) as f64, "step {index:.1} lies outside the sweep");
+    let below = (index.floor() as usize).min(points.len() - 2);
+    let fraction = index - below as f64;
+    Ok(points[below] + fraction * (points[below + 1] - points[below]))
+}
+
+/// Voltage where a rising sweep first reaches `current_a`.
+fn crossing(points: &[f64], current_a: f64) -> Result<f64> {
+    for index in 1..points.len() {
+        if points[index] >= current_a {
+            let (below, above) = (points[index - 1], points[index]);
+            let fraction = (current_a - below) / (above - below);
+            return Ok((index as f64 - 1.0 + fraction) * SWEEP_STEP_V);
+        }
+    }
+    bail!("the diode sweep never reaches {:.3} mA", current_a * 1e3)
+}
+
+#[cfg(test)]
+pub mod tests {
+    use super::*;
+    use std::sync::OnceLock;
+
+    /// The tt_27 figures at 0.35 um, swept once for every test that needs them.
+    pub fn typical() -> &'static KitFigures {
+        static FIGURES: OnceLock<KitFigures> = OnceLock::new();
+        FIGURES.get_or_init(|| {
+            let corner = Corner { name: "tt_27".to_string(), process: "tt".to_string(), temp: 27.0 };
+            let folder = std::env::temp_dir().join(format!("grosize-hand-kit-{}", std::process::id()));
+            let figures = measure(&corner, 0.35, &folder).unwrap();
+            std::fs::remove_dir_all(&folder).unwrap();
+            figures
+        })
+    }
+
+    fn square_law(threshold: f64, gain: f64) -> Vec<f64> {
+        let ratio = FINGER_WIDTH_UM / 0.35;
+        (0..LINEAR_POINTS)
+            .map(|index| {
+                let overdrive = index as f64 * SWEEP_STEP_V - threshold;
+                1e-12 + gain * ratio * (overdrive - LINEAR_DRAIN_V / 2.0).max(0.0) * LINEAR_DRAIN_V
+            })
+            .collect()
+    }
+
+    fn printed(name: &str, points: &[f64]) -> String {
+        points.iter().enumerate().map(|(index, value)| format!("kit_{name}_{index} = {value:e}\n")).collect()
+    }
+
+    fn synthetic_text() -> String {
+        let smooth: Vec<f64> = (0..LINEAR_POINTS).map(|index| 1e-4 / (1.0 + (-(index as f64 * SWEEP_STEP_V - 0.45) / 0.05).exp())).collect();
+        let diode: Vec<f64> = (0..DIODE_POINTS).map(|index| 2e-3 * (index as f64 * SWEEP_STEP_V - 0.3).max(0.0).powi(2)).collect();
+        [printed("nlin", &smooth), printed("plin", &smooth), printed("ndio", &diode), printed("pdio", &diode)].concat()
+    }
+
+    #[test]
+    fn square_law_sweep_gives_its_threshold_back() {
+        let diode: Vec<f64> = (0..DIODE_POINTS).map(|index| 2e-3 * (index as f64 * SWEEP_STEP_V - 0.3).max(0.0).powi(2)).collect();
+        // A pure square law has a flat gm, so a softened knee gives the maximum a place
+        let mut linear = square_law(0.4, 300e-6);
+        for (index, current) in linear.iter_mut().enumerate() {
+            *current *= 1.0 / (1.0 + 0.3 * (index as f64 * SWEEP_STEP_V - 0.4).max(0.0));
+        }
+        let device = device(&linear, &diode, 0.35).unwrap();
+        assert!((device.threshold_v - 0.4).abs() < 0.02, "{device:?}");
+        assert!((device.diode_threshold_v - 0.3).abs() < 0.005, "{device:?}");
+        assert!((device.diode_gain_a_per_v2 - 4e-3 / (FINGER_WIDTH_UM / 0.35)).abs() < 1e-6, "{device:?}");
+    }
+
+    #[test]
+    fn printed_sweep_parses() {
+        let figures = parse(&synthetic_text(), "tt_27", 0.35).unwrap();
+        assert_eq!(figures.nmos, figures.pmos);
+        assert!((figures.nmos.diode_threshold_v - 0.3).abs() < 0.005);
+    }
+
+    #[test]
+    fn missing_or_garbled_point_fails() {
+        let text = synthetic_text();
+        let missing = text.replace("kit_pdio_57 = ", "kit_pdio_57x = ");
+        assert!(parse(&missing, "tt_27", 0.35).is_err());
+        let garbled = text.replacen("kit_nlin_90 = ", "kit_nlin_90 = x", 1);
+        assert!(parse(&garbled, "tt_27", 0.35).is_err());
+        let extra = format!("{text}kit_plin_{LINEAR_POINTS} = 1e-3\n");
+        assert!(parse(&extra, "tt_27", 0.35).is_err());
+        assert!(parse("", "tt_27", 0.35).is_err());
+    }
+
+    #[test]
+    fn flat_or_negative_sweeps_fail() {
+        let diode = vec![1e-3; DIODE_POINTS];
+        assert!(device(&vec![0.0; LINEAR_POINTS], &diode, 0.35).is_err());
+        let mut negative = square_law(0.4, 300e-6);
+        negative[10] = -1e-9;
+        assert!(device(&negative, &diode, 0.35).is_err());
+        assert!(device(&square_law(0.4, 300e-6), &diode, -0.35).is_err());
+        assert!(sweep_deck(0.0).is_err());
+    }
+
+    #[test]
+    fn diode_that_never_conducts_fails() {
+        let mut linear = square_law(0.4, 300e-6);
+        for (index, current) in linear.iter_mut().enumerate() {
+            *current *= 1.0 / (1.0 + 0.3 * (index as f64 * SWEEP_STEP_V - 0.4).max(0.0));
+        }
+        assert!(device(&linear, &vec![1e-9; DIODE_POINTS], 0.35).is_err());
+    }
+
+    #[test]
+    fn typical_corner_figures() {
+        let figures = typical();
+        for device in [figures.nmos, figures.pmos] {
+            assert!(device.threshold_v > 0.2 && device.threshold_v < 0.7, "{figures:?}");
+            assert!(device.diode_threshold_v > 0.1 && device.diode_threshold_v < 0.7, "{figures:?}");
+            assert!(device.gain_a_per_v2 > 20e-6 && device.gain_a_per_v2 < 1e-3, "{figures:?}");
+        }
+        assert!(figures.nmos.gain_a_per_v2 > 2.0 * figures.pmos.gain_a_per_v2, "{figures:?}");
+    }
+
+    #[test]
+    fn unknown_kit_corner_fails() {
+        let corner = Corner { name: "nokit_27".to_string(), process: "nokit".to_string(), temp: 27.0 };
+        let folder = std::env::temp_dir().join(format!("grosize-hand-nokit-{}", std::process::id()));
+        assert!(measure(&corner, 0.35, &folder).is_err());
+    }
+}
