@@ -2,6 +2,7 @@
 
 #![allow(dead_code)] // Called by the sizer
 
+pub mod bridge;
 pub mod kit;
 
 use std::f64::consts::PI;
