@@ -8,6 +8,14 @@
 * starts from it and is accepted when two successive 20-period windows agree on mean
 * VOUT within 0.1 % and its input power is within 0.5 % of the target.
 *
+* A bench that does `set steady_held_only` before the first include gets the held
+* steady state alone, for the sizer: no free run, and a task is accepted once its
+* held state has converged and its held power lies within 2 % of the target. Its
+* VOUT is the held estimate, its input power the held power carried to that VOUT,
+* and its peak device voltage comes from the last period of that held run. A held
+* run within the current tolerance is accepted before any slope is known, and a
+* task has 12 held runs in all.
+*
 * This file holds control lines only, so that a bench includes it inside its own
 * .control block, as often as it adds tasks. Each include runs the tasks that no
 * earlier include has run. A failed task keeps res_ok at 0 and its figures at 0.
@@ -68,6 +76,16 @@ else
   let settle_tolerance = 0.001
   let held_tolerance = 1e-4
   let held_current_tolerance = 1e-3
+
+  * The held-only mode counts its held runs over both attempts of a task, and takes a
+  * held power within its own tolerance
+  let held_only_mode = 0
+  let accept_tolerance = power_tolerance
+  if $?steady_held_only
+    let held_only_mode = 1
+    let max_held = 12
+    let accept_tolerance = 0.02
+  end
 
   * A Newton correction of the held VOUT under 0.1 % of VOUT is taken without
   * another held run once the slope of the held current is known. In a diode mode
@@ -240,6 +258,9 @@ while k lt ntask
       echo "steady: task $&k starts from the hand guess at amplitude $&amp, VOUT $&vtry"
     end
 
+    if held_only_mode
+      let ratio = 1
+    end
     let step = 1
     let held = 0
     let free_runs = 0
@@ -255,7 +276,11 @@ while k lt ntask
     alterparam amplitude = $&amp
     while (done = 0) & (failed = 0)
       setplot const
-      if held ge max_held
+      let held_count = held
+      if held_only_mode
+        let held_count = task_held
+      end
+      if held_count ge max_held
         echo "steady: task $&k found no held steady state in $&max_held runs"
         let failed = 1
         break
@@ -270,6 +295,11 @@ while k lt ntask
       alterparam vstart = $&vtry
       reset
       save v(vout) v(rfp) v(rfn) i(vsrc) i(vhold)
+      if $?steady_held_only
+        if $?vpeak_save
+          save $vpeak_save
+        end
+      end
       let held_length = held_periods
       let tstop = 4 * held_periods * period
       let t_check = held_length * period
@@ -277,6 +307,8 @@ while k lt ntask
       tran $&tstep $&tstop 0 $&tstep
       set run_plot = $curplot
       set interrupted_text = "0"
+      set held_vpeak_text = "0"
+      set held_vpeak_at_text = "0"
       while 1
         setplot $run_plot
         let last = length(time) - 1
@@ -308,6 +340,26 @@ while k lt ntask
         set held_power_text = "$&held_power"
         set period_change_text = "$&period_change"
         set held_to_text = "$&t_to"
+
+        * In the held-only mode, the peak device voltage over the last period
+        if $?steady_held_only
+          if $?vpeak_pairs
+            let in_period = time ge t_mid
+            let vpeak_run = 0
+            let vpeak_place = 0
+            let pair_place = 0
+            foreach pair $vpeak_pairs
+              let pair_place = pair_place + 1
+              let across = vecmax(abs($pair) * in_period)
+              if across gt vpeak_run
+                let vpeak_run = across
+                let vpeak_place = pair_place
+              end
+            end
+            set held_vpeak_text = "$&vpeak_run"
+            set held_vpeak_at_text = "$&vpeak_place"
+          end
+        end
         setplot const
         let held_change = $period_change_text
         if (held_change lt held_current_tolerance * vtry / rload) | (held_length ge 4 * held_periods)
@@ -329,6 +381,8 @@ while k lt ntask
       let run_us = $held_to_text * 1e6
       let steady_sim_us = steady_sim_us + run_us
       let task_us = task_us + run_us
+      let vpeak_held = $held_vpeak_text
+      let vpeak_at_held = $held_vpeak_at_text
       if $interrupted_text > 0
         echo "steady: task $&k held run stopped short at $held_to_text s"
         let failed = 1
@@ -427,6 +481,15 @@ while k lt ntask
           let converged = 1
         end
       end
+
+      * A held run that is already the steady state, as from an exact warm start,
+      * needs no slope for its power. The held-only mode takes it as it is.
+      if held_only_mode
+        if abs(f_try) lt held_current_tolerance * vtry / rload
+          let converged = 1
+          let power_doubt = doubt_weight * abs(power_slope * (v_steady - vtry))
+        end
+      end
       echo "steady: task $&k step $&step amplitude $&amp held VOUT $&vtry current $&f_try power $held_power_text run $&held"
       let v_last = vtry
       let f_last = f_try
@@ -438,8 +501,29 @@ while k lt ntask
       * Free fixture from the held steady state, once its power is close enough. The
       * held power reads a little off the free one in the diode modes (0.3 to 0.8 %
       * at tt_27), so we scale it by the ratio that the last free run found.
+      * The held-only mode takes the held state, with the power carried to its VOUT
+      if held_only_mode & converged & power_valid & (abs(power_error) + power_doubt lt ln(1 + accept_tolerance))
+        let p_held = exp(log_steady)
+        let res_ok = res_ok + pick
+        let res_pin = res_pin + pick * p_held
+        let res_vout = res_vout + pick * v_steady
+        let res_pce = res_pce + pick * v_steady * v_steady / rload / p_held
+        let res_amp = res_amp + pick * amp
+        let res_vhold = res_vhold + pick * v_steady
+        let res_steps = res_steps + pick * step
+        let res_vpeak = res_vpeak + pick * vpeak_held
+        let res_vpeak_at = res_vpeak_at + pick * vpeak_at_held
+        let res_amp_slope = res_amp_slope + pick * amp_slope
+        let res_vout_slope = res_vout_slope + pick * vout_slope
+        let res_gain = res_gain + pick * gain
+        let res_current_slope = res_current_slope + pick * current_slope
+        let res_power_slope = res_power_slope + pick * power_slope
+        let res_ratio = res_ratio + pick * ratio
+        let done = 1
+        break
+      end
       let free_miss = 0
-      if converged & power_valid & (abs(power_error) + power_doubt lt ln(1 + power_tolerance))
+      if (held_only_mode = 0) & converged & power_valid & (abs(power_error) + power_doubt lt ln(1 + power_tolerance))
         if free_runs ge max_steps
           echo "steady: task $&k found no steady state at the target power in $&step steps"
           let failed = 1
@@ -598,7 +682,7 @@ while k lt ntask
       let far = (power_error lt -far_error) & (block_current ge 0) & (block_current lt 0.1 * vtry / rload)
       let far = far & (same_amp ge 3)
       let near = power_valid & (correction lt step_reach) & (power_doubt lt step_doubt)
-      let near = near & (abs(power_error) ge ln(1 + power_tolerance))
+      let near = near & (abs(power_error) ge ln(1 + accept_tolerance))
       if (free_miss gt 0) | far | near
         if step ge max_steps
           echo "steady: task $&k found no steady state at the target power in $&step steps"
