@@ -62,7 +62,7 @@ fn main() -> ExitCode {
     let result = match Cli::parse().command {
         Command::Gen { design, out } => generate(&design, &out),
         Command::Size { design, evaluations, jobs, out, check, netlists, work } => {
-            let command = std::env::args().map(|word| word.replace(std::env::current_dir().unwrap_or_default().to_string_lossy().as_ref(), ".")).collect::<Vec<_>>().join(" ");
+            let command = std::iter::once("grosize".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
             cell_netlists(&netlists).and_then(|netlists| size::size(&size::Options { design, evaluations, jobs, out, check, netlists, work, command }))
         }
     };

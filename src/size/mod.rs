@@ -22,7 +22,11 @@ use indicatif::{ProgressBar, ProgressStyle};
 use rand::rngs::StdRng;
 use rand::{Rng, SeedableRng};
 
-use crate::design::{self, Design};
+use crate::design::{self, Design, Range};
+use crate::hand;
+
+/// Points of ALL-S PCE that the hand equations allow each width bound to give up.
+const HAND_MARGIN_POINTS: f64 = 3.0;
 use run::{Evaluator, Record};
 
 pub struct Options {
@@ -101,7 +105,34 @@ pub fn size(options: &Options) -> Result<()> {
         bail!("{} has no [size] table", options.design.display());
     };
     let root = std::env::current_dir().context("reading the working folder")?;
-    let bounds = variables::bounds(&table);
+    let mut bounds = variables::bounds(&table);
+
+    // Hand start and width bounds at the first sizing corner
+    let typical = table.corners.first().context("size.corners is empty")?;
+    let kit_corner = crate::ngspice::Corner { name: typical.name.clone(), process: typical.process.clone(), temp: typical.temp };
+    let length_um = design.block.nmos.length_nm as f64 / 1000.0;
+    let kit = hand::kit::measure(&kit_corner, length_um, &options.work.join("kit"))?;
+    let target = hand::bridge::Target {
+        load_ohm: design.target.load_ohm,
+        input_power_min_mw: design.target.input_power_min_mw,
+        input_power_max_mw: design.target.input_power_max_mw,
+    };
+    let designer = hand::bridge::Bounds {
+        nmos_width_um: (bounds[0].min, bounds[0].max),
+        pmos_width_um: (bounds[1].min, bounds[1].max),
+    };
+    let (start, narrowed) = hand::bridge::start_and_bounds(&kit, &target, &designer, HAND_MARGIN_POINTS)?;
+    bounds[0] = Range { min: narrowed.nmos_width_um.0.max(bounds[0].min), max: narrowed.nmos_width_um.1.min(bounds[0].max) };
+    bounds[1] = Range { min: narrowed.pmos_width_um.0.max(bounds[1].min), max: narrowed.pmos_width_um.1.min(bounds[1].max) };
+    for (name, range) in variables::NAMES.iter().zip(&bounds).take(2) {
+        println!("size: {name} from {:.1} to {:.1} um after the hand equations at {}", range.min, range.max, typical.name);
+    }
+    let mut hand_start = variables::of_design(&design);
+    hand_start.values[0] = start.nmos_width_um;
+    hand_start.values[1] = start.pmos_width_um;
+    hand_start.values[2] = start.nmos_length_um;
+    hand_start.values[3] = start.pmos_length_um;
+
     let mut evaluator = Evaluator::new(design.clone(), bounds, table.corners.clone(), table.start_corner.name.clone(), &root, &options.work, options.jobs)?;
     evaluator.netlists = options.netlists.clone();
     if !table.corners.iter().any(|corner| corner.name == table.start_corner.name) {
@@ -125,9 +156,9 @@ pub fn size(options: &Options) -> Result<()> {
     let generations = evaluations as usize / swarm;
     let progress = Progress::new((generations * swarm) as u64);
 
-    // First generation: the design's own sizes, then random positions
+    // First generation: the hand start, the design's own sizes, then random positions
     let mut rng = StdRng::seed_from_u64(table.seed);
-    let mut positions = vec![variables::to_unit(&variables::of_design(&design), &evaluator.bounds)];
+    let mut positions = vec![variables::to_unit(&hand_start, &evaluator.bounds), variables::to_unit(&variables::of_design(&design), &evaluator.bounds)];
     while positions.len() < swarm {
         positions.push((0..variables::NAMES.len()).map(|_| rng.gen_range(0.0..=1.0)).collect());
     }
@@ -154,7 +185,14 @@ pub fn size(options: &Options) -> Result<()> {
     let cpu_s: f64 = records.iter().map(|record| record.cpu_s).sum();
     let simulated_us: f64 = records.iter().map(|record| record.simulated_us).sum();
     let out = options.out.clone().unwrap_or_else(|| sized_path(&options.design));
-    let text = sized_file(&options.design, best, &evaluator, &options.command, records.len(), cpu_s, simulated_us)?;
+    let winner = hand::bridge::Start {
+        nmos_width_um: best.sizes.values[0],
+        pmos_width_um: best.sizes.values[1],
+        nmos_length_um: best.sizes.values[2],
+        pmos_length_um: best.sizes.values[3],
+    };
+    let predicted = hand::bridge::predict(&kit, &winner, design.target.load_ohm)?;
+    let text = sized_file(&options.design, best, &evaluator, &options.command, records.len(), cpu_s, simulated_us, (&typical.name, &predicted))?;
     std::fs::write(&out, text).with_context(|| format!("writing {}", out.display()))?;
     println!("size: {} evaluations, {cpu_s:.0} CPU s of ngspice, {simulated_us:.0} simulated us", records.len());
     println!("wrote {}", out.display());
@@ -183,7 +221,17 @@ fn report(record: &Record, evaluator: &Evaluator) {
 }
 
 /// The design file with the winner's sizes, and a [sized] table of the run.
-fn sized_file(source: &Path, best: &Record, evaluator: &Evaluator, command: &str, evaluations: usize, cpu_s: f64, simulated_us: f64) -> Result<String> {
+#[allow(clippy::too_many_arguments)]
+fn sized_file(
+    source: &Path,
+    best: &Record,
+    evaluator: &Evaluator,
+    command: &str,
+    evaluations: usize,
+    cpu_s: f64,
+    simulated_us: f64,
+    predicted: (&str, &hand::bridge::Prediction),
+) -> Result<String> {
     let design: &Design = best.design.as_ref().context("the winner has no design")?;
     let text = std::fs::read_to_string(source).with_context(|| format!("reading {}", source.display()))?;
     let mut table: toml::Table = text.parse().with_context(|| format!("parsing {}", source.display()))?;
@@ -256,6 +304,15 @@ fn sized_file(source: &Path, best: &Record, evaluator: &Evaluator, command: &str
         simulated.insert(corner.name.clone(), entry.into());
     }
     sized.insert("simulated".into(), simulated.into());
+    let (corner, prediction) = predicted;
+    let mut hand_table = toml::Table::new();
+    hand_table.insert("corner".into(), corner.into());
+    hand_table.insert("pce_alls_0p5mw".into(), round(prediction.pce_alls_0p5mw, 2).into());
+    hand_table.insert("pce_alls_1mw".into(), round(prediction.pce_alls_1mw, 2).into());
+    hand_table.insert("pce_nspd_2mw".into(), round(prediction.pce_nspd_2mw, 2).into());
+    hand_table.insert("pce_ndps_2mw".into(), round(prediction.pce_ndps_2mw, 2).into());
+    hand_table.insert("vpeak_2mw".into(), round(prediction.vpeak_2mw_v, 3).into());
+    sized.insert("predicted".into(), hand_table.into());
     table.insert("sized".into(), sized.into());
 
     let body = toml::to_string(&table).context("writing the sized design")?;

@@ -218,7 +218,7 @@ impl Evaluator {
         parameters.push_str(&format!(".param start={start_run}\n"));
         let probes = cells.join("rect4_probes.ctl");
         let deck = self.size_deck.replace("$ROOT/benches/rect4_probes.ctl", &probes.display().to_string());
-        let deck = ngspice::compose(&deck, &format!("{header}{parameters}"), &includes, &self.root)?;
+        let deck = after_defaults(&ngspice::compose(&deck, &header, &includes, &self.root)?, &parameters)?;
         let size = ngspice::run(&folder.join(&corner.name).join("size"), &deck)?;
         let mut figures = ngspice::figures(&size.text, &PREFIXES)?;
 
@@ -234,6 +234,13 @@ impl Evaluator {
         }
         Ok((figures, size.cpu_s + draw.cpu_s))
     }
+}
+
+/// The deck with `lines` placed before its `.end`, where they override the
+/// deck's own defaults of the same parameters.
+pub fn after_defaults(deck: &str, lines: &str) -> Result<String> {
+    let end = deck.rfind("\n.end").context("the deck has no .end line")?;
+    Ok(format!("{}\n{}{}", &deck[..end], lines, &deck[end + 1..]))
 }
 
 /// Euclidean distance in the unit cube.
@@ -254,6 +261,13 @@ pub fn write_netlists(design: &Design, folder: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn parameters_go_after_the_defaults() {
+        let deck = "title\n.param start = 0\n.control\n.endc\n.end\n";
+        assert_eq!(after_defaults(deck, ".param start=1\n").unwrap(), "title\n.param start = 0\n.control\n.endc\n.param start=1\n.end\n");
+        assert!(after_defaults("title\n", "").is_err());
+    }
 
     #[test]
     fn distances_are_euclidean() {
