@@ -1,12 +1,14 @@
 # grosize: build every view of the default design, then test and sign off
 
-DESIGN ?= designs/rect4.toml
+# The sized design, once grosize size has written it, stands in for the target
+DESIGN ?= $(if $(wildcard designs/rect4.sized.toml),designs/rect4.sized.toml,designs/rect4.toml)
+SIZE_JOBS ?= 7
 PYTHON_EXE ?= /opt/eda/bin/python3
 GROSIZE := target/release/grosize
 POWER_CELLS := rect4_mn rect4_mp
 POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 
-.PHONY: all views update-views check-rings check-lef lint test budget study-startup study-vpeak study-range clean
+.PHONY: all views size update-views check-rings check-lef lint test budget study-startup study-vpeak study-range clean
 
 all: views
 
@@ -15,6 +17,10 @@ $(GROSIZE): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 views: $(GROSIZE)
 	$(GROSIZE) gen $(DESIGN)
+
+# Writes designs/rect4.sized.toml from the target and its [size] table
+size: $(GROSIZE)
+	$(GROSIZE) size designs/rect4.toml --jobs $(SIZE_JOBS)
 
 # Copies the built netlists and LEF over the committed ones, after a deliberate change
 update-views: views

@@ -77,6 +77,15 @@ def run_bench(netlist):
     return process, figures
 
 
+def committed_fingers(cell):
+    with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as source:
+        first = source.readline()
+    match = re.search(r" (\d+) fingers of ", first)
+    if not match:
+        raise ValueError(f"cells/{cell}.spice does not give its finger count on its first line")
+    return int(match.group(1))
+
+
 class NetlistReader(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -93,15 +102,18 @@ class NetlistReader(unittest.TestCase):
         devices = {transistor.path: transistor for transistor in block.transistors}
         self.assertEqual(len(devices), len(block.transistors), "transistor paths are not unique")
 
-        # Five NMOS fingers in each of XM1 and XM2, fifteen PMOS fingers in each of XM3 and XM4
+        # Finger counts as the committed power cells give them in their first line
+        nmos = committed_fingers("rect4_mn")
+        pmos = committed_fingers("rect4_mp")
         fingers = [path for path in devices if re.match(r"^xm[1-4]\.xf\d+$", path)]
-        self.assertEqual(len(fingers), 40)
+        self.assertEqual(len(fingers), 2 * (nmos + pmos))
         self.assertEqual(devices["xm1.xf1"].nets, ("rfp", "g1", "vss", "vss"))
-        self.assertEqual(devices["xm2.xf5"].nets, ("rfn", "g2", "vss", "vss"))
-        self.assertEqual(devices["xm3.xf15"].nets, ("rfp", "g3", "vout", "vout"))
+        self.assertEqual(devices[f"xm2.xf{nmos}"].nets, ("rfn", "g2", "vss", "vss"))
+        self.assertEqual(devices[f"xm3.xf{pmos}"].nets, ("rfp", "g3", "vout", "vout"))
         self.assertEqual(devices["xm4.xf1"].nets, ("rfn", "g4", "vout", "vout"))
-        self.assertEqual(devices["xm1.xf3"].model, "sky130_fd_pr__nfet_01v8_lvt")
-        self.assertEqual(devices["xm4.xf9"].model, "sky130_fd_pr__pfet_01v8_lvt")
+        self.assertNotIn(f"xm3.xf{pmos + 1}", devices)
+        self.assertEqual(devices["xm1.xf1"].model, "sky130_fd_pr__nfet_01v8_lvt")
+        self.assertEqual(devices[f"xm4.xf{pmos}"].model, "sky130_fd_pr__pfet_01v8_lvt")
 
         # Every modenet transistor, its nets taken through the XMN line of rect4
         modenet = os.path.join(CELLS, "modenet.spice")

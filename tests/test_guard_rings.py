@@ -3,6 +3,7 @@
 import contextlib
 import io
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -147,9 +148,11 @@ class Unjudged(unittest.TestCase):
         self.assertIn("no power device", output)
 
     def test_finger_width_limit(self):
-        # The built fingers are 20 um: a limit just above them finds no power device
-        self.assertEqual(run("--min-finger", "20.0", NMOS)[0], 0)
-        self.assertEqual(run("--min-finger", "20.005", NMOS)[0], 2)
+        # A limit just above the built fingers finds no power device
+        with open(os.path.join(ROOT, "cells", "rect4_mn.spice")) as source:
+            width = re.search(r" fingers of ([0-9.]+) um ", source.readline()).group(1)
+        self.assertEqual(run("--min-finger", width, NMOS)[0], 0)
+        self.assertEqual(run("--min-finger", f"{float(width) + 0.005:.3f}", NMOS)[0], 2)
 
 
 if __name__ == "__main__":

@@ -182,6 +182,9 @@ pub fn size(options: &Options) -> Result<()> {
     let records = evaluator.records.lock().unwrap().clone();
     let best = records.iter().filter(|record| record.design.is_some()).max_by(|a, b| a.score.total_cmp(&b.score)).context("no candidate could be built")?;
     report(best, &evaluator);
+    if !best.note.is_empty() {
+        bail!("the best candidate, evaluation {}, has runs that failed: {}", best.index, best.note);
+    }
     let cpu_s: f64 = records.iter().map(|record| record.cpu_s).sum();
     let simulated_us: f64 = records.iter().map(|record| record.simulated_us).sum();
     let out = options.out.clone().unwrap_or_else(|| sized_path(&options.design));

@@ -65,6 +65,8 @@ pub struct Evaluator {
 
 impl Evaluator {
     pub fn new(base: Design, bounds: [Range; 8], corners: Vec<Corner>, start_corner: String, root: &Path, work: &Path, jobs: usize) -> Result<Evaluator> {
+        fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
+        let work = &fs::canonicalize(work).with_context(|| format!("resolving {}", work.display()))?;
         let rows = objective::rows(&base.limits)?;
         let supplies = objective::supplies(&base.limits)?;
         for corner in &corners {
@@ -144,8 +146,15 @@ impl Evaluator {
             }
         });
 
-        // Margins
-        for (place, corner, result) in results.into_inner().unwrap() {
+        // Margins. A batch in which every run failed points at the set-up, not at the candidates.
+        let results = results.into_inner().unwrap();
+        if !results.is_empty() && results.iter().all(|(_, _, result)| result.is_err()) {
+            let (_, _, first) = &results[0];
+            if let Err(error) = first {
+                anyhow::bail!("every ngspice run of the batch failed, the first with: {error:#}");
+            }
+        }
+        for (place, corner, result) in results {
             let record = &mut records[place];
             match result {
                 Ok((figures, cpu_s)) => {
