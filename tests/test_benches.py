@@ -96,7 +96,7 @@ def topology(path):
 class BenchTest(unittest.TestCase):
     def simulate(self, deck, kit=False, **fields):
         with open(os.path.join(CASES, deck)) as source:
-            text = Deck(source.read()).substitute({"vpeak": "", **fields})
+            text = Deck(source.read()).substitute({"vpeak": "", "held": "", "vout": 0, **fields})
         environment = dict(os.environ, ROOT=ROOT, OMP_NUM_THREADS="1")
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, deck), "w") as target:
@@ -257,6 +257,65 @@ class UnreachablePower(BenchTest):
         amplitudes = re.findall(r"^xdut\.peak\s+(\S+)$", run.log, re.MULTILINE)
         steps = sum(1 for index, value in enumerate(amplitudes) if index == 0 or value != amplitudes[index - 1])
         self.assertEqual(steps, 8, f"amplitudes of the runs: {amplitudes}")
+
+
+class HeldOnly(BenchTest):
+    HELD_ONLY = "set steady_held_only"
+    TARGET = 1.25e-3
+
+    def held_only(self, netlist=RESISTIVE, **fields):
+        return self.simulate("steady.sp", netlist=netlist, held=self.HELD_ONLY, **fields)
+
+    def assertNoFreeRun(self, run):
+        self.assertNotRegex(run.log, r"free run (of|stopped)")
+
+    def test_resistive_stand_in_from_the_first_guess(self):
+        # The first amplitude, 1 V, gives 1 mW, 20 % under the target
+        run = self.held_only(power=self.TARGET, amplitude=0)
+        figures = self.assertFigures(run, "res_ok", *RESULTS)
+        self.assertEqual(figures["res_ok"], 1)
+        self.assertNoFreeRun(run)
+        self.assertAlmostEqual(figures["res_vout"], 1.0, delta=1e-3)
+        self.assertEqual(figures["res_vout"], figures["res_vhold"])
+        self.assertRelative(figures["res_pin"], self.TARGET, 0.02, "res_pin")
+        self.assertRelative(figures["res_pce"], 1e-3 / figures["res_pin"], 2e-3, "res_pce")
+        self.assertLessEqual(figures["steady_runs"], 12)
+
+    def test_exact_warm_start_takes_one_run(self):
+        # VOUT held at 1 V, where the stand-in gives the whole load current, so no
+        # slope is ever measured
+        amplitude = math.sqrt(2 * RF_LOAD * self.TARGET)
+        run = self.held_only(power=self.TARGET, amplitude=f"{amplitude:.9g}", vout=1.0)
+        figures = self.assertFigures(run, "res_ok", *RESULTS)
+        self.assertEqual(figures["res_ok"], 1)
+        self.assertEqual(figures["steady_runs"], 1)
+        self.assertEqual(figures["res_steps"], 1)
+        self.assertRelative(figures["res_amp"], amplitude, 1e-5, "res_amp")
+        self.assertRelative(figures["res_pin"], self.TARGET, 2e-3, "res_pin")
+
+    def test_1_5_percent_high_is_taken(self):
+        amplitude = math.sqrt(2 * RF_LOAD * self.TARGET * 1.015)
+        run = self.held_only(power=self.TARGET, amplitude=f"{amplitude:.9g}", vout=1.0)
+        figures = self.assertFigures(run, "res_ok", "res_pin", "res_steps")
+        self.assertEqual(figures["res_ok"], 1)
+        self.assertEqual(figures["res_steps"], 1)
+        self.assertAlmostEqual(figures["res_pin"] / self.TARGET - 1, 0.015, delta=1e-3)
+
+    def test_peak_from_the_last_held_period(self):
+        vpeak = "set vpeak_save = ( v(rfp) v(vout) )\nset vpeak_pairs = ( v(vout) v(rfp) )"
+        run = self.held_only(power=self.TARGET, amplitude=0, vpeak=vpeak)
+        figures = self.assertFigures(run, "res_ok", "res_amp", "res_vpeak", "res_vpeak_at")
+        self.assertEqual(figures["res_vpeak_at"], 2)
+        self.assertRelative(figures["res_vpeak"], figures["res_amp"], 0.005, "res_vpeak")
+
+    def test_power_out_of_reach_fails(self):
+        netlist = ".include $ROOT/tests/cases/rect4_flat_power.spice\n.param flat_power=1e-3"
+        run = self.held_only(netlist=netlist, power=2e-3, amplitude=1)
+        figures = self.assertNoFigure(run, *RESULTS, needed=BOOKKEEPING)
+        self.assertEqual(figures["res_ok"], 0)
+        self.assertNoFreeRun(run)
+        self.assertRegex(run.log, r"found no (held )?steady state")
+        self.assertLessEqual(figures["steady_runs"], 12)
 
 
 class HeldAgainstPlain(BenchTest):

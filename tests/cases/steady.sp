@@ -11,9 +11,10 @@ let task_power = vector(1) + %power
 let task_dn = task_power * 0
 let task_dp = task_power * 0
 let task_amp = task_power * 0 + %amplitude
-let task_vout = task_power * 0
+let task_vout = task_power * 0 + %vout
 let task_from = task_power * 0 - 1
 %vpeak
+%held
 
 .include $ROOT/benches/lib/steady.ctl
 
