@@ -26,6 +26,8 @@ pub struct Run {
     pub cpu_s: f64,
 }
 
+const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
+
 const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
 /// The kit's combined model library, from PDK_ROOT and PDK.
@@ -70,9 +72,9 @@ pub fn run(folder: &Path, deck: &str) -> Result<Run> {
     fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
     fs::write(folder.join("deck.sp"), deck).with_context(|| format!("writing {}", folder.join("deck.sp").display()))?;
 
-    // The kit's init selects the hsa compatibility mode before the deck is read
-    let spinit = model_library()?.parent().map(|combined| combined.join("../ngspice/spinit")).unwrap_or_default();
-    fs::copy(&spinit, folder.join(".spiceinit")).with_context(|| format!("copying {}", spinit.display()))?;
+    // The kit's compatibility mode, and ten digits wherever a control block turns a
+    // number into text, as the sign-off runs have them
+    fs::write(folder.join(".spiceinit"), SPICEINIT).context("writing .spiceinit")?;
 
     let log = fs::File::create(folder.join("ngspice.log")).context("creating ngspice.log")?;
     let child = Command::new("ngspice")
