@@ -11,10 +11,10 @@ use anyhow::{bail, ensure, Result};
 
 use super::kit::{Device, KitFigures};
 
-const PHASE_STEPS: usize = 180;
-const BISECTIONS: usize = 50;
+const PHASE_STEPS: usize = 90;
 const AMPLITUDE_RANGE_V: (f64, f64) = (0.1, 4.0);
 const DIODE_ITERATIONS: usize = 8;
+const ROOT_STEPS: usize = 40;
 
 /// Connection of the gates.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -134,16 +134,103 @@ fn diode_with_resistance_ma(device: &Device, width_um: f64, length_um: f64, exce
     beta / 2.0 * overdrive * overdrive * 1e3
 }
 
-/// Current of the switch pair M2 and M3 in ALL-S, in mA, positive into VOUT.
+/// Channel current of a device from `drain_v` to `source_v`, in A, with every
+/// voltage taken from the bulk and signed as for an NMOS.
 ///
-/// M2 has its gate at RFP and its channel near VSS, so its overdrive is the
-/// differential input less its threshold. M3 has its gate at RFN near VSS and
-/// its channel between RFP and VOUT, so its overdrive is taken at their mean.
+/// This is the symmetric EKV form, so one expression covers the subthreshold,
+/// linear and saturated regions in either direction. ALL-S needs all three,
+/// because near each zero crossing all four devices sit around threshold at
+/// once and conduct from VOUT to VSS.
+pub fn channel_current_a(device: &Device, width_um: f64, length_um: f64, gate_v: f64, source_v: f64, drain_v: f64) -> f64 {
+    let slope = 2.0 * device.slope_factor * device.thermal_voltage_v;
+    let squared = |volts: f64| {
+        let scaled = volts / slope;
+        let softplus = if scaled > 30.0 { scaled } else { scaled.exp().ln_1p() };
+        softplus * softplus
+    };
+    let pinch = gate_v - device.threshold_v;
+    let overdrive = pinch - device.slope_factor * source_v.min(drain_v);
+    let beta = device.gain_at_a_per_v2(overdrive) * width_um / length_um;
+    beta * slope * slope / (2.0 * device.slope_factor)
+        * (squared(pinch - device.slope_factor * source_v) - squared(pinch - device.slope_factor * drain_v))
+}
+
+/// Root of a falling function between two ends by the Illinois method, with a
+/// fixed count of steps.
+fn falling_root(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> f64 {
+    let (mut at_low, mut at_high) = (function(low), function(high));
+    if at_low <= 0.0 {
+        return low;
+    }
+    if at_high >= 0.0 {
+        return high;
+    }
+    let mut side = 0;
+    let mut previous = f64::NAN;
+    for _ in 0..ROOT_STEPS {
+        let point = high - at_high * (high - low) / (at_high - at_low);
+        if (point - previous).abs() < 1e-9 * (1.0 + point.abs()) {
+            return point;
+        }
+        previous = point;
+        let value = function(point);
+        if value == 0.0 {
+            return point;
+        }
+        if value > 0.0 {
+            (low, at_low) = (point, value);
+            if side == 1 {
+                at_high /= 2.0;
+            }
+            side = 1;
+        } else {
+            (high, at_high) = (point, value);
+            if side == -1 {
+                at_low /= 2.0;
+            }
+            side = -1;
+        }
+    }
+    high - at_high * (high - low) / (at_high - at_low)
+}
+
+/// Source and output currents of the whole bridge in ALL-S, in mA, at one
+/// phase with the differential input positive. The common mode of the
+/// floating source is found from the balance of the currents into its two
+/// ends.
+pub fn switch_bridge_currents_ma(kit: &KitFigures, size: &Start, differential_v: f64, vout_v: f64) -> (f64, f64) {
+    let (nmos, pmos) = (&kit.nmos, &kit.pmos);
+    let (wn, ln, wp, lp) = (size.nmos_width_um, size.nmos_length_um, size.pmos_width_um, size.pmos_length_um);
+    let currents = |rfn: f64| {
+        let rfp = rfn + differential_v;
+        let m1 = channel_current_a(nmos, wn, ln, rfn, 0.0, rfp);
+        let m2 = channel_current_a(nmos, wn, ln, rfp, 0.0, rfn);
+        let m3 = channel_current_a(pmos, wp, lp, vout_v - rfn, 0.0, vout_v - rfp);
+        let m4 = channel_current_a(pmos, wp, lp, vout_v - rfp, 0.0, vout_v - rfn);
+        (m1, m2, m3, m4)
+    };
+    let balance = |rfn: f64| {
+        let (m1, m2, m3, m4) = currents(rfn);
+        m3 + m4 - m1 - m2
+    };
+    let rfn = falling_root(balance, -differential_v - 2.0, vout_v + 2.0);
+    let (m1, _, m3, m4) = currents(rfn);
+    ((m1 - m3) * 1e3, (-m3 - m4) * 1e3)
+}
+
+/// Current of the switch pair M2 and M3 in ALL-S, in mA, positive into VOUT,
+/// with M1 and M4 left out.
 pub fn switch_pair_current_ma(kit: &KitFigures, size: &Start, differential_v: f64, vout_v: f64) -> f64 {
-    let nmos = on_resistance_ohm(&kit.nmos, size.nmos_width_um, size.nmos_length_um, differential_v - kit.nmos.threshold_v);
-    let pmos_overdrive = (differential_v + vout_v) / 2.0 - kit.pmos.threshold_v;
-    let pmos = on_resistance_ohm(&kit.pmos, size.pmos_width_um, size.pmos_length_um, pmos_overdrive);
-    (differential_v - vout_v) / (nmos + pmos) * 1e3
+    let (nmos, pmos) = (&kit.nmos, &kit.pmos);
+    let (wn, ln, wp, lp) = (size.nmos_width_um, size.nmos_length_um, size.pmos_width_um, size.pmos_length_um);
+    let balance = |rfn: f64| {
+        let rfp = rfn + differential_v;
+        let m2 = channel_current_a(nmos, wn, ln, rfp, 0.0, rfn);
+        let m3 = channel_current_a(pmos, wp, lp, vout_v - rfn, 0.0, vout_v - rfp);
+        m3 - m2
+    };
+    let rfn = falling_root(balance, -differential_v - 2.0, vout_v + 2.0);
+    -channel_current_a(pmos, wp, lp, vout_v - rfn, 0.0, vout_v - rfn - differential_v) * 1e3
 }
 
 /// Reverse current of the switch pair in ALL-S, in mA, while VOUT is above the
@@ -183,18 +270,27 @@ pub fn pair_current_ma(mode: Mode, kit: &KitFigures, size: &Start, differential_
     }
 }
 
-/// Averages over a half period at one amplitude and VOUT: DC current in mA,
-/// P_IN, forward and reverse loss in mW.
+/// Source and output currents of a mode at one phase, in mA.
+pub fn phase_currents_ma(mode: Mode, kit: &KitFigures, size: &Start, differential_v: f64, vout_v: f64) -> (f64, f64) {
+    if mode == Mode::AllS {
+        return switch_bridge_currents_ma(kit, size, differential_v, vout_v);
+    }
+    let pair = pair_current_ma(mode, kit, size, differential_v, vout_v);
+    (pair, pair)
+}
+
+/// Averages over a half period at one amplitude and VOUT: DC output current
+/// in mA, P_IN, forward and reverse loss in mW.
 fn half_period(mode: Mode, kit: &KitFigures, size: &Start, amplitude_v: f64, vout_v: f64) -> (f64, f64, f64, f64) {
     let (mut current, mut input, mut forward, mut reverse) = (0.0, 0.0, 0.0, 0.0);
     for step in 0..PHASE_STEPS {
         let phase = (step as f64 + 0.5) / PHASE_STEPS as f64 * std::f64::consts::PI;
         let differential = amplitude_v * phase.sin();
-        let pair = pair_current_ma(mode, kit, size, differential, vout_v);
-        current += pair;
-        input += differential * pair;
-        let loss = (differential - vout_v) * pair;
-        if pair >= 0.0 {
+        let (source, output) = phase_currents_ma(mode, kit, size, differential, vout_v);
+        current += output;
+        input += differential * source;
+        let loss = differential * source - vout_v * output;
+        if output >= 0.0 {
             forward += loss;
         } else {
             reverse += loss;
@@ -210,16 +306,7 @@ pub fn steady_state(mode: Mode, kit: &KitFigures, size: &Start, load_ohm: f64, a
     ensure!(load_ohm > 0.0 && load_ohm.is_finite(), "load of {load_ohm} ohm is not positive");
     ensure!(amplitude_v > 0.0 && amplitude_v.is_finite(), "amplitude of {amplitude_v} V is not positive");
     let surplus = |vout: f64| half_period(mode, kit, size, amplitude_v, vout).0 - vout / load_ohm * 1e3;
-    let (mut low, mut high) = (0.0, amplitude_v);
-    for _ in 0..BISECTIONS {
-        let middle = (low + high) / 2.0;
-        if surplus(middle) > 0.0 {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
-    let vout_v = (low + high) / 2.0;
+    let vout_v = falling_root(surplus, 0.0, amplitude_v);
     let (_, input_power_mw, forward_loss_mw, reverse_loss_mw) = half_period(mode, kit, size, amplitude_v, vout_v);
     Ok(OperatingPoint {
         mode,
@@ -235,19 +322,15 @@ pub fn steady_state(mode: Mode, kit: &KitFigures, size: &Start, load_ohm: f64, a
 /// Steady state of a mode at an input power, found by bisection on the amplitude.
 pub fn at_power(mode: Mode, kit: &KitFigures, size: &Start, load_ohm: f64, power_mw: f64) -> Result<OperatingPoint> {
     ensure!(power_mw > 0.0 && power_mw.is_finite(), "input power of {power_mw} mW is not positive");
-    let (mut low, mut high) = AMPLITUDE_RANGE_V;
+    let (low, high) = AMPLITUDE_RANGE_V;
     if steady_state(mode, kit, size, load_ohm, high)?.input_power_mw < power_mw {
         bail!("{mode:?} does not reach {power_mw} mW below {high} V of amplitude");
     }
-    for _ in 0..BISECTIONS {
-        let middle = (low * high).sqrt();
-        if steady_state(mode, kit, size, load_ohm, middle)?.input_power_mw < power_mw {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
-    steady_state(mode, kit, size, load_ohm, (low * high).sqrt())
+    let shortfall = |log_amplitude: f64| match steady_state(mode, kit, size, load_ohm, log_amplitude.exp()) {
+        Ok(point) => (power_mw / point.input_power_mw.max(1e-12)).ln(),
+        Err(_) => f64::NAN,
+    };
+    steady_state(mode, kit, size, load_ohm, falling_root(shortfall, low.ln(), high.ln()).exp())
 }
 
 /// Largest |Vgs| or |Vds| of any power device in a steady state, in V.
@@ -401,8 +484,111 @@ fn narrowed(scan: &[(f64, f64, f64)], margin_points: f64, start_um: f64) -> (f64
 mod tests {
     use super::*;
     use crate::hand::kit::tests::typical;
+    use crate::ngspice::{self, Corner};
+    use std::collections::BTreeMap;
+    use std::path::{Path, PathBuf};
+    use std::sync::OnceLock;
 
     const LANDED: Start = Start { nmos_width_um: 100.0, pmos_width_um: 300.0, nmos_length_um: 0.35, pmos_length_um: 0.35 };
+
+    fn tt_27() -> Corner {
+        Corner { name: "tt_27".to_string(), process: "tt".to_string(), temp: 27.0 }
+    }
+
+    fn folder(name: &str) -> PathBuf {
+        std::env::temp_dir().join(format!("grosize-hand-{name}-{}", std::process::id()))
+    }
+
+    /// Runs a deck at tt_27 with the power cells included and returns its figures.
+    fn simulate(name: &str, deck: &str, prefixes: &[&str]) -> BTreeMap<String, f64> {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = [root.join("cells/rect4_mn.spice"), root.join("cells/rect4_mp.spice")];
+        let deck = ngspice::compose(deck, &ngspice::corner_header(&tt_27(), 1.2).unwrap(), &cells, root).unwrap();
+        let run = ngspice::run(&folder(name), &deck).unwrap();
+        std::fs::remove_dir_all(folder(name)).unwrap();
+        ngspice::figures(&run.text, prefixes).unwrap()
+    }
+
+    const FINGER: &str = "L=0.35 nf=1 ad=5 as=5 pd=20.5 ps=20.5";
+
+    /// DC points of single devices and of the ALL-S pair at tt_27.
+    fn device_points() -> &'static BTreeMap<String, f64> {
+        static POINTS: OnceLock<BTreeMap<String, f64>> = OnceLock::new();
+        POINTS.get_or_init(|| {
+            let deck = format!(
+                "grosize hand: DC points of the power devices\n\
+                 Vgn gn 0 1.0\n\
+                 Vdn dn 0 0.01\n\
+                 Xn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=20 {FINGER}\n\
+                 Vgp gp 0 -1.0\n\
+                 Vdp dp 0 -0.01\n\
+                 Xp dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt W=20 {FINGER}\n\
+                 Ind nd 0 1m\n\
+                 Xnd 0 0 nd 0 sky130_fd_pr__nfet_01v8_lvt W=60 {FINGER}\n\
+                 Ipd 0 pd 1m\n\
+                 Xpd 0 0 pd 0 sky130_fd_pr__pfet_01v8_lvt W=60 {FINGER}\n\
+                 Vrr rp rn 0.6\n\
+                 Vor ro 0 0.8\n\
+                 Xm2r rn rp 0 0 sky130_fd_pr__nfet_01v8_lvt W=20 {FINGER}\n\
+                 Xm3r rp rn ro ro sky130_fd_pr__pfet_01v8_lvt W=60 {FINGER}\n\
+                 Vrf fp fn 1.0\n\
+                 Vof fo 0 0.8\n\
+                 Xm2f fn fp 0 0 sky130_fd_pr__nfet_01v8_lvt W=20 {FINGER}\n\
+                 Xm3f fp fn fo fo sky130_fd_pr__pfet_01v8_lvt W=60 {FINGER}\n\
+                 .control\n\
+                 set num_threads=1\n\
+                 op\n\
+                 let nmos = 0.01 / abs(i(vdn))\n\
+                 let pmos = 0.01 / abs(i(vdp))\n\
+                 let nmos_diode = -v(nd)\n\
+                 let pmos_diode = v(pd)\n\
+                 let reverse = -i(vor) * 1000\n\
+                 let forward = i(vof) * 1000\n\
+                 echo \"point_nmos_ohm = $&nmos\"\n\
+                 echo \"point_pmos_ohm = $&pmos\"\n\
+                 echo \"point_nmos_diode_v = $&nmos_diode\"\n\
+                 echo \"point_pmos_diode_v = $&pmos_diode\"\n\
+                 echo \"point_reverse_ma = $&reverse\"\n\
+                 echo \"point_forward_ma = $&forward\"\n\
+                 .endc\n\
+                 .end\n"
+            );
+            simulate("points", &deck, &["point_"])
+        })
+    }
+
+    fn close(name: &str, hand: f64, simulated: f64, tolerance: f64) {
+        eprintln!("{name}: hand {hand:.5}, ngspice {simulated:.5}, ratio {:.3}", hand / simulated);
+        assert!((hand / simulated - 1.0).abs() < tolerance, "{name}: hand {hand}, ngspice {simulated}");
+    }
+
+    #[test]
+    fn on_resistance_at_1_v_gate() {
+        let kit = typical();
+        let points = device_points();
+        let nmos = on_resistance_ohm(&kit.nmos, 20.0, 0.35, 1.0 - kit.nmos.threshold_v);
+        close("nmos on-resistance, 20 um at Vgs 1.0 V", nmos, points["point_nmos_ohm"], 0.2);
+        let pmos = on_resistance_ohm(&kit.pmos, 20.0, 0.35, 1.0 - kit.pmos.threshold_v);
+        close("pmos on-resistance, 20 um at Vsg 1.0 V", pmos, points["point_pmos_ohm"], 0.2);
+    }
+
+    #[test]
+    fn dropout_at_1_ma() {
+        let kit = typical();
+        let points = device_points();
+        close("nmos diode, 60 um at 1 mA", diode_dropout_v(&kit.nmos, 60.0, 0.35, 1.0), points["point_nmos_diode_v"], 0.1);
+        close("pmos diode, 60 um at 1 mA", diode_dropout_v(&kit.pmos, 60.0, 0.35, 1.0), points["point_pmos_diode_v"], 0.1);
+    }
+
+    #[test]
+    fn switch_pair_both_ways() {
+        let kit = typical();
+        let points = device_points();
+        let size = Start { nmos_width_um: 20.0, pmos_width_um: 60.0, nmos_length_um: 0.35, pmos_length_um: 0.35 };
+        close("reverse current at 0.6 V input, VOUT 0.8 V", reverse_current_ma(kit, &size, 0.6, 0.8), points["point_reverse_ma"], 0.3);
+        close("forward current at 1.0 V input, VOUT 0.8 V", switch_pair_current_ma(kit, &size, 1.0, 0.8), points["point_forward_ma"], 0.3);
+        assert_eq!(reverse_current_ma(kit, &size, 1.0, 0.8), 0.0);
+    }
 
     #[test]
     fn explore() {

@@ -35,6 +35,10 @@ pub struct Device {
     pub diode_threshold_v: f64,
     /// Gain of the diode-connected device, I = gain / 2 * W / L * (V - threshold)^2
     pub diode_gain_a_per_v2: f64,
+    /// Subthreshold slope factor n of the linear sweep
+    pub slope_factor: f64,
+    /// kT/q at the corner's temperature
+    pub thermal_voltage_v: f64,
 }
 
 impl Device {
@@ -51,6 +55,8 @@ pub struct KitFigures {
     pub length_um: f64,
     pub nmos: Device,
     pub pmos: Device,
+    /// CPU time of the ngspice run, zero when parsed from text
+    pub sweep_cpu_s: f64,
 }
 
 /// Title, devices and sweeps of the run, without the corner header.
@@ -102,11 +108,12 @@ pub fn measure(corner: &Corner, length_um: f64, folder: &Path) -> Result<KitFigu
     let header = ngspice::corner_header(corner, 1.2)?;
     let deck = ngspice::compose(&sweep_deck(length_um)?, &header, &[], Path::new("."))?;
     let run = ngspice::run(folder, &deck).with_context(|| format!("kit sweep at {}", corner.name))?;
-    parse(&run.text, &corner.name, length_um).with_context(|| format!("kit sweep at {} in {}", corner.name, folder.display()))
+    let figures = parse(&run.text, corner, length_um).with_context(|| format!("kit sweep at {} in {}", corner.name, folder.display()))?;
+    Ok(KitFigures { sweep_cpu_s: run.cpu_s, ..figures })
 }
 
 /// Both devices from the printed sweep points.
-pub fn parse(text: &str, corner: &str, length_um: f64) -> Result<KitFigures> {
+pub fn parse(text: &str, corner: &Corner, length_um: f64) -> Result<KitFigures> {
     let found = ngspice::figures(text, &["kit_"])?;
     let series = |name: &str, count: usize| -> Result<Vec<f64>> {
         let points: Vec<f64> = (0..count)
@@ -115,14 +122,15 @@ pub fn parse(text: &str, corner: &str, length_um: f64) -> Result<KitFigures> {
         ensure!(!found.contains_key(&format!("kit_{name}_{count}")), "kit_{name} has more than {count} points");
         Ok(points)
     };
-    let nmos = device(&series("nlin", LINEAR_POINTS)?, &series("ndio", DIODE_POINTS)?, length_um).context("nfet_01v8_lvt")?;
-    let pmos = device(&series("plin", LINEAR_POINTS)?, &series("pdio", DIODE_POINTS)?, length_um).context("pfet_01v8_lvt")?;
-    Ok(KitFigures { corner: corner.to_string(), length_um, nmos, pmos })
+    let nmos = device(&series("nlin", LINEAR_POINTS)?, &series("ndio", DIODE_POINTS)?, length_um, corner.temp).context("nfet_01v8_lvt")?;
+    let pmos = device(&series("plin", LINEAR_POINTS)?, &series("pdio", DIODE_POINTS)?, length_um, corner.temp).context("pfet_01v8_lvt")?;
+    Ok(KitFigures { corner: corner.name.clone(), length_um, nmos, pmos, sweep_cpu_s: 0.0 })
 }
 
 /// Figures of one device from its linear and diode sweeps of a 20 um finger.
-pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64) -> Result<Device> {
+pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64, temp_c: f64) -> Result<Device> {
     ensure!(length_um > 0.0, "length {length_um} um is not positive");
+    ensure!(temp_c > -273.15, "temperature {temp_c} C is below absolute zero");
     ensure!(linear_a.len() >= 5 && diode_a.len() >= 5, "a sweep has fewer than 5 points");
     for current in linear_a.iter().chain(diode_a) {
         ensure!(current.is_finite() && *current >= 0.0, "a swept current of {current} A is not a magnitude");
@@ -149,6 +157,14 @@ pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64) -> Result<Devic
     let intercept = 1.0 / gain_low - slope * low;
     ensure!(intercept > 0.0, "the gain fit has no intercept");
 
+    // Subthreshold slope between 300 and 200 mV below threshold
+    let thermal_voltage_v = 8.617333e-5 * (temp_c + 273.15);
+    let deep = interpolate(linear_a, (threshold_v - 0.3) / SWEEP_STEP_V)?;
+    let shallow = interpolate(linear_a, (threshold_v - 0.2) / SWEEP_STEP_V)?;
+    ensure!(deep > 0.0 && shallow > deep, "the linear sweep has no subthreshold slope");
+    let slope_factor = 0.1 / (thermal_voltage_v * (shallow / deep).ln());
+    ensure!((1.0..3.0).contains(&slope_factor), "subthreshold slope factor {slope_factor} lies outside 1 to 3");
+
     // Diode line of sqrt(I) through two current densities
     let (density_low, density_high) = DIODE_FIT_UA_PER_UM;
     let voltage_low = crossing(diode_a, density_low * 1e-6 * FINGER_WIDTH_UM)?;
@@ -162,6 +178,8 @@ pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64) -> Result<Devic
         degradation_per_v: slope / intercept,
         diode_threshold_v,
         diode_gain_a_per_v2: 2.0 * root_slope * root_slope / ratio,
+        slope_factor,
+        thermal_voltage_v,
     })
 }
 
@@ -194,7 +212,7 @@ pub mod tests {
     pub fn typical() -> &'static KitFigures {
         static FIGURES: OnceLock<KitFigures> = OnceLock::new();
         FIGURES.get_or_init(|| {
-            let corner = Corner { name: "tt_27".to_string(), process: "tt".to_string(), temp: 27.0 };
+            let corner = tt_27();
             let folder = std::env::temp_dir().join(format!("grosize-hand-kit-{}", std::process::id()));
             let figures = measure(&corner, 0.35, &folder).unwrap();
             std::fs::remove_dir_all(&folder).unwrap();
@@ -202,14 +220,22 @@ pub mod tests {
         })
     }
 
-    fn square_law(threshold: f64, gain: f64) -> Vec<f64> {
-        let ratio = FINGER_WIDTH_UM / 0.35;
+    /// A linear sweep of an EKV channel with threshold 0.4 V and n of 1.4.
+    fn channel() -> Vec<f64> {
+        let thermal = 8.617333e-5 * 300.15;
+        let slope = 2.0 * 1.4 * thermal;
+        let squared = |volts: f64| (1.0 + (volts / slope).exp()).ln().powi(2);
         (0..LINEAR_POINTS)
             .map(|index| {
-                let overdrive = index as f64 * SWEEP_STEP_V - threshold;
-                1e-12 + gain * ratio * (overdrive - LINEAR_DRAIN_V / 2.0).max(0.0) * LINEAR_DRAIN_V
+                let overdrive = index as f64 * SWEEP_STEP_V - 0.4;
+                let beta = 300e-6 * FINGER_WIDTH_UM / 0.35 / (1.0 + 0.3 * overdrive.max(0.0));
+                beta * slope * slope / 2.8 * (squared(overdrive) - squared(overdrive - 1.4 * LINEAR_DRAIN_V))
             })
             .collect()
+    }
+
+    fn diode() -> Vec<f64> {
+        (0..DIODE_POINTS).map(|index| 2e-3 * (index as f64 * SWEEP_STEP_V - 0.3).max(0.0).powi(2)).collect()
     }
 
     fn printed(name: &str, points: &[f64]) -> String {
@@ -217,68 +243,65 @@ pub mod tests {
     }
 
     fn synthetic_text() -> String {
-        let smooth: Vec<f64> = (0..LINEAR_POINTS).map(|index| 1e-4 / (1.0 + (-(index as f64 * SWEEP_STEP_V - 0.45) / 0.05).exp())).collect();
-        let diode: Vec<f64> = (0..DIODE_POINTS).map(|index| 2e-3 * (index as f64 * SWEEP_STEP_V - 0.3).max(0.0).powi(2)).collect();
-        [printed("nlin", &smooth), printed("plin", &smooth), printed("ndio", &diode), printed("pdio", &diode)].concat()
+        [printed("nlin", &channel()), printed("plin", &channel()), printed("ndio", &diode()), printed("pdio", &diode())].concat()
+    }
+
+    fn tt_27() -> Corner {
+        Corner { name: "tt_27".to_string(), process: "tt".to_string(), temp: 27.0 }
     }
 
     #[test]
-    fn square_law_sweep_gives_its_threshold_back() {
-        let diode: Vec<f64> = (0..DIODE_POINTS).map(|index| 2e-3 * (index as f64 * SWEEP_STEP_V - 0.3).max(0.0).powi(2)).collect();
-        // A pure square law has a flat gm, so a softened knee gives the maximum a place
-        let mut linear = square_law(0.4, 300e-6);
-        for (index, current) in linear.iter_mut().enumerate() {
-            *current *= 1.0 / (1.0 + 0.3 * (index as f64 * SWEEP_STEP_V - 0.4).max(0.0));
-        }
-        let device = device(&linear, &diode, 0.35).unwrap();
-        assert!((device.threshold_v - 0.4).abs() < 0.02, "{device:?}");
+    fn channel_sweep_gives_its_figures_back() {
+        let device = device(&channel(), &diode(), 0.35, 27.0).unwrap();
+        assert!((device.threshold_v - 0.4).abs() < 0.03, "{device:?}");
+        assert!((device.slope_factor - 1.4).abs() < 0.1, "{device:?}");
+        assert!((device.gain_a_per_v2 - 300e-6).abs() < 30e-6, "{device:?}");
         assert!((device.diode_threshold_v - 0.3).abs() < 0.005, "{device:?}");
         assert!((device.diode_gain_a_per_v2 - 4e-3 / (FINGER_WIDTH_UM / 0.35)).abs() < 1e-6, "{device:?}");
     }
 
     #[test]
     fn printed_sweep_parses() {
-        let figures = parse(&synthetic_text(), "tt_27", 0.35).unwrap();
+        let figures = parse(&synthetic_text(), &tt_27(), 0.35).unwrap();
         assert_eq!(figures.nmos, figures.pmos);
         assert!((figures.nmos.diode_threshold_v - 0.3).abs() < 0.005);
+        assert_eq!(figures.corner, "tt_27");
     }
 
     #[test]
     fn missing_or_garbled_point_fails() {
         let text = synthetic_text();
         let missing = text.replace("kit_pdio_57 = ", "kit_pdio_57x = ");
-        assert!(parse(&missing, "tt_27", 0.35).is_err());
+        assert!(parse(&missing, &tt_27(), 0.35).is_err());
         let garbled = text.replacen("kit_nlin_90 = ", "kit_nlin_90 = x", 1);
-        assert!(parse(&garbled, "tt_27", 0.35).is_err());
+        assert!(parse(&garbled, &tt_27(), 0.35).is_err());
         let extra = format!("{text}kit_plin_{LINEAR_POINTS} = 1e-3\n");
-        assert!(parse(&extra, "tt_27", 0.35).is_err());
-        assert!(parse("", "tt_27", 0.35).is_err());
+        assert!(parse(&extra, &tt_27(), 0.35).is_err());
+        assert!(parse("", &tt_27(), 0.35).is_err());
     }
 
     #[test]
     fn flat_or_negative_sweeps_fail() {
-        let diode = vec![1e-3; DIODE_POINTS];
-        assert!(device(&vec![0.0; LINEAR_POINTS], &diode, 0.35).is_err());
-        let mut negative = square_law(0.4, 300e-6);
+        assert!(device(&vec![0.0; LINEAR_POINTS], &diode(), 0.35, 27.0).is_err());
+        let mut negative = channel();
         negative[10] = -1e-9;
-        assert!(device(&negative, &diode, 0.35).is_err());
-        assert!(device(&square_law(0.4, 300e-6), &diode, -0.35).is_err());
+        assert!(device(&negative, &diode(), 0.35, 27.0).is_err());
+        assert!(device(&channel(), &diode(), -0.35, 27.0).is_err());
+        assert!(device(&channel(), &diode(), 0.35, -300.0).is_err());
         assert!(sweep_deck(0.0).is_err());
     }
 
     #[test]
     fn diode_that_never_conducts_fails() {
-        let mut linear = square_law(0.4, 300e-6);
-        for (index, current) in linear.iter_mut().enumerate() {
-            *current *= 1.0 / (1.0 + 0.3 * (index as f64 * SWEEP_STEP_V - 0.4).max(0.0));
-        }
-        assert!(device(&linear, &vec![1e-9; DIODE_POINTS], 0.35).is_err());
+        assert!(device(&channel(), &vec![1e-9; DIODE_POINTS], 0.35, 27.0).is_err());
     }
 
     #[test]
     fn typical_corner_figures() {
         let figures = typical();
+        assert!(figures.sweep_cpu_s > 0.0);
         for device in [figures.nmos, figures.pmos] {
+            assert!((1.0..2.5).contains(&device.slope_factor), "{figures:?}");
             assert!(device.threshold_v > 0.2 && device.threshold_v < 0.7, "{figures:?}");
             assert!(device.diode_threshold_v > 0.1 && device.diode_threshold_v < 0.7, "{figures:?}");
             assert!(device.gain_a_per_v2 > 20e-6 && device.gain_a_per_v2 < 1e-3, "{figures:?}");
