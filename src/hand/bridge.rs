@@ -134,27 +134,6 @@ fn diode_with_resistance_ma(device: &Device, width_um: f64, length_um: f64, exce
     beta / 2.0 * overdrive * overdrive * 1e3
 }
 
-/// Channel current of a device from `drain_v` to `source_v`, in A, with every
-/// voltage taken from the bulk and signed as for an NMOS.
-///
-/// This is the symmetric EKV form, so one expression covers the subthreshold,
-/// linear and saturated regions in either direction. ALL-S needs all three,
-/// because near each zero crossing all four devices sit around threshold at
-/// once and conduct from VOUT to VSS.
-pub fn channel_current_a(device: &Device, width_um: f64, length_um: f64, gate_v: f64, source_v: f64, drain_v: f64) -> f64 {
-    let slope = 2.0 * device.slope_factor * device.thermal_voltage_v;
-    let squared = |volts: f64| {
-        let scaled = volts / slope;
-        let softplus = if scaled > 30.0 { scaled } else { scaled.exp().ln_1p() };
-        softplus * softplus
-    };
-    let pinch = gate_v - device.threshold_v;
-    let overdrive = pinch - device.slope_factor * source_v.min(drain_v);
-    let beta = device.gain_at_a_per_v2(overdrive) * width_um / length_um;
-    beta * slope * slope / (2.0 * device.slope_factor)
-        * (squared(pinch - device.slope_factor * source_v) - squared(pinch - device.slope_factor * drain_v))
-}
-
 /// Root of a falling function between two ends by the Illinois method, with a
 /// fixed count of steps.
 fn falling_root(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> f64 {
@@ -203,10 +182,10 @@ pub fn switch_bridge_currents_ma(kit: &KitFigures, size: &Start, differential_v:
     let (wn, ln, wp, lp) = (size.nmos_width_um, size.nmos_length_um, size.pmos_width_um, size.pmos_length_um);
     let currents = |rfn: f64| {
         let rfp = rfn + differential_v;
-        let m1 = channel_current_a(nmos, wn, ln, rfn, 0.0, rfp);
-        let m2 = channel_current_a(nmos, wn, ln, rfp, 0.0, rfn);
-        let m3 = channel_current_a(pmos, wp, lp, vout_v - rfn, 0.0, vout_v - rfp);
-        let m4 = channel_current_a(pmos, wp, lp, vout_v - rfp, 0.0, vout_v - rfn);
+        let m1 = nmos.channel_current_a(wn, ln, rfn, 0.0, rfp);
+        let m2 = nmos.channel_current_a(wn, ln, rfp, 0.0, rfn);
+        let m3 = pmos.channel_current_a(wp, lp, vout_v - rfn, 0.0, vout_v - rfp);
+        let m4 = pmos.channel_current_a(wp, lp, vout_v - rfp, 0.0, vout_v - rfn);
         (m1, m2, m3, m4)
     };
     let balance = |rfn: f64| {
@@ -225,12 +204,12 @@ pub fn switch_pair_current_ma(kit: &KitFigures, size: &Start, differential_v: f6
     let (wn, ln, wp, lp) = (size.nmos_width_um, size.nmos_length_um, size.pmos_width_um, size.pmos_length_um);
     let balance = |rfn: f64| {
         let rfp = rfn + differential_v;
-        let m2 = channel_current_a(nmos, wn, ln, rfp, 0.0, rfn);
-        let m3 = channel_current_a(pmos, wp, lp, vout_v - rfn, 0.0, vout_v - rfp);
+        let m2 = nmos.channel_current_a(wn, ln, rfp, 0.0, rfn);
+        let m3 = pmos.channel_current_a(wp, lp, vout_v - rfn, 0.0, vout_v - rfp);
         m3 - m2
     };
     let rfn = falling_root(balance, -differential_v - 2.0, vout_v + 2.0);
-    -channel_current_a(pmos, wp, lp, vout_v - rfn, 0.0, vout_v - rfn - differential_v) * 1e3
+    -pmos.channel_current_a(wp, lp, vout_v - rfn, 0.0, vout_v - rfn - differential_v) * 1e3
 }
 
 /// Reverse current of the switch pair in ALL-S, in mA, while VOUT is above the
@@ -558,8 +537,12 @@ mod tests {
     }
 
     fn close(name: &str, hand: f64, simulated: f64, tolerance: f64) {
+        assert!(within(name, hand, simulated, tolerance), "{name}: hand {hand}, ngspice {simulated}");
+    }
+
+    fn within(name: &str, hand: f64, simulated: f64, tolerance: f64) -> bool {
         eprintln!("{name}: hand {hand:.5}, ngspice {simulated:.5}, ratio {:.3}", hand / simulated);
-        assert!((hand / simulated - 1.0).abs() < tolerance, "{name}: hand {hand}, ngspice {simulated}");
+        (hand / simulated - 1.0).abs() < tolerance
     }
 
     #[test]
@@ -588,6 +571,100 @@ mod tests {
         close("reverse current at 0.6 V input, VOUT 0.8 V", reverse_current_ma(kit, &size, 0.6, 0.8), points["point_reverse_ma"], 0.3);
         close("forward current at 1.0 V input, VOUT 0.8 V", switch_pair_current_ma(kit, &size, 1.0, 0.8), points["point_forward_ma"], 0.3);
         assert_eq!(reverse_current_ma(kit, &size, 1.0, 0.8), 0.0);
+    }
+
+    /// Hand steady states of the landed bridge at tt_27 that the held runs check.
+    fn landed_points() -> &'static [OperatingPoint; 4] {
+        static POINTS: OnceLock<[OperatingPoint; 4]> = OnceLock::new();
+        POINTS.get_or_init(|| {
+            let kit = typical();
+            [(Mode::AllS, 1.0), (Mode::NsPd, 2.0), (Mode::NdPs, 2.0), (Mode::AllD, 2.0)]
+                .map(|(mode, power)| at_power(mode, kit, &LANDED, 1000.0, power).unwrap())
+        })
+    }
+
+    /// The landed bridge in each mode, driven at the hand amplitude with VOUT
+    /// held at the hand VOUT, from a held run of eight periods at tt_27.
+    fn held_runs() -> &'static BTreeMap<String, f64> {
+        static FIGURES: OnceLock<BTreeMap<String, f64>> = OnceLock::new();
+        FIGURES.get_or_init(|| {
+            let period = 1.0 / 13.56e6;
+            let mut deck = String::from("grosize hand: landed bridge held at the hand steady states\n");
+            let mut control = format!(".control\nset num_threads=1\ntran {} {}\n", period / 200.0, 8.0 * period);
+            for (index, point) in landed_points().iter().enumerate() {
+                let (p, n, o) = (format!("p{index}"), format!("n{index}"), format!("o{index}"));
+                let nmos_gates = if point.mode.nmos_switch() { (n.as_str(), p.as_str()) } else { ("0", "0") };
+                let pmos_gates = if point.mode.pmos_switch() { (n.as_str(), p.as_str()) } else { (o.as_str(), o.as_str()) };
+                deck.push_str(&format!(
+                    "Vs{index} {p} {n} sin(0 {} 13.56meg)\nVo{index} {o} 0 {}\n\
+                     Xm1_{index} {p} {} 0 rect4_mn\nXm2_{index} {n} {} 0 rect4_mn\n\
+                     Xm3_{index} {p} {} {o} 0 rect4_mp\nXm4_{index} {n} {} {o} 0 rect4_mp\n",
+                    point.amplitude_v, point.vout_v, nmos_gates.0, nmos_gates.1, pmos_gates.0, pmos_gates.1
+                ));
+                let window = format!("from={} to={}", 6.0 * period, 8.0 * period);
+                control.push_str(&format!(
+                    "let power{index} = -(v({p}) - v({n})) * i(vs{index}) * 1000\n\
+                     let output{index} = i(vo{index}) * 1000\n\
+                     meas tran m_pin{index} avg power{index} {window}\n\
+                     meas tran m_out{index} avg output{index} {window}\n\
+                     meas tran m_ph{index} max v({p}) {window}\n\
+                     meas tran m_pl{index} min v({p}) {window}\n\
+                     let peak{index} = max(m_ph{index}, {} - m_pl{index})\n\
+                     echo \"held_pin_mw_{index} = $&m_pin{index}\"\n\
+                     echo \"held_output_ma_{index} = $&m_out{index}\"\n\
+                     echo \"held_peak_v_{index} = $&peak{index}\"\n",
+                    point.vout_v
+                ));
+            }
+            deck.push_str(&control);
+            deck.push_str(".endc\n.end\n");
+            simulate("held", &deck, &["held_"])
+        })
+    }
+
+    #[test]
+    fn mode_amplitudes_give_their_power() {
+        let figures = held_runs();
+        let mut misses = Vec::new();
+        for (index, point) in landed_points().iter().enumerate() {
+            let input = figures[&format!("held_pin_mw_{index}")];
+            let output = figures[&format!("held_output_ma_{index}")] * point.vout_v;
+            let name = format!("{:?} P_IN at {:.4} V, mW", point.mode, point.amplitude_v);
+            if !within(&name, point.input_power_mw, input, 0.2) {
+                misses.push(name);
+            }
+            let name = format!("{:?} PCE at {:.4} V, %", point.mode, point.amplitude_v);
+            if !within(&name, point.pce(), 100.0 * output / input, 0.15) {
+                misses.push(name);
+            }
+        }
+        assert!(misses.is_empty(), "{misses:?}");
+    }
+
+    #[test]
+    fn peak_voltage_in_all_d() {
+        let point = &landed_points()[3];
+        let hand = peak_device_voltage_v(typical(), &LANDED, point);
+        close("ALL-D peak device voltage at 2 mW", hand, held_runs()["held_peak_v_3"], 0.1);
+    }
+
+    #[test]
+    fn scratch_phases() {
+        let kit = typical();
+        let levels = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.07];
+        let mut deck = String::from("scratch\n");
+        let mut control = String::from(".control\nop\n");
+        for (k, v) in levels.iter().enumerate() {
+            deck.push_str(&format!("Vs{k} p{k} n{k} {v}\nVo{k} o{k} 0 0.847\nXa{k} p{k} n{k} 0 rect4_mn\nXb{k} n{k} p{k} 0 rect4_mn\nXc{k} p{k} n{k} o{k} 0 rect4_mp\nXd{k} n{k} p{k} o{k} 0 rect4_mp\n"));
+            control.push_str(&format!("let a{k} = -i(vs{k})*1000\nlet b{k} = i(vo{k})*1000\nlet c{k} = v(n{k})\necho \"s_src_{k} = $&a{k}\"\necho \"s_out_{k} = $&b{k}\"\necho \"s_rfn_{k} = $&c{k}\"\n"));
+        }
+        deck.push_str(&control);
+        deck.push_str(".endc\n.end\n");
+        let f = simulate("scratch", &deck, &["s_"]);
+        for (k, v) in levels.iter().enumerate() {
+            let (src, out) = switch_bridge_currents_ma(kit, &LANDED, *v, 0.847);
+            eprintln!("SCRATCH vd {v}: src hand {src:.4} sim {:.4}  out hand {out:.4} sim {:.4} rfn sim {:.3}", f[&format!("s_src_{k}")], f[&format!("s_out_{k}")], f[&format!("s_rfn_{k}")]);
+        }
     }
 
     #[test]

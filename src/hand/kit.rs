@@ -39,12 +39,24 @@ pub struct Device {
     pub slope_factor: f64,
     /// kT/q at the corner's temperature
     pub thermal_voltage_v: f64,
+    /// Threshold of the EKV channel, set so that it meets the linear sweep
+    /// 100 mV below `threshold_v`
+    pub channel_threshold_v: f64,
 }
 
 impl Device {
     /// Linear-region k' at an overdrive, in A/V^2.
     pub fn gain_at_a_per_v2(&self, overdrive_v: f64) -> f64 {
         self.gain_a_per_v2 / (1.0 + self.degradation_per_v * overdrive_v.max(0.0))
+    }
+
+    /// Channel current from `drain_v` to `source_v`, in A, with every voltage
+    /// taken from the bulk and signed as for an NMOS.
+    ///
+    /// This is the symmetric EKV form, so one expression covers the
+    /// subthreshold, linear and saturated regions in either direction.
+    pub fn channel_current_a(&self, width_um: f64, length_um: f64, gate_v: f64, source_v: f64, drain_v: f64) -> f64 {
+        ekv_current_a(self, self.channel_threshold_v, width_um / length_um, gate_v, source_v, drain_v)
     }
 }
 
@@ -172,7 +184,7 @@ pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64, temp_c: f64) ->
     let root_slope = ((density_high * 1e-6 * FINGER_WIDTH_UM).sqrt() - (density_low * 1e-6 * FINGER_WIDTH_UM).sqrt()) / (voltage_high - voltage_low);
     let diode_threshold_v = voltage_low - (density_low * 1e-6 * FINGER_WIDTH_UM).sqrt() / root_slope;
 
-    Ok(Device {
+    let mut figures = Device {
         threshold_v,
         gain_a_per_v2: 1.0 / intercept,
         degradation_per_v: slope / intercept,
@@ -180,7 +192,37 @@ pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64, temp_c: f64) ->
         diode_gain_a_per_v2: 2.0 * root_slope * root_slope / ratio,
         slope_factor,
         thermal_voltage_v,
-    })
+        channel_threshold_v: threshold_v,
+    };
+
+    // EKV threshold by bisection on the current 100 mV below threshold
+    let gate = threshold_v - 0.1;
+    let target = interpolate(linear_a, gate / SWEEP_STEP_V)?;
+    let (mut low, mut high) = (threshold_v - 0.4, threshold_v + 0.4);
+    for _ in 0..50 {
+        let middle = (low + high) / 2.0;
+        if ekv_current_a(&figures, middle, ratio, gate, 0.0, LINEAR_DRAIN_V) > target {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    ensure!(high - low < 1e-6 && (low - threshold_v).abs() < 0.39, "no EKV threshold meets the linear sweep");
+    figures.channel_threshold_v = (low + high) / 2.0;
+    Ok(figures)
+}
+
+fn ekv_current_a(device: &Device, threshold_v: f64, ratio: f64, gate_v: f64, source_v: f64, drain_v: f64) -> f64 {
+    let slope = 2.0 * device.slope_factor * device.thermal_voltage_v;
+    let squared = |volts: f64| {
+        let scaled = volts / slope;
+        let softplus = if scaled > 30.0 { scaled } else { scaled.exp().ln_1p() };
+        softplus * softplus
+    };
+    let pinch = gate_v - threshold_v;
+    let overdrive = pinch - device.slope_factor * source_v.min(drain_v);
+    let beta = device.gain_at_a_per_v2(overdrive) * ratio;
+    beta * slope * slope / (2.0 * device.slope_factor) * (squared(pinch - device.slope_factor * source_v) - squared(pinch - device.slope_factor * drain_v))
 }
 
 /// A sweep's value at a fractional index.
