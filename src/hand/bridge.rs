@@ -649,37 +649,119 @@ mod tests {
     }
 
     #[test]
-    fn scratch_phases() {
-        let kit = typical();
-        let levels = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.07];
-        let mut deck = String::from("scratch\n");
-        let mut control = String::from(".control\nop\n");
-        for (k, v) in levels.iter().enumerate() {
-            deck.push_str(&format!("Vs{k} p{k} n{k} {v}\nVo{k} o{k} 0 0.847\nXa{k} p{k} n{k} 0 rect4_mn\nXb{k} n{k} p{k} 0 rect4_mn\nXc{k} p{k} n{k} o{k} 0 rect4_mp\nXd{k} n{k} p{k} o{k} 0 rect4_mp\n"));
-            control.push_str(&format!("let a{k} = -i(vs{k})*1000\nlet b{k} = i(vo{k})*1000\nlet c{k} = v(n{k})\necho \"s_src_{k} = $&a{k}\"\necho \"s_out_{k} = $&b{k}\"\necho \"s_rfn_{k} = $&c{k}\"\n"));
-        }
-        deck.push_str(&control);
-        deck.push_str(".endc\n.end\n");
-        let f = simulate("scratch", &deck, &["s_"]);
-        for (k, v) in levels.iter().enumerate() {
-            let (src, out) = switch_bridge_currents_ma(kit, &LANDED, *v, 0.847);
-            eprintln!("SCRATCH vd {v}: src hand {src:.4} sim {:.4}  out hand {out:.4} sim {:.4} rfn sim {:.3}", f[&format!("s_src_{k}")], f[&format!("s_out_{k}")], f[&format!("s_rfn_{k}")]);
-        }
+    fn all_s_at_1_mw_against_the_pce_bench() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/hand/pce_alls_1mw_tt_27.toml");
+        let case: toml::Table = std::fs::read_to_string(path).unwrap().parse().unwrap();
+        let number = |name: &str| case[name].as_float().or_else(|| case[name].as_integer().map(|value| value as f64)).unwrap();
+        assert_eq!(case["corner"].as_str(), Some(typical().corner.as_str()));
+        let size = Start {
+            nmos_width_um: number("nmos_width_um"),
+            pmos_width_um: number("pmos_width_um"),
+            nmos_length_um: number("length_um"),
+            pmos_length_um: number("length_um"),
+        };
+        let point = at_power(Mode::AllS, typical(), &size, 1000.0, 1.0).unwrap();
+        eprintln!("ALL-S at 1 mW: hand {:.2} % at {:.4} V, bench {} % at {} V", point.pce(), point.amplitude_v, number("pce_alls_1mw"), number("amp_alls_1mw"));
+        assert!((point.pce() - number("pce_alls_1mw")).abs() < 6.0, "{point:?}");
+        close("ALL-S amplitude at 1 mW", point.amplitude_v, number("amp_alls_1mw"), 0.05);
     }
 
     #[test]
-    fn explore() {
+    fn bad_sizes_and_powers_fail() {
         let kit = typical();
-        for mode in Mode::ALL {
-            for power in [0.5, 1.0, 2.0] {
-                let point = at_power(mode, kit, &LANDED, 1000.0, power).unwrap();
-                eprintln!("EXPLORE {mode:?} {power} {:.4} {:.4} pce {:.2} fwd {:.4} rev {:.4} peak {:.3}", point.amplitude_v, point.vout_v, point.pce(), point.forward_loss_mw, point.reverse_loss_mw, peak_device_voltage_v(kit, &LANDED, &point));
-            }
-        }
+        let negative = Start { nmos_width_um: -100.0, ..LANDED };
+        assert!(steady_state(Mode::AllS, kit, &negative, 1000.0, 1.0).is_err());
+        assert!(predict(kit, &Start { pmos_length_um: 0.0, ..LANDED }, 1000.0).is_err());
+        assert!(at_power(Mode::AllS, kit, &LANDED, 1000.0, -1.0).is_err());
+        assert!(at_power(Mode::AllS, kit, &LANDED, 1000.0, 0.0).is_err());
+        assert!(at_power(Mode::AllS, kit, &LANDED, -1000.0, 1.0).is_err());
+        assert!(steady_state(Mode::AllS, kit, &LANDED, 1000.0, f64::NAN).is_err());
+        // More power than 4 V of amplitude can give
+        assert!(at_power(Mode::AllD, kit, &LANDED, 1000.0, 50.0).is_err());
+    }
+
+    #[test]
+    fn greatest_peak_in_either_order() {
+        let peaks = [(Mode::NsPd, 1.85), (Mode::NdPs, 1.89)];
+        assert_eq!(greatest_peak(&peaks).unwrap(), (Mode::NdPs, 1.89));
+        let reversed = [(Mode::NdPs, 1.89), (Mode::NsPd, 1.85)];
+        assert_eq!(greatest_peak(&reversed).unwrap(), (Mode::NdPs, 1.89));
+        assert!(greatest_peak(&[]).is_err());
+        assert!(greatest_peak(&[(Mode::AllS, 1.0), (Mode::AllD, f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn best_width_in_either_order() {
+        assert_eq!(best_width(&[(40.0, 65.3), (100.0, 63.0)]).unwrap(), 40.0);
+        assert_eq!(best_width(&[(100.0, 63.0), (40.0, 65.3)]).unwrap(), 40.0);
+        assert!(best_width(&[]).is_err());
+        assert!(best_width(&[(40.0, f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn narrowing_keeps_the_widths_within_the_margin() {
+        // (width, extra forward loss, extra reverse loss) in points
+        let scan = [(10.0, 8.0, -1.0), (20.0, 2.9, -0.5), (40.0, 0.0, 0.0), (80.0, -1.0, 3.0), (160.0, -1.5, 3.1)];
+        assert_eq!(narrowed(&scan, 3.0, 40.0), (20.0, 80.0));
+        let mut reversed = scan;
+        reversed.reverse();
+        assert_eq!(narrowed(&reversed, 3.0, 40.0), (20.0, 80.0));
+        // A start outside the margins still lies inside its bounds
+        assert_eq!(narrowed(&scan, 3.0, 320.0), (20.0, 320.0));
+    }
+
+    #[test]
+    fn root_of_a_line_and_ends_that_do_not_bracket() {
+        assert!((falling_root(|x| 0.7 - x, 0.0, 2.0) - 0.7).abs() < 1e-9);
+        assert!((falling_root(|x: f64| (-x).exp() - 0.5, 0.0, 5.0) - 2f64.ln()).abs() < 1e-9);
+        assert_eq!(falling_root(|x| -1.0 - x, 0.0, 2.0), 0.0);
+        assert_eq!(falling_root(|x| 5.0 - x, 0.0, 2.0), 2.0);
+    }
+
+    #[test]
+    fn start_and_bounds_at_tt_27() {
+        let kit = typical();
         let target = Target { load_ohm: 1000.0, input_power_min_mw: 0.5, input_power_max_mw: 2.0 };
         let designer = Bounds { nmos_width_um: (10.0, 400.0), pmos_width_um: (20.0, 1000.0) };
-        let t = std::time::Instant::now();
-        eprintln!("EXPLORE {:?} {:?}", start_and_bounds(kit, &target, &designer, 3.0).unwrap(), t.elapsed());
-        eprintln!("EXPLORE {:?}", predict(kit, &LANDED, 1000.0).unwrap());
+        let (start, bounds) = start_and_bounds(kit, &target, &designer, 3.0).unwrap();
+        eprintln!("start {start:?}, bounds {bounds:?}");
+        assert_eq!(start.nmos_length_um, 0.35);
+        for ((low, high), width, (outer_low, outer_high)) in [
+            (bounds.nmos_width_um, start.nmos_width_um, designer.nmos_width_um),
+            (bounds.pmos_width_um, start.pmos_width_um, designer.pmos_width_um),
+        ] {
+            assert!(outer_low <= low && low <= width && width <= high && high <= outer_high, "{start:?} {bounds:?}");
+            assert!(low > outer_low || high < outer_high, "{bounds:?} narrows nothing");
+        }
+        // The start beats the landed size on the ALL-S row that it is chosen on
+        let landed = at_power(Mode::AllS, kit, &LANDED, 1000.0, 1.0).unwrap().pce();
+        assert!(at_power(Mode::AllS, kit, &start, 1000.0, 1.0).unwrap().pce() >= landed);
+    }
+
+    #[test]
+    fn start_and_bounds_refuse_bad_targets() {
+        let kit = typical();
+        let target = Target { load_ohm: 1000.0, input_power_min_mw: 0.5, input_power_max_mw: 2.0 };
+        let designer = Bounds { nmos_width_um: (10.0, 400.0), pmos_width_um: (20.0, 1000.0) };
+        let swapped = Target { input_power_min_mw: 2.0, input_power_max_mw: 0.5, ..target };
+        assert!(start_and_bounds(kit, &swapped, &designer, 3.0).is_err());
+        let negative = Target { input_power_min_mw: -0.5, ..target };
+        assert!(start_and_bounds(kit, &negative, &designer, 3.0).is_err());
+        let empty = Bounds { nmos_width_um: (400.0, 10.0), ..designer };
+        assert!(start_and_bounds(kit, &target, &empty, 3.0).is_err());
+        let below_zero = Bounds { pmos_width_um: (-20.0, 1000.0), ..designer };
+        assert!(start_and_bounds(kit, &target, &below_zero, 3.0).is_err());
+        assert!(start_and_bounds(kit, &target, &designer, 0.0).is_err());
+    }
+
+    #[test]
+    fn prediction_of_the_landed_size() {
+        let prediction = predict(typical(), &LANDED, 1000.0).unwrap();
+        eprintln!("{prediction:?}");
+        // The switch modes peak at their amplitude, so ND-PS, which needs the most, sets vpeak
+        let nd_ps = at_power(Mode::NdPs, typical(), &LANDED, 1000.0, 2.0).unwrap();
+        assert_eq!(prediction.vpeak_2mw_v, nd_ps.amplitude_v);
+        assert!(prediction.pce_alls_0p5mw > prediction.pce_alls_1mw);
+        assert!(prediction.pce_nspd_2mw > prediction.pce_ndps_2mw);
     }
 }

@@ -14,6 +14,7 @@ use crate::ngspice::{self, Corner};
 
 const FINGER_WIDTH_UM: f64 = 20.0;
 const LINEAR_DRAIN_V: f64 = 0.05;
+const SATURATED_DRAIN_V: f64 = 0.8;
 const SWEEP_STEP_V: f64 = 0.01;
 const LINEAR_POINTS: usize = 181;
 const DIODE_POINTS: usize = 101;
@@ -42,6 +43,8 @@ pub struct Device {
     /// Threshold of the EKV channel, set so that it meets the linear sweep
     /// 100 mV below `threshold_v`
     pub channel_threshold_v: f64,
+    /// Fall of the channel threshold with |Vds| beyond the linear sweep's 50 mV
+    pub barrier_lowering: f64,
 }
 
 impl Device {
@@ -86,6 +89,10 @@ pub fn sweep_deck(length_um: f64) -> Result<String> {
          Vpd pd 0 -{LINEAR_DRAIN_V}\n\
          Xnl nd gn 0 0 sky130_fd_pr__nfet_01v8_lvt {finger}\n\
          Xpl pd gp 0 0 sky130_fd_pr__pfet_01v8_lvt {finger}\n\
+         Vns ns 0 {SATURATED_DRAIN_V}\n\
+         Vps ps 0 -{SATURATED_DRAIN_V}\n\
+         Xns ns gn 0 0 sky130_fd_pr__nfet_01v8_lvt {finger}\n\
+         Xps ps gp 0 0 sky130_fd_pr__pfet_01v8_lvt {finger}\n\
          Vdiode dp 0 0\n\
          Ediode dn 0 dp 0 -1\n\
          Xnd 0 0 dn 0 sky130_fd_pr__nfet_01v8_lvt {finger}\n\
@@ -99,6 +106,10 @@ pub fn sweep_deck(length_um: f64) -> Result<String> {
          let pmos = abs(i(vpd)[k])\n\
          echo \"kit_nlin_$&k = $&nmos\"\n\
          echo \"kit_plin_$&k = $&pmos\"\n\
+         let nmos = abs(i(vns)[k])\n\
+         let pmos = abs(i(vps)[k])\n\
+         echo \"kit_nsat_$&k = $&nmos\"\n\
+         echo \"kit_psat_$&k = $&pmos\"\n\
          let k = k + 1\n\
          end\n\
          dc vdiode 0 {last_diode} {SWEEP_STEP_V}\n\
@@ -134,17 +145,18 @@ pub fn parse(text: &str, corner: &Corner, length_um: f64) -> Result<KitFigures> 
         ensure!(!found.contains_key(&format!("kit_{name}_{count}")), "kit_{name} has more than {count} points");
         Ok(points)
     };
-    let nmos = device(&series("nlin", LINEAR_POINTS)?, &series("ndio", DIODE_POINTS)?, length_um, corner.temp).context("nfet_01v8_lvt")?;
-    let pmos = device(&series("plin", LINEAR_POINTS)?, &series("pdio", DIODE_POINTS)?, length_um, corner.temp).context("pfet_01v8_lvt")?;
+    let nmos = device(&series("nlin", LINEAR_POINTS)?, &series("nsat", LINEAR_POINTS)?, &series("ndio", DIODE_POINTS)?, length_um, corner.temp).context("nfet_01v8_lvt")?;
+    let pmos = device(&series("plin", LINEAR_POINTS)?, &series("psat", LINEAR_POINTS)?, &series("pdio", DIODE_POINTS)?, length_um, corner.temp).context("pfet_01v8_lvt")?;
     Ok(KitFigures { corner: corner.name.clone(), length_um, nmos, pmos, sweep_cpu_s: 0.0 })
 }
 
 /// Figures of one device from its linear and diode sweeps of a 20 um finger.
-pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64, temp_c: f64) -> Result<Device> {
+pub fn device(linear_a: &[f64], saturated_a: &[f64], diode_a: &[f64], length_um: f64, temp_c: f64) -> Result<Device> {
     ensure!(length_um > 0.0, "length {length_um} um is not positive");
     ensure!(temp_c > -273.15, "temperature {temp_c} C is below absolute zero");
     ensure!(linear_a.len() >= 5 && diode_a.len() >= 5, "a sweep has fewer than 5 points");
-    for current in linear_a.iter().chain(diode_a) {
+    ensure!(saturated_a.len() == linear_a.len(), "the saturated sweep has {} points against {}", saturated_a.len(), linear_a.len());
+    for current in linear_a.iter().chain(saturated_a).chain(diode_a) {
         ensure!(current.is_finite() && *current >= 0.0, "a swept current of {current} A is not a magnitude");
     }
     let ratio = FINGER_WIDTH_UM / length_um;
@@ -177,6 +189,13 @@ pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64, temp_c: f64) ->
     let slope_factor = 0.1 / (thermal_voltage_v * (shallow / deep).ln());
     ensure!((1.0..3.0).contains(&slope_factor), "subthreshold slope factor {slope_factor} lies outside 1 to 3");
 
+    // Drain-induced barrier lowering from the saturated sweep, deep below threshold
+    let saturated = interpolate(saturated_a, (threshold_v - 0.3) / SWEEP_STEP_V)?;
+    ensure!(saturated > 0.0, "the saturated sweep has no subthreshold current");
+    let linear_share = 1.0 - (-LINEAR_DRAIN_V / thermal_voltage_v).exp();
+    let barrier_lowering = slope_factor * thermal_voltage_v * (saturated / deep * linear_share).ln() / (SATURATED_DRAIN_V - LINEAR_DRAIN_V);
+    ensure!((-0.01..0.3).contains(&barrier_lowering), "barrier lowering of {barrier_lowering} V/V lies outside 0 to 0.3");
+
     // Diode line of sqrt(I) through two current densities
     let (density_low, density_high) = DIODE_FIT_UA_PER_UM;
     let voltage_low = crossing(diode_a, density_low * 1e-6 * FINGER_WIDTH_UM)?;
@@ -193,6 +212,7 @@ pub fn device(linear_a: &[f64], diode_a: &[f64], length_um: f64, temp_c: f64) ->
         slope_factor,
         thermal_voltage_v,
         channel_threshold_v: threshold_v,
+        barrier_lowering,
     };
 
     // EKV threshold by bisection on the current 100 mV below threshold
@@ -219,7 +239,8 @@ fn ekv_current_a(device: &Device, threshold_v: f64, ratio: f64, gate_v: f64, sou
         let softplus = if scaled > 30.0 { scaled } else { scaled.exp().ln_1p() };
         softplus * softplus
     };
-    let pinch = gate_v - threshold_v;
+    let lowered = threshold_v - device.barrier_lowering * ((drain_v - source_v).abs() - LINEAR_DRAIN_V);
+    let pinch = gate_v - lowered;
     let overdrive = pinch - device.slope_factor * source_v.min(drain_v);
     let beta = device.gain_at_a_per_v2(overdrive) * ratio;
     beta * slope * slope / (2.0 * device.slope_factor) * (squared(pinch - device.slope_factor * source_v) - squared(pinch - device.slope_factor * drain_v))
@@ -264,6 +285,10 @@ pub mod tests {
 
     /// A linear sweep of an EKV channel with threshold 0.4 V and n of 1.4.
     fn channel() -> Vec<f64> {
+        channel_at(LINEAR_DRAIN_V)
+    }
+
+    fn channel_at(drain_v: f64) -> Vec<f64> {
         let thermal = 8.617333e-5 * 300.15;
         let slope = 2.0 * 1.4 * thermal;
         let squared = |volts: f64| (1.0 + (volts / slope).exp()).ln().powi(2);
@@ -271,7 +296,7 @@ pub mod tests {
             .map(|index| {
                 let overdrive = index as f64 * SWEEP_STEP_V - 0.4;
                 let beta = 300e-6 * FINGER_WIDTH_UM / 0.35 / (1.0 + 0.3 * overdrive.max(0.0));
-                beta * slope * slope / 2.8 * (squared(overdrive) - squared(overdrive - 1.4 * LINEAR_DRAIN_V))
+                beta * slope * slope / 2.8 * (squared(overdrive) - squared(overdrive - 1.4 * drain_v))
             })
             .collect()
     }
@@ -285,7 +310,9 @@ pub mod tests {
     }
 
     fn synthetic_text() -> String {
-        [printed("nlin", &channel()), printed("plin", &channel()), printed("ndio", &diode()), printed("pdio", &diode())].concat()
+        let saturated = channel_at(SATURATED_DRAIN_V);
+        [printed("nlin", &channel()), printed("plin", &channel()), printed("nsat", &saturated), printed("psat", &saturated), printed("ndio", &diode()), printed("pdio", &diode())]
+            .concat()
     }
 
     fn tt_27() -> Corner {
@@ -294,9 +321,10 @@ pub mod tests {
 
     #[test]
     fn channel_sweep_gives_its_figures_back() {
-        let device = device(&channel(), &diode(), 0.35, 27.0).unwrap();
+        let device = device(&channel(), &channel_at(SATURATED_DRAIN_V), &diode(), 0.35, 27.0).unwrap();
         assert!((device.threshold_v - 0.4).abs() < 0.03, "{device:?}");
         assert!((device.slope_factor - 1.4).abs() < 0.1, "{device:?}");
+        assert!(device.barrier_lowering.abs() < 0.005, "{device:?}");
         assert!((device.gain_a_per_v2 - 300e-6).abs() < 30e-6, "{device:?}");
         assert!((device.diode_threshold_v - 0.3).abs() < 0.005, "{device:?}");
         assert!((device.diode_gain_a_per_v2 - 4e-3 / (FINGER_WIDTH_UM / 0.35)).abs() < 1e-6, "{device:?}");
@@ -324,18 +352,18 @@ pub mod tests {
 
     #[test]
     fn flat_or_negative_sweeps_fail() {
-        assert!(device(&vec![0.0; LINEAR_POINTS], &diode(), 0.35, 27.0).is_err());
+        assert!(device(&vec![0.0; LINEAR_POINTS], &vec![0.0; LINEAR_POINTS], &diode(), 0.35, 27.0).is_err());
         let mut negative = channel();
         negative[10] = -1e-9;
-        assert!(device(&negative, &diode(), 0.35, 27.0).is_err());
-        assert!(device(&channel(), &diode(), -0.35, 27.0).is_err());
-        assert!(device(&channel(), &diode(), 0.35, -300.0).is_err());
+        assert!(device(&negative, &channel_at(SATURATED_DRAIN_V), &diode(), 0.35, 27.0).is_err());
+        assert!(device(&channel(), &channel_at(SATURATED_DRAIN_V), &diode(), -0.35, 27.0).is_err());
+        assert!(device(&channel(), &channel_at(SATURATED_DRAIN_V), &diode(), 0.35, -300.0).is_err());
         assert!(sweep_deck(0.0).is_err());
     }
 
     #[test]
     fn diode_that_never_conducts_fails() {
-        assert!(device(&channel(), &vec![1e-9; DIODE_POINTS], 0.35, 27.0).is_err());
+        assert!(device(&channel(), &channel_at(SATURATED_DRAIN_V), &vec![1e-9; DIODE_POINTS], 0.35, 27.0).is_err());
     }
 
     #[test]
@@ -344,6 +372,7 @@ pub mod tests {
         assert!(figures.sweep_cpu_s > 0.0);
         for device in [figures.nmos, figures.pmos] {
             assert!((1.0..2.5).contains(&device.slope_factor), "{figures:?}");
+            assert!((0.0..0.2).contains(&device.barrier_lowering), "{figures:?}");
             assert!(device.threshold_v > 0.2 && device.threshold_v < 0.7, "{figures:?}");
             assert!(device.diode_threshold_v > 0.1 && device.diode_threshold_v < 0.7, "{figures:?}");
             assert!(device.gain_a_per_v2 > 20e-6 && device.gain_a_per_v2 < 1e-3, "{figures:?}");
