@@ -1,11 +1,12 @@
 //! Quasi-static model of the bridge in its four modes.
 //!
-//! At each phase of the sine the conducting pair is a switch or a diode in
-//! series, so its current follows from the differential input and VOUT alone.
+//! At each phase of the sine the bridge is solved as a DC circuit from the
+//! differential input and VOUT alone. In the diode modes that is one switch or
+//! diode in series with a diode, and in ALL-S all four channels at once.
 //! Averaging over a half period gives the DC current and P_IN at one amplitude,
-//! a bisection on VOUT balances the load, and a second bisection on the
-//! amplitude meets an input power. The fixture's source is ideal, so the
-//! capacitances of the devices only carry reactive current and are left out.
+//! a root search on VOUT balances the load, and a second one on the amplitude
+//! meets an input power. The fixture's source is ideal, so the capacitances of
+//! the devices only carry reactive current and are left out.
 
 use anyhow::{bail, ensure, Result};
 
@@ -286,6 +287,8 @@ pub fn steady_state(mode: Mode, kit: &KitFigures, size: &Start, load_ohm: f64, a
     ensure!(amplitude_v > 0.0 && amplitude_v.is_finite(), "amplitude of {amplitude_v} V is not positive");
     let surplus = |vout: f64| half_period(mode, kit, size, amplitude_v, vout).0 - vout / load_ohm * 1e3;
     let vout_v = falling_root(surplus, 0.0, amplitude_v);
+    let miss = surplus(vout_v);
+    ensure!(miss.abs() <= 1e-6 + 1e-4 * vout_v / load_ohm * 1e3, "{mode:?} at {amplitude_v} V finds no VOUT that balances the load, {miss} mA over");
     let (_, input_power_mw, forward_loss_mw, reverse_loss_mw) = half_period(mode, kit, size, amplitude_v, vout_v);
     Ok(OperatingPoint {
         mode,
@@ -298,7 +301,8 @@ pub fn steady_state(mode: Mode, kit: &KitFigures, size: &Start, load_ohm: f64, a
     })
 }
 
-/// Steady state of a mode at an input power, found by bisection on the amplitude.
+/// Steady state of a mode at an input power, found by a root search on the
+/// log of the amplitude.
 pub fn at_power(mode: Mode, kit: &KitFigures, size: &Start, load_ohm: f64, power_mw: f64) -> Result<OperatingPoint> {
     ensure!(power_mw > 0.0 && power_mw.is_finite(), "input power of {power_mw} mW is not positive");
     let (low, high) = AMPLITUDE_RANGE_V;
@@ -309,7 +313,14 @@ pub fn at_power(mode: Mode, kit: &KitFigures, size: &Start, load_ohm: f64, power
         Ok(point) => (power_mw / point.input_power_mw.max(1e-12)).ln(),
         Err(_) => f64::NAN,
     };
-    steady_state(mode, kit, size, load_ohm, falling_root(shortfall, low.ln(), high.ln()).exp())
+    let point = steady_state(mode, kit, size, load_ohm, falling_root(shortfall, low.ln(), high.ln()).exp())?;
+    ensure!(
+        (point.input_power_mw / power_mw - 1.0).abs() < 1e-3,
+        "{mode:?} reaches {} mW instead of {power_mw} mW at {} V",
+        point.input_power_mw,
+        point.amplitude_v
+    );
+    Ok(point)
 }
 
 /// Largest |Vgs| or |Vds| of any power device in a steady state, in V.

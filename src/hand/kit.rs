@@ -1,7 +1,7 @@
 //! Threshold and gain of the power devices, from one DC sweep of the kit's models.
 //!
 //! One ngspice run per corner sweeps a 20 um finger of nfet_01v8_lvt and of
-//! pfet_01v8_lvt twice, once in the linear region at 50 mV and once
+//! pfet_01v8_lvt in three ways: gate swept at 50 mV and at 0.8 V of drain, and
 //! diode-connected with the bulk on the gate, as M1 to M4 are in a diode mode.
 //! The deck prints every point and the figures are worked out here, so a
 //! missing or garbled point fails the parse.
