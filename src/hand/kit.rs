@@ -17,7 +17,7 @@ const LINEAR_DRAIN_V: f64 = 0.05;
 const SATURATED_DRAIN_V: f64 = 0.8;
 const SWEEP_STEP_V: f64 = 0.01;
 const LINEAR_POINTS: usize = 181;
-const DIODE_POINTS: usize = 101;
+const DIODE_POINTS: usize = 141;
 
 // Overdrives of the switch gain fit, and current densities of the diode fit
 const FIT_OVERDRIVES_V: (f64, f64) = (0.2, 0.8);
@@ -167,7 +167,8 @@ pub fn device(linear_a: &[f64], saturated_a: &[f64], diode_a: &[f64], length_um:
     ensure!(peak < linear_a.len() - 2, "gm still rises at the end of the linear sweep");
     ensure!(gm(peak) > 0.0, "the linear sweep has no gm");
     let threshold_v = peak as f64 * SWEEP_STEP_V - linear_a[peak] / gm(peak) - LINEAR_DRAIN_V / 2.0;
-    ensure!(threshold_v > 0.0 && threshold_v < 1.2, "threshold of {threshold_v} V is outside 0 to 1.2 V");
+    let highest = (linear_a.len() - 1) as f64 * SWEEP_STEP_V - FIT_OVERDRIVES_V.1;
+    ensure!(threshold_v > 0.3 && threshold_v < highest, "threshold of {threshold_v:.3} V is outside 0.3 to {highest:.2} V");
 
     // Gain and degradation from two overdrives
     let gain_at = |overdrive: f64| -> Result<f64> {
@@ -289,12 +290,16 @@ pub mod tests {
     }
 
     fn channel_at(drain_v: f64) -> Vec<f64> {
+        channel_with(0.4, drain_v)
+    }
+
+    fn channel_with(threshold_v: f64, drain_v: f64) -> Vec<f64> {
         let thermal = 8.617333e-5 * 300.15;
         let slope = 2.0 * 1.4 * thermal;
         let squared = |volts: f64| (1.0 + (volts / slope).exp()).ln().powi(2);
         (0..LINEAR_POINTS)
             .map(|index| {
-                let overdrive = index as f64 * SWEEP_STEP_V - 0.4;
+                let overdrive = index as f64 * SWEEP_STEP_V - threshold_v;
                 let beta = 300e-6 * FINGER_WIDTH_UM / 0.35 / (1.0 + 0.3 * overdrive.max(0.0));
                 beta * slope * slope / 2.8 * (squared(overdrive) - squared(overdrive - 1.4 * drain_v))
             })
@@ -362,6 +367,32 @@ pub mod tests {
     }
 
     #[test]
+    fn threshold_just_inside_and_past_its_limit() {
+        // The gain fit reaches 0.8 V above threshold, so the sweep to 1.8 V holds thresholds up to 1.0 V
+        let inside = device(&channel_with(0.96, LINEAR_DRAIN_V), &channel_with(0.96, SATURATED_DRAIN_V), &diode(), 0.35, 27.0).unwrap();
+        assert!((inside.threshold_v - 0.96).abs() < 0.03, "{inside:?}");
+        assert!(device(&channel_with(1.02, LINEAR_DRAIN_V), &channel_with(1.02, SATURATED_DRAIN_V), &diode(), 0.35, 27.0).is_err());
+        // The subthreshold slope is read from 300 mV below threshold
+        assert!(device(&channel_with(0.28, LINEAR_DRAIN_V), &channel_with(0.28, SATURATED_DRAIN_V), &diode(), 0.35, 27.0).is_err());
+    }
+
+    #[test]
+    fn gm_rising_to_the_end_fails() {
+        let exponential: Vec<f64> = (0..LINEAR_POINTS).map(|index| 1e-12 * (index as f64 * SWEEP_STEP_V / 0.05).exp()).collect();
+        assert!(device(&exponential, &exponential, &diode(), 0.35, 27.0).is_err());
+    }
+
+    #[test]
+    fn barrier_lowering_past_its_limit_fails() {
+        // A saturated sweep 40 times the linear one deep below threshold is about 0.19 V/V
+        let linear = channel();
+        let lowered: Vec<f64> = channel_at(SATURATED_DRAIN_V).iter().map(|current| current * 40.0).collect();
+        assert!(device(&linear, &lowered, &diode(), 0.35, 27.0).unwrap().barrier_lowering < 0.3);
+        let past: Vec<f64> = channel_at(SATURATED_DRAIN_V).iter().map(|current| current * 1000.0).collect();
+        assert!(device(&linear, &past, &diode(), 0.35, 27.0).is_err());
+    }
+
+    #[test]
     fn diode_that_never_conducts_fails() {
         assert!(device(&channel(), &channel_at(SATURATED_DRAIN_V), &vec![1e-9; DIODE_POINTS], 0.35, 27.0).is_err());
     }
@@ -378,6 +409,16 @@ pub mod tests {
             assert!(device.gain_a_per_v2 > 20e-6 && device.gain_a_per_v2 < 1e-3, "{figures:?}");
         }
         assert!(figures.nmos.gain_a_per_v2 > 2.0 * figures.pmos.gain_a_per_v2, "{figures:?}");
+    }
+
+    #[test]
+    fn slow_cold_pmos_diode_reaches_its_fit() {
+        // At ss_m40 the PMOS diode needs more than 1.0 V for 40 uA/um
+        let corner = Corner { name: "ss_m40".to_string(), process: "ss".to_string(), temp: -40.0 };
+        let folder = std::env::temp_dir().join(format!("grosize-hand-ss-{}", std::process::id()));
+        let figures = measure(&corner, 0.35, &folder).unwrap();
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(figures.pmos.diode_threshold_v > typical().pmos.diode_threshold_v, "{figures:?}");
     }
 
     #[test]
