@@ -149,7 +149,6 @@ pub fn netlists(design: &design::Design, source: &str) -> Vec<(PathBuf, String)>
         generated.clone(),
     ];
     text(format!("benches/{}_probes.ctl", block.name), block.probe_control(&header));
-    drop(text);
     views
 }
 

@@ -26,6 +26,9 @@ pub const TASKS: [&str; 4] = ["alls_1mw", "alls_0p5mw", "nspd_2mw", "ndps_2mw"];
 const PREFIXES: [&str; 12] =
     ["pce_", "vpeak_", "amp_", "vout_", "failed_", "start_", "size_runs", "size_sim_us", "i_mode_ua", "decode_errors", "draw_", "decode_"];
 
+/// Figures and CPU seconds of one candidate at one corner.
+type JobResult = Result<(BTreeMap<String, f64>, f64)>;
+
 /// Score of a candidate that cannot be built, below any simulated one.
 pub const UNBUILDABLE: f64 = 2.0 * FAILED;
 
@@ -134,7 +137,7 @@ impl Evaluator {
             .collect();
         let starts: Vec<Vec<BTreeMap<String, f64>>> = records.iter().map(|record| self.warm_starts(&record.position)).collect();
         let next = AtomicUsize::new(0);
-        let results: Mutex<Vec<(usize, usize, Result<(BTreeMap<String, f64>, f64)>)>> = Mutex::new(Vec::new());
+        let results: Mutex<Vec<(usize, usize, JobResult)>> = Mutex::new(Vec::new());
         std::thread::scope(|scope| {
             for _ in 0..self.jobs.min(jobs.len()) {
                 scope.spawn(|| loop {
@@ -205,7 +208,7 @@ impl Evaluator {
             .collect()
     }
 
-    fn run_job(&self, index: usize, corner: usize, start: &BTreeMap<String, f64>) -> Result<(BTreeMap<String, f64>, f64)> {
+    fn run_job(&self, index: usize, corner: usize, start: &BTreeMap<String, f64>) -> JobResult {
         let corner = &self.corners[corner];
         let folder = self.folder(index);
         let cells = folder.join("cells");
