@@ -148,6 +148,7 @@ The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode net
 | 2026-12-24, 04:25 UTC | LEF views, gen checks, one review table | 9 min 6 s | 15 min 47 s | `.ci/run` on a clean clone under `taskset -c 0,1`, with an empty HOME |
 | 2026-12-24, 07:31 UTC | mode network with local selectors, draw bench beyond the rails | 15 min 57 s | see below | the same |
 | 2026-12-24, 09:18 UTC | sweep bench and swap_gate_decode in sign-off | 46 min 50 s | 87 min 41 s | the same |
+| 2026-12-24, 10:44 UTC | range bench moved out of CI, steady-state fixes (401c742) | 47 min 58 s | 89 min 16 s | the same |
 
 The first run shared the machine with two other simulation jobs on other cores, so its wall time is an upper bound. Its sign-off took 372 s for the spec group, which held pce, pce678, startup and draw at 15 corners, balance at 3 and mismatch at 30 samples. In the second the spec group took 663 s, because the mode network grew from 24 to 70 devices and the draw bench from 8 DC states to 18 a corner, and the Python tests took 190 s. Its user CPU was not recorded.
 
