@@ -49,6 +49,9 @@ enum Command {
         /// Evaluate the design's own sizes once and write nothing
         #[arg(long)]
         check: bool,
+        /// Search a plain two-level grid in place of the swarm, for comparison
+        #[arg(long)]
+        grid: bool,
         /// Take a cell's netlist from a file, such as rect4_mn=build/extracted/rect4_mn.spice
         #[arg(long = "netlist", value_name = "CELL=PATH")]
         netlists: Vec<String>,
@@ -61,9 +64,9 @@ enum Command {
 fn main() -> ExitCode {
     let result = match Cli::parse().command {
         Command::Gen { design, out } => generate(&design, &out),
-        Command::Size { design, evaluations, jobs, out, check, netlists, work } => {
+        Command::Size { design, evaluations, jobs, out, check, grid, netlists, work } => {
             let command = std::iter::once("grosize".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
-            cell_netlists(&netlists).and_then(|netlists| size::size(&size::Options { design, evaluations, jobs, out, check, netlists, work, command }))
+            cell_netlists(&netlists).and_then(|netlists| size::size(&size::Options { design, evaluations, jobs, out, check, grid, netlists, work, command }))
         }
     };
     match result {

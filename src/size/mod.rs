@@ -35,6 +35,7 @@ pub struct Options {
     pub jobs: usize,
     pub out: Option<PathBuf>,
     pub check: bool,
+    pub grid: bool,
     pub netlists: Vec<(String, PathBuf)>,
     pub work: PathBuf,
     pub command: String,
@@ -150,6 +151,16 @@ pub fn size(options: &Options) -> Result<()> {
 
     let evaluations = options.evaluations.unwrap_or(table.evaluations);
     let swarm = table.swarm as usize;
+    if options.grid {
+        let positions = grid(evaluations as usize, variables::NAMES.len());
+        let progress = Progress::new(positions.len() as u64);
+        for batch in positions.chunks(swarm) {
+            let records = evaluator.evaluate(batch)?;
+            progress.batch(&records);
+        }
+        progress.bar.finish_and_clear();
+        return finish(options, &design, &evaluator, &kit, &typical.name);
+    }
     if (evaluations as usize) < 2 * swarm {
         bail!("{evaluations} evaluations are fewer than two generations of {swarm} particles");
     }
@@ -177,11 +188,15 @@ pub fn size(options: &Options) -> Result<()> {
         .run()
         .map_err(|error| anyhow!("the search stopped: {error}"))?;
     progress.bar.finish_and_clear();
+    finish(options, &design, &evaluator, &kit, &typical.name)
+}
 
+/// Writes the best candidate of the run as the sized design.
+fn finish(options: &Options, design: &Design, evaluator: &Evaluator, kit: &hand::kit::KitFigures, typical: &str) -> Result<()> {
     // Winner
     let records = evaluator.records.lock().unwrap().clone();
     let best = records.iter().filter(|record| record.design.is_some()).max_by(|a, b| a.score.total_cmp(&b.score)).context("no candidate could be built")?;
-    report(best, &evaluator);
+    report(best, evaluator);
     if !best.note.is_empty() {
         bail!("the best candidate, evaluation {}, has runs that failed: {}", best.index, best.note);
     }
@@ -194,12 +209,25 @@ pub fn size(options: &Options) -> Result<()> {
         nmos_length_um: best.sizes.values[2],
         pmos_length_um: best.sizes.values[3],
     };
-    let predicted = hand::bridge::predict(&kit, &winner, design.target.load_ohm)?;
-    let text = sized_file(&options.design, best, &evaluator, &options.command, records.len(), cpu_s, simulated_us, (&typical.name, &predicted))?;
+    let predicted = hand::bridge::predict(kit, &winner, design.target.load_ohm)?;
+    let text = sized_file(&options.design, best, evaluator, &options.command, records.len(), cpu_s, simulated_us, (typical, &predicted))?;
     std::fs::write(&out, text).with_context(|| format!("writing {}", out.display()))?;
     println!("size: {} evaluations, {cpu_s:.0} CPU s of ngspice, {simulated_us:.0} simulated us", records.len());
     println!("wrote {}", out.display());
     Ok(())
+}
+
+/// A full grid of two levels, at a quarter and three quarters of each range, over
+/// as many variables from the first as `evaluations` allows. The others stay at
+/// the middle of their range.
+pub fn grid(evaluations: usize, dimensions: usize) -> Vec<Vec<f64>> {
+    let mut varied = 0;
+    while varied < dimensions && 1usize << (varied + 1) <= evaluations {
+        varied += 1;
+    }
+    (0..1usize << varied)
+        .map(|point| (0..dimensions).map(|axis| if axis < varied { if point >> axis & 1 == 1 { 0.75 } else { 0.25 } } else { 0.5 }).collect())
+        .collect()
 }
 
 /// designs/rect4.toml becomes designs/rect4.sized.toml.
@@ -328,6 +356,18 @@ fn sized_file(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_grid_varies_what_the_count_allows() {
+        let points = grid(64, 8);
+        assert_eq!(points.len(), 64);
+        assert!(points.iter().all(|point| point[6] == 0.5 && point[7] == 0.5));
+        assert!(points.iter().any(|point| point[5] == 0.75));
+        assert_eq!(grid(65, 8).len(), 64);
+        assert_eq!(grid(63, 8).len(), 32);
+        assert_eq!(grid(1000, 8).len(), 256);
+        assert_eq!(grid(1, 8), vec![vec![0.5; 8]]);
+    }
 
     #[test]
     fn sized_files_sit_beside_their_design() {
