@@ -191,19 +191,25 @@ impl Evaluator {
         self.work.join(format!("e{index:04}"))
     }
 
-    /// For each corner, the figures of the nearest earlier candidate that found
-    /// any steady state there.
+    /// For each corner, the amplitude and held VOUT of each task from the nearest
+    /// earlier candidate that found that task's steady state there.
     fn warm_starts(&self, position: &[f64]) -> Vec<BTreeMap<String, f64>> {
         let records = self.records.lock().unwrap();
         (0..self.corners.len())
             .map(|corner| {
-                records
-                    .iter()
-                    .filter(|record| record.figures[corner].keys().any(|name| name.starts_with("amp_")))
-                    .map(|record| (distance(&record.position, position), record))
-                    .min_by(|a, b| a.0.total_cmp(&b.0))
-                    .map(|(_, record)| record.figures[corner].clone())
-                    .unwrap_or_default()
+                let mut start = BTreeMap::new();
+                for task in TASKS {
+                    let (amp, vout) = (format!("amp_{task}"), format!("vout_{task}"));
+                    let nearest = records
+                        .iter()
+                        .filter(|record| record.figures[corner].contains_key(&amp) && record.figures[corner].contains_key(&vout))
+                        .min_by(|a, b| distance(&a.position, position).total_cmp(&distance(&b.position, position)));
+                    if let Some(record) = nearest {
+                        start.insert(amp.clone(), record.figures[corner][&amp]);
+                        start.insert(vout.clone(), record.figures[corner][&vout]);
+                    }
+                }
+                start
             })
             .collect()
     }
@@ -279,6 +285,42 @@ mod tests {
         let deck = "title\n.param start = 0\n.control\n.endc\n.end\n";
         assert_eq!(after_defaults(deck, ".param start=1\n").unwrap(), "title\n.param start = 0\n.control\n.endc\n.param start=1\n.end\n");
         assert!(after_defaults("title\n", "").is_err());
+    }
+
+    fn record(position: Vec<f64>, figures: &[(&str, f64)]) -> Record {
+        Record {
+            index: 0,
+            sizes: Sizes { values: [0.0; 8] },
+            position,
+            design: None,
+            figures: vec![figures.iter().map(|(name, value)| (name.to_string(), *value)).collect()],
+            margins: Vec::new(),
+            score: 0.0,
+            binding: None,
+            cpu_s: 0.0,
+            simulated_us: 0.0,
+            note: String::new(),
+        }
+    }
+
+    #[test]
+    fn each_task_starts_from_the_nearest_candidate_that_found_it() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let design = crate::design::load(&root.join("designs/rect4.toml")).unwrap();
+        let size = design.size.clone().unwrap();
+        let work = std::env::temp_dir().join(format!("grosize-warm-{}", std::process::id()));
+        let corners = vec![size.corners[0].clone()];
+        let evaluator = Evaluator::new(design, crate::size::variables::bounds(&size), corners, size.start_corner.name.clone(), root, &work, 1).unwrap();
+        let near = record(vec![0.1; 8], &[("amp_alls_1mw", 1.0), ("vout_alls_1mw", 0.8)]);
+        let far = record(vec![0.9; 8], &[("amp_alls_1mw", 1.1), ("vout_alls_1mw", 0.9), ("amp_alls_0p5mw", 0.8), ("vout_alls_0p5mw", 0.6)]);
+        for records in [vec![near.clone(), far.clone()], vec![far, near]] {
+            *evaluator.records.lock().unwrap() = records;
+            let start = &evaluator.warm_starts(&[0.0; 8])[0];
+            assert_eq!(start["amp_alls_1mw"], 1.0);
+            assert_eq!(start["amp_alls_0p5mw"], 0.8);
+            assert!(!start.contains_key("amp_nspd_2mw"));
+        }
+        std::fs::remove_dir_all(&work).unwrap();
     }
 
     #[test]
