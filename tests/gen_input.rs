@@ -200,8 +200,11 @@ fn missing_design_fails() {
 #[test]
 fn spelling_of_the_design_path_does_not_change_the_netlists() {
     let scratch = Scratch::new("spelling");
-    let absolute = Path::new(ROOT).join("designs/rect4.toml");
-    for (index, design) in [PathBuf::from("./designs/rect4.toml"), PathBuf::from("designs/../designs/rect4.toml"), absolute].iter().enumerate() {
+    // The committed views come from the sized design once the sizer has written it
+    let name = if Path::new(ROOT).join("designs/rect4.sized.toml").exists() { "rect4.sized.toml" } else { "rect4.toml" };
+    let absolute = Path::new(ROOT).join("designs").join(name);
+    let spellings = [PathBuf::from(format!("./designs/{name}")), PathBuf::from(format!("designs/../designs/{name}")), absolute];
+    for (index, design) in spellings.iter().enumerate() {
         let out = scratch.0.join(format!("out{index}"));
         let run = gen(design, &out);
         assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
