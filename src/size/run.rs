@@ -128,13 +128,16 @@ impl Evaluator {
             records.push(record);
         }
 
-        // Jobs of every buildable candidate at every corner
-        let jobs: Vec<(usize, usize)> = records
+        // Jobs of every buildable candidate at every corner. The start corner's jobs
+        // go first, since its start from 0 V makes them the longest and a batch
+        // waits for its last job.
+        let mut jobs: Vec<(usize, usize)> = records
             .iter()
             .enumerate()
             .filter(|(_, record)| record.design.is_some())
             .flat_map(|(place, _)| (0..self.corners.len()).map(move |corner| (place, corner)))
             .collect();
+        jobs.sort_by_key(|&(_, corner)| self.corners[corner].name != self.start_corner);
         let starts: Vec<Vec<BTreeMap<String, f64>>> = records.iter().map(|record| self.warm_starts(&record.position)).collect();
         let next = AtomicUsize::new(0);
         let results: Mutex<Vec<(usize, usize, JobResult)>> = Mutex::new(Vec::new());
