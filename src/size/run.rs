@@ -186,6 +186,15 @@ impl Evaluator {
             record.score = record.binding.as_ref().map_or(FAILED, |margin| margin.value);
             record.margins = margins;
         }
+
+        // Score beside each candidate's runs, for comparing searches afterwards
+        for record in &records {
+            let binding = record.binding.as_ref().map_or("none".to_string(), |margin| format!("{} at {}", margin.row, margin.corner));
+            let line = format!("evaluation {} score {:+.4} binding {binding} cpu_s {:.1} simulated_us {:.2}\n", record.index, record.score, record.cpu_s, record.simulated_us);
+            let folder = self.folder(record.index);
+            fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+            fs::write(folder.join("score.txt"), line).with_context(|| format!("writing the score in {}", folder.display()))?;
+        }
         self.records.lock().unwrap().extend(records.iter().cloned());
         Ok(records)
     }
