@@ -65,3 +65,31 @@ Each equation has a unit test against one ngspice point at tt_27 and L 0.35 um.
 | ALL-S PCE at 1 mW | landed sizes, against the pce bench of 20:17 UTC | 67.87 % | 63.04 % |
 
 The hand ALL-S figure is optimistic. It is 4.8 points high at tt_27 and about 10 points high at ss_m40 and sf_m40, because the equations under-estimate the cross-conduction near the zero crossings by a quarter to two fifths. The start and the bounds are therefore taken at tt_27 only, and the sizer treats the hand figures as a start, never as a score.
+
+## The committed sizes
+
+`designs/rect4.sized.toml` comes from a swarm of 128 evaluations, the command in its `[sized]` table, run on 2026-12-24 from 22:42 to 23:49 UTC on five cores beside the grid run below. It took 19,505 CPU s of ngspice and 8,321 simulated microseconds. The winner is evaluation 111 with a worst margin of +0.0226, bound by pce_alls_1mw at ff_85 (56.24 % against 55 %).
+
+| device | target's start | sized |
+|---|---|---|
+| NMOS M1, M2 | 5 x 20 um, L 0.35 um | 5 x 19.56 um (97.8 um), L 0.35 um |
+| PMOS M3, M4 | 15 x 20 um, L 0.35 um | 15 x 19.56 um (293.4 um), L 0.35 um |
+| switch transmission gates | as in `designs/rect4.toml` | x 0.925 |
+| diode paths | as in `designs/rect4.toml` | x 1.194 |
+| selectors | as in `designs/rect4.toml` | x 0.978 |
+
+The swarm's position asked for 107 um of NMOS, and the nearest whole number of 19.56 um fingers gives 97.8 um. The sized design is close to the target's own sizes, which scored +0.0091 as evaluation 1 of the same run. The search moved the mode network more than the bridge, and gained 0.74 points on the binding row.
+
+The sized design is not the 3 points of margin on pce_alls_1mw at ff_85 that we aimed at. A narrower NMOS gains that row but loses others. With the sized design's NMOS cut to two fingers (39.1 um) and all else kept, one evaluation (`grosize size --check` of that copy, 23:55 UTC) gave 58.78 % on pce_alls_1mw at ff_85, but vpeak_2mw failed at the four cold and typical corners, worst by 1.98 % at ss_m40, and ALL-S did not start from 0 V at 0.5 mW at ss_m40 within 150 us. The hybrid modes at 2 mW need a wide NMOS for their peak voltage, and the start needs it for its first charge.
+
+## The sizer against a plain grid
+
+We ran `grosize size designs/rect4.toml --grid --evaluations 64 --jobs 3 --out /tmp/grid.sized.toml --work build/grid` beside the swarm run above, on the other three cores. The grid takes a quarter and three quarters of the range of the first six variables, all 64 combinations, with the diode and selector scales at the middle of their ranges. It scores each point with the same evaluation.
+
+| search | evaluations | best worst margin | binding row | CPU s | simulated us |
+|---|---|---|---|---|---|
+| grid | 64 | -0.0104 | vpeak_2mw at sf_m40 | 6,980 | 2,291 |
+| swarm, first 64 evaluations | 64 | +0.0135 | vpeak_2mw at sf_m40 | not logged | not logged |
+| swarm, whole run | 128 | +0.0226 | pce_alls_1mw at ff_85 | 19,505 | 8,321 |
+
+The grid's best point has no candidate that passes every row. The swarm passed the grid's best with its second evaluation, which is the target's own sizes, so the comparison mostly says that a search that starts from a good design keeps it. The best point that the swarm found by its own moves within 64 evaluations is evaluation 48 (+0.0135). The run did not log each evaluation's score, so we cannot say which of the swarm's own earlier points first passed -0.0104. `grosize size` now writes `score.txt` beside each evaluation's runs, for the next comparison.
