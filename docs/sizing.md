@@ -80,7 +80,7 @@ The hand ALL-S figure is optimistic. It is 4.8 points high at tt_27 and about 10
 
 The swarm's position asked for 107 um of NMOS, and the nearest whole number of 19.56 um fingers gives 97.8 um. The sized design is close to the target's own sizes, which scored +0.0091 as evaluation 1 of the same run. The search moved the mode network more than the bridge, and gained 0.74 points on the binding row.
 
-The sized design is not the 3 points of margin on pce_alls_1mw at ff_85 that we aimed at. A narrower NMOS gains that row but loses others. With the sized design's NMOS cut to two fingers (39.1 um) and all else kept, one evaluation (`grosize size --check` of that copy, 23:55 UTC) gave 58.78 % on pce_alls_1mw at ff_85, but vpeak_2mw failed at the four cold and typical corners, worst by 1.98 % at ss_m40, and ALL-S did not start from 0 V at 0.5 mW at ss_m40 within 150 us. The hybrid modes at 2 mW need a wide NMOS for their peak voltage, and the start needs it for its first charge.
+The sized design is not the 3 points of margin on pce_alls_1mw at ff_85 that we aimed at. A narrower NMOS gains that row but loses others. With the sized design's NMOS cut to two fingers (39.1 um) and all else kept, one evaluation (`grosize size --check` of that copy, 23:55 UTC) gave 58.78 % on pce_alls_1mw at ff_85, but vpeak_2mw failed at tt_27 and at the three corners at -40 C, worst by 1.98 % at ss_m40, and ALL-S did not start from 0 V at 0.5 mW at ss_m40 within 150 us. So the NMOS width trades the ALL-S row at the hot corners against vpeak_2mw and the start at the cold ones.
 
 ## The sizer against a plain grid
 
