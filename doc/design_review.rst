@@ -88,9 +88,13 @@ and a *listed miss* when the part is built and the case still fails.
      - Scoring a candidate against every row takes about 350 settled transients,
        about 150 CPU-hours for 400 evaluations.
      - medium
-     - One evaluation is a handful of held steady states a corner.
-     - ``grosize size`` is not written.
-     - open
+     - One evaluation is four held steady states a corner at six corners, the
+       start from 0 V at ss_m40 and the draw bench's DC points.
+     - ``grosize size``: 152 CPU s an evaluation in the swarm run of 22:42 UTC
+       on 2026-12-24 (Sizing, The committed sizes), so 400 evaluations take
+       about 17 CPU-hours, about 2.1 hours on 8 cores against the hour of the
+       plan.
+     - listed miss
    * - R8
      - A cross-coupled switch sees the whole amplitude as its gate voltage, so
        in the hybrid modes at 2 mW vpeak_2mw can pass 1.95 V at the cold
@@ -226,7 +230,8 @@ and a *listed miss* when the part is built and the case still fails.
      - the sweep bench, whose stand-in tests cross at 149.5 us, cross at
        150.5 us and stall. With the selector network the start crosses at all
        15 corners; with the swapped-gate patch it stalls at tt_m40 and ss_m40
-       and the sweep prints no 0.5 mW figure there.
+       and the sweep prints no 0.5 mW figure there. The sizer scores the same
+       start at ss_m40 as a row (Sizing, One evaluation).
      - covered
    * - R22
      - A clear NMOS on VL(RFN) gated from DN at 0 V conducts when RFN falls
