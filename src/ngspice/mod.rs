@@ -47,7 +47,39 @@ pub fn corner_header(corner: &Corner, vdd: f64) -> Result<String> {
         bail!("corner {} has an unknown process {:?}", corner.name, corner.process);
     }
     let library = model_library()?;
-    Ok(format!(".lib {} {}\n.temp {}\n.param vdd={}\n", library.display(), corner.process, corner.temp, vdd))
+    let text = fs::read_to_string(&library).with_context(|| format!("reading {}", library.display()))?;
+    let folder = library.parent().context("the model library has no folder")?;
+    let models = library_section(&text, folder, &corner.process).with_context(|| format!("in {}", library.display()))?;
+    Ok(format!("{models}.temp {}\n.param vdd={}\n", corner.temp, vdd))
+}
+
+/// The lines of one section of a model library, with its includes made absolute.
+/// We inline the section because `.lib FILE SECTION` makes ngspice read the
+/// includes of every section of the file, about 3.5 CPU s a run against 0.2 s.
+pub fn library_section(text: &str, folder: &Path, section: &str) -> Result<String> {
+    let mut lines = text.lines().enumerate().skip_while(|(_, line)| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words.len() != 2 || !words[0].eq_ignore_ascii_case(".lib") || words[1] != section
+    });
+    if lines.next().is_none() {
+        bail!("the model library has no section {section}");
+    }
+    let mut models = String::new();
+    for (number, line) in lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().map(|word| word.to_ascii_lowercase()) {
+            None => {}
+            Some(word) if word.starts_with('*') => {}
+            Some(word) if word == ".endl" => return Ok(models),
+            Some(word) if word == ".param" => models.push_str(&format!("{}\n", line.trim())),
+            Some(word) if word == ".include" && words.len() == 2 => {
+                let file = Path::new(words[1].trim_matches(|c| c == '"' || c == '\''));
+                models.push_str(&format!(".include {}\n", folder.join(file).display()));
+            }
+            Some(_) => bail!("line {} of section {section} is neither a parameter nor an include: {line}", number + 1),
+        }
+    }
+    bail!("section {section} of the model library has no .endl")
 }
 
 /// A deck with `header` and the includes placed under its title line, and
@@ -164,6 +196,25 @@ mod tests {
         let text = compose(deck, ".temp 27\n", &[PathBuf::from("/cells/rect4.spice")], Path::new("/project")).unwrap();
         assert_eq!(text, "title\n.temp 27\n.include /cells/rect4.spice\n.include /project/benches/lib/fixture.sp\n.end\n");
         assert!(compose("title only", "", &[], Path::new("/")).is_err());
+    }
+
+    #[test]
+    fn a_library_section_comes_inline_with_absolute_includes() {
+        let text = "* kit\n.lib ff\n.include ff.spice\n.endl ff\n\n.lib tt\n.param corner_factor=1\n* models\n.include continuous/models_fet.spice\n.include \"/abs/x.spice\"\n.endl tt\n";
+        let section = library_section(text, Path::new("/kit/combined"), "tt").unwrap();
+        assert_eq!(section, ".param corner_factor=1\n.include /kit/combined/continuous/models_fet.spice\n.include /abs/x.spice\n");
+        assert_eq!(library_section(text, Path::new("/kit"), "ff").unwrap(), ".include /kit/ff.spice\n");
+    }
+
+    #[test]
+    fn a_missing_open_or_garbled_section_fails() {
+        let folder = Path::new("/kit");
+        assert!(library_section(".lib tt\n.endl tt\n", folder, "nokit").is_err());
+        assert!(library_section("", folder, "tt").is_err());
+        assert!(library_section(".lib tt\n.include a.spice\n", folder, "tt").is_err());
+        assert!(library_section(".lib tt\nM1 d g s b nfet\n.endl tt\n", folder, "tt").is_err());
+        assert!(library_section(".lib tt\n.include\n.endl tt\n", folder, "tt").is_err());
+        assert!(library_section(".lib tt_mm\n.endl tt_mm\n", folder, "tt").is_err());
     }
 
     #[test]
