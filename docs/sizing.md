@@ -93,3 +93,75 @@ We ran `grosize size designs/rect4.toml --grid --evaluations 64 --jobs 3 --out /
 | swarm, whole run | 128 | +0.0226 | pce_alls_1mw at ff_85 | 19,505 | 8,321 |
 
 The grid's best point has no candidate that passes every row. The swarm passed the grid's best with its second evaluation, which is the target's own sizes, so the comparison mostly says that a search that starts from a good design keeps it. The best point that the swarm found by its own moves within 64 evaluations is evaluation 48 (+0.0135). The run did not log each evaluation's score, so we cannot say which of the swarm's own earlier points first passed -0.0104. `grosize size` now writes `score.txt` beside each evaluation's runs, for the next comparison.
+
+## Confirmation at 15 corners
+
+The whole sign-off (`signoff run signoff/rect4.toml -j 6 -v`, 2026-12-24 from 23:56 to 00:09 UTC) ran every bench on the sized schematic at all 15 corners. Every binding /schematic item passed, and so did the 30 mismatch samples of pce_alls_1mw_mc, least 62.89 % at tt_27. The start of ALL-S from 0 V at 0.5 mW that the sweep runs first reached 90 % at every corner, so pce_best_0p5mw has a figure at ss_m40, where the target's first sizes stalled.
+
+The table gives each figure's distance from its limit, in the figure's unit. PCE is in points.
+
+| corner | pce_alls_1mw | pce_best_0p5mw | pce_best_1mw | pce_best_2mw | pce_best_min | startup_t90 | vpeak_2mw | mode_decode |
+|---|---|---|---|---|---|---|---|---|
+| tt_m40 | 9.64 | 19.88 | 14.64 | 10.93 | 7.60 | 96.8 us | 70 mV | 0 |
+| tt_27 | 8.03 | 19.00 | 13.03 | 13.35 | 9.17 | 96.9 us | 62 mV | 0 |
+| tt_85 | 4.97 | 17.08 | 10.05 | 15.10 | 9.68 | 96.9 us | 77 mV | 0 |
+| ss_m40 | 11.73 | 16.96 | 16.73 | 8.61 | 6.36 | 96.1 us | 38 mV | 0 |
+| ss_27 | 9.58 | 17.48 | 14.58 | 10.35 | 7.73 | 96.4 us | 46 mV | 0 |
+| ss_85 | 8.06 | 16.91 | 13.01 | 12.37 | 8.77 | 96.5 us | 64 mV | 0 |
+| ff_m40 | 8.32 | 21.63 | 13.32 | 13.93 | 9.38 | 97.3 us | 86 mV | 0 |
+| ff_27 | 4.99 | 19.05 | 10.53 | 16.20 | 10.40 | 97.2 us | 80 mV | 0 |
+| ff_85 | 0.96 | 14.99 | 10.81 | 15.54 | 9.24 | 97.1 us | 107 mV | 0 |
+| sf_m40 | 12.03 | 10.86 | 17.03 | 10.62 | 7.69 | 95.5 us | 38 mV | 0 |
+| sf_27 | 8.32 | 17.75 | 13.26 | 10.55 | 6.74 | 96.4 us | 53 mV | 0 |
+| sf_85 | 5.85 | 16.37 | 10.85 | 11.22 | 7.07 | 96.7 us | 79 mV | 0 |
+| fs_m40 | 11.14 | 21.42 | 16.14 | 15.17 | 11.24 | 97.0 us | 55 mV | 0 |
+| fs_27 | 7.12 | 19.68 | 12.12 | 16.75 | 11.72 | 96.9 us | 55 mV | 0 |
+| fs_85 | 2.71 | 15.28 | 8.75 | 13.18 | 8.47 | 96.7 us | 111 mV | 0 |
+
+The rows that the specification takes at fewer points passed as well. mode_draw was 0.70 uA at ff_85 against 2 uA, and the energy balance was at most 0.029 % at 0.5 mW and 0.0015 % at 2 mW against 5 %. The least margin is pce_alls_1mw at ff_85, 55.96 % against 55 %, which is 0.96 points against 0.75 with the target's first sizes. The next are pce_alls_1mw at fs_85 (2.71 points) and vpeak_2mw at ss_m40 and sf_m40 (38 mV).
+
+## After extraction
+
+The power cells are laid out, so we ran one evaluation with Magic's RC netlists of the sized power cells in place of their schematics. `signoff extract signoff/rect4.toml rect4_mn rect4_mp` wrote the netlists (82 and 959 resistors), and `grosize size designs/rect4.sized.toml --check --netlist rect4_mn=build/extracted/rect4_mn.spice --netlist rect4_mp=build/extracted/rect4_mp.spice --jobs 2` ran from 00:03 UTC. The same command without the two netlists ran at 00:08 UTC on the schematic. The mode network is a schematic in both.
+
+| row, corner | schematic | extracted power cells |
+|---|---|---|
+| pce_alls_1mw, ff_85 | 55.80 % | 56.05 % |
+| pce_alls_1mw, fs_85 | 57.41 % | 57.71 % |
+| vpeak_2mw, ss_m40 | 1.901 V | 1.927 V |
+| vpeak_2mw, sf_m40 | 1.901 V | 1.925 V |
+| worst margin | +0.0146, pce_alls_1mw at ff_85 | +0.0120, vpeak_2mw at ss_m40 |
+
+Each figure of one evaluation comes from a held steady state whose input power is accepted within 2 %. That is worth about 0.3 points of ALL-S PCE and 20 mV of vpeak, which is as large as the differences in the table, so one evaluation cannot resolve what the wiring of the power cells costs. The free runs of the pce bench on both netlists, as in Feasibility runs before the plan (What the power cells' extraction costs), are the way to settle it. The last rounds of the search on the extracted netlists were not run. Its ngspice jobs took 495 s against 98 s on the schematic, and the reduced view that would bring that down is not built. About 40 s of the 495 went on reading the model library in the older way, which the extracted run still used (Cost of a run).
+
+## The quartered-NMOS fault
+
+`tests/faults/quarter_alls_nmos.patch` cuts the NMOS of the sized design from five fingers of 19.56 um to one of 24.44 um, a quarter of the width. It builds, and it is entered as a fault that must fail pce_alls_1mw/schematic. It does not fail it, so the entry stands open in the pending list. The sized NMOS is more than twice as wide as the ALL-S optimum of about 40 um, so the quarter gains on the row at every corner. We ran the pce bench on a patched copy (`signoff sim signoff/rect4.toml pce --schematic --samples 0 -j 2`, 23:56 UTC) beside the sign-off run above.
+
+| corner | sized, sign-off run of 23:56 UTC (%) | NMOS quartered (%) |
+|---|---|---|
+| tt_m40 | 64.64 | 67.24 |
+| tt_27 | 63.03 | 64.50 |
+| tt_85 | 59.97 | 61.26 |
+| ss_m40 | 66.73 | 67.51 |
+| ss_27 | 64.58 | 65.14 |
+| ss_85 | 63.06 | 62.71 |
+| ff_m40 | 63.32 | 66.62 |
+| ff_27 | 59.99 | 62.65 |
+| ff_85 | 55.96 | 58.73 |
+| sf_m40 | 67.03 | 69.07 |
+| sf_27 | 63.32 | 64.91 |
+| sf_85 | 60.85 | 62.64 |
+| fs_m40 | 66.14 | 67.23 |
+| fs_27 | 62.12 | 63.19 |
+| fs_85 | 57.71 | 58.46 |
+
+The fault can only be caught on a design whose NMOS is near the ALL-S optimum, where a quarter drops the row below 55 % at ff_85 and fs_85 (Feasibility runs before the plan, NMOS width and the quartered-NMOS fault). The sized design cannot move there, since a 39 um NMOS fails vpeak_2mw and the start (The committed sizes). We do not narrow the design to make the fault visible.
+
+## Cost of a run
+
+A run prints its evaluations, the CPU time of its ngspice jobs and the microseconds they simulated, and writes them into `[sized]`. The swarm of 22:42 UTC took 152 CPU s an evaluation, and the grid 109. At 152 CPU s the default of 400 evaluations is 17 CPU-hours, about 2.1 hours on 8 cores, and that is over the hour that the plan gives a sizing run. We have not run the default count to its end.
+
+Two things make an evaluation dearer than the plan's 5 us a point. Each held steady state takes about 1.5 us of simulation, so the four of a corner are cheap, but in runs of four periods they cost 1.4 to 1.9 CPU s a simulated microsecond, against 0.6 for a long transient. The start from 0 V at ss_m40 takes 12 us when it crosses and the whole 150 us when it stalls, and with its stalls the swarm of 22:42 UTC simulated 65 us an evaluation on average.
+
+Each ngspice job used to spend about 3.6 CPU s reading the model library, because `.lib FILE SECTION` makes ngspice read the includes of every section of the kit's file. The decks now carry the corner's section inline. On the draw deck of one evaluation at tt_27, that took the job from 6.19 to 2.61 CPU s, with the same figures, and on a size deck at ss_m40 the figures were the same to every printed digit. That is about 43 CPU s an evaluation of twelve jobs. With it, one evaluation of the sized design on the schematic took 98 s of ngspice jobs (00:08 UTC), and 400 such evaluations with no stalls would take about 11 CPU-hours, still over the hour on 8 cores. KLU did not help here: the size deck at ss_m40 took 28.3 CPU s with KLU and 29.8 with Sparse, with the same figures.
