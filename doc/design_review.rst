@@ -114,9 +114,14 @@ and a *listed miss* when the part is built and the case still fails.
      - high
      - The last sizing rounds run on the extracted netlist and aim at 3 points
        of margin there.
-     - pce_alls_1mw/schematic gives 55.75 % at ff_85 (run of 01:34 UTC). The
-       sizer is not written.
-     - open
+     - pce_alls_1mw/schematic gives 55.96 % at ff_85 with the sized design
+       (sign-off run of 2026-12-24 at 23:56 UTC, Sizing, Confirmation at 15
+       corners). A 39 um NMOS gains the 3 points but fails vpeak_2mw and the
+       start at ss_m40 (Sizing, The committed sizes). One evaluation on the
+       extracted power cells is within the held figures' noise of the
+       schematic, and the search rounds on them are not run (Sizing, After
+       extraction).
+     - listed miss
    * - R10
      - Swapping the select of a device pair only relabels the modes, and
        swapping one device may still give 50 % at 0.5 mW, so the fault may not
