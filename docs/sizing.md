@@ -92,7 +92,16 @@ We ran `grosize size designs/rect4.toml --grid --evaluations 64 --jobs 3 --out /
 | swarm, first 64 evaluations | 64 | +0.0135 | vpeak_2mw at sf_m40 | not logged | not logged |
 | swarm, whole run | 128 | +0.0226 | pce_alls_1mw at ff_85 | 19,505 | 8,321 |
 
-The grid's best point has no candidate that passes every row. The swarm passed the grid's best with its second evaluation, which is the target's own sizes, so the comparison mostly says that a search that starts from a good design keeps it. The best point that the swarm found by its own moves within 64 evaluations is evaluation 48 (+0.0135). The run did not log each evaluation's score, so we cannot say which of the swarm's own earlier points first passed -0.0104. `grosize size` now writes `score.txt` beside each evaluation's runs, for the next comparison.
+The grid has no point that passes every row. The swarm passed the grid's best with its second evaluation, which is the target's own sizes, so this comparison mostly says that a search that starts from a good design keeps it. That run did not log each evaluation's score.
+
+So we ran the swarm again without that help, from 00:40 to 01:01 UTC on six cores. The design was a copy of `designs/rect4.toml` whose own sizes are the hand start (3 NMOS and 7 PMOS fingers of 20 um), and the command was `grosize size COPY --evaluations 64 --jobs 6`, with the same seed and bounds. Each evaluation's score is in its `score.txt`.
+
+| search | evaluations | best worst margin | binding row | first evaluation above the grid's best | CPU s | simulated us |
+|---|---|---|---|---|---|---|
+| grid | 64 | -0.0104 | vpeak_2mw at sf_m40 | | 6,980 | 2,291 |
+| swarm from the hand start | 64 | +0.0029 | vpeak_2mw at sf_m40 | 49 | 6,493 | 2,926 |
+
+From the hand start alone the swarm took 50 evaluations to pass the grid's best, and its best after 64 passed every row of an evaluation with 0.29 % to spare. The grid did not find such a point. Both searches fall short of the target's own sizes (+0.0091), which came from the feasibility runs.
 
 ## Confirmation at 15 corners
 
