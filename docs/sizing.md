@@ -101,7 +101,7 @@ So we ran the swarm again without that help, from 00:40 to 01:01 UTC on six core
 | grid | 64 | -0.0104 | vpeak_2mw at sf_m40 | | 6,980 | 2,291 |
 | swarm from the hand start | 64 | +0.0029 | vpeak_2mw at sf_m40 | 49 | 6,493 | 2,926 |
 
-From the hand start alone the swarm took 50 evaluations to pass the grid's best, and its best after 64 passed every row of an evaluation with 0.29 % to spare. The grid did not find such a point. Both searches fall short of the target's own sizes (+0.0091), which came from the feasibility runs.
+From the hand start alone the swarm took 50 evaluations to pass the grid's best, and its best after 64 passed every row of an evaluation with 0.29 % to spare. The grid did not find such a point. Both searches fall short of the target's own sizes (+0.0091), which came from the feasibility runs. The CPU figures are not comparable, because the grid ran with the older way of reading the model library (Cost of a run).
 
 ## Confirmation at 15 corners
 
