@@ -173,4 +173,4 @@ A run prints its evaluations, the CPU time of its ngspice jobs and the microseco
 
 Two things make an evaluation dearer than the plan's 5 us a point. Each held steady state takes about 1.5 us of simulation, so the four of a corner are cheap, but in runs of four periods they cost 1.4 to 1.9 CPU s a simulated microsecond, against 0.6 for a long transient. The start from 0 V at ss_m40 takes 12 us when it crosses and the whole 150 us when it stalls, and with its stalls the swarm of 22:42 UTC simulated 65 us an evaluation on average.
 
-Each ngspice job used to spend about 3.6 CPU s reading the model library, because `.lib FILE SECTION` makes ngspice read the includes of every section of the kit's file. The decks now carry the corner's section inline. On the draw deck of one evaluation at tt_27, that took the job from 6.19 to 2.61 CPU s, with the same figures, and on a size deck at ss_m40 the figures were the same to every printed digit. That is about 43 CPU s an evaluation of twelve jobs. With it, one evaluation of the sized design on the schematic took 98 s of ngspice jobs (00:08 UTC), and 400 such evaluations with no stalls would take about 11 CPU-hours, still over the hour on 8 cores. KLU did not help here: the size deck at ss_m40 took 28.3 CPU s with KLU and 29.8 with Sparse, with the same figures.
+Each ngspice job used to spend about 3.6 CPU s reading the model library, because `.lib FILE SECTION` makes ngspice read the includes of every section of the kit's file. The decks now carry the corner's section inline. On the draw deck of one evaluation at tt_27, that took the job from 6.19 to 2.61 CPU s, with the same figures, and on a size deck at ss_m40 the figures were the same to every printed digit. That is about 43 CPU s an evaluation of twelve jobs. With it, one evaluation of the sized design on the schematic took 98 s of ngspice jobs (00:08 UTC), and the swarm from the hand start (00:40 UTC) took 101 CPU s an evaluation, stalls included. At that rate 400 evaluations take about 11 CPU-hours, about 1.4 hours on 8 cores, which is still over the hour. KLU did not help here: the size deck at ss_m40 took 28.3 CPU s with KLU and 29.8 with Sparse, with the same figures.
