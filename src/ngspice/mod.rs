@@ -55,7 +55,7 @@ pub fn corner_header(corner: &Corner, vdd: f64) -> Result<String> {
 
 /// The lines of one section of a model library, with its includes made absolute.
 /// We inline the section because `.lib FILE SECTION` makes ngspice read the
-/// includes of every section of the file, about 3.5 CPU s a run against 0.2 s.
+/// includes of every section of the file, which takes longer than a short deck.
 pub fn library_section(text: &str, folder: &Path, section: &str) -> Result<String> {
     let mut lines = text.lines().enumerate().skip_while(|(_, line)| {
         let words: Vec<&str> = line.split_whitespace().collect();

@@ -27,6 +27,7 @@ use crate::hand;
 
 /// Points of ALL-S PCE that the hand equations allow each width bound to give up.
 const HAND_MARGIN_POINTS: f64 = 3.0;
+use objective::Margin;
 use run::{Evaluator, Record};
 
 pub struct Options {
@@ -89,7 +90,7 @@ impl Progress {
             }
         }
         let best = best.as_ref().expect("a batch holds a record");
-        let binding = best.binding.as_ref().map_or("no row".to_string(), |margin| format!("{} at {}", margin.row, margin.corner));
+        let binding = best.binding.as_ref().map_or("no row".to_string(), Margin::to_string);
         let message = format!("best {:+.4} ({binding}), evaluation {}", best.score, best.index);
         self.bar.inc(records.len() as u64);
         self.bar.set_message(message.clone());
@@ -308,7 +309,7 @@ fn sized_file(
     sized.insert("simulated_us".into(), round(simulated_us, 0).into());
     sized.insert("worst_margin".into(), round(best.score, 4).into());
     if let Some(binding) = &best.binding {
-        sized.insert("binding".into(), format!("{} at {}", binding.row, binding.corner).into());
+        sized.insert("binding".into(), binding.to_string().into());
     }
     let mut position = toml::Table::new();
     for (name, value) in variables::NAMES.iter().zip(best.sizes.values) {

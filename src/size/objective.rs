@@ -27,6 +27,12 @@ pub struct Margin {
     pub value: f64,
 }
 
+impl std::fmt::Display for Margin {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(formatter, "{} at {}", self.row, self.corner)
+    }
+}
+
 /// What a failed simulation scores, below any margin that a finished one gives.
 pub const FAILED: f64 = -1.0;
 
@@ -228,5 +234,11 @@ mod tests {
         assert!(rows(&path).is_err());
         assert!(rows(&folder.join("none.toml")).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_margin_names_its_row_and_corner() {
+        let margin = Margin { row: "vpeak_2mw".to_string(), corner: "sf_m40".to_string(), value: 0.01 };
+        assert_eq!(margin.to_string(), "vpeak_2mw at sf_m40");
     }
 }

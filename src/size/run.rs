@@ -189,7 +189,7 @@ impl Evaluator {
 
         // Score beside each candidate's runs, for comparing searches afterwards
         for record in &records {
-            let binding = record.binding.as_ref().map_or("none".to_string(), |margin| format!("{} at {}", margin.row, margin.corner));
+            let binding = record.binding.as_ref().map_or("no row".to_string(), Margin::to_string);
             let line = format!("evaluation {} score {:+.4} binding {binding} cpu_s {:.1} simulated_us {:.2}\n", record.index, record.score, record.cpu_s, record.simulated_us);
             let folder = self.folder(record.index);
             fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;

@@ -84,7 +84,7 @@ The sized design is not the 3 points of margin on pce_alls_1mw at ff_85 that we 
 
 ## The sizer against a plain grid
 
-We ran `grosize size designs/rect4.toml --grid --evaluations 64 --jobs 3 --out /tmp/grid.sized.toml --work build/grid` beside the swarm run above, on the other three cores. The grid takes a quarter and three quarters of the range of the first six variables, all 64 combinations, with the diode and selector scales at the middle of their ranges. It scores each point with the same evaluation.
+We ran `grosize size designs/rect4.toml --grid --evaluations 64 --jobs 3` beside the swarm run above, on the other three cores, with `--out` and `--work` pointing at a scratch folder so that it left the swarm's sized design and runs alone. The grid takes a quarter and three quarters of the range of the first six variables, all 64 combinations, with the diode and selector scales at the middle of their ranges. It scores each point with the same evaluation.
 
 | search | evaluations | best worst margin | binding row | CPU s | simulated us |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ We ran `grosize size designs/rect4.toml --grid --evaluations 64 --jobs 3 --out /
 
 The grid has no point that passes every row. The swarm passed the grid's best with its second evaluation, which is the target's own sizes, so this comparison mostly says that a search that starts from a good design keeps it. That run did not log each evaluation's score.
 
-So we ran the swarm again without that help, from 00:40 to 01:01 UTC on six cores. The design was a copy of `designs/rect4.toml` whose own sizes are the hand start (3 NMOS and 7 PMOS fingers of 20 um), and the command was `grosize size COPY --evaluations 64 --jobs 6`, with the same seed and bounds. Each evaluation's score is in its `score.txt`.
+So we ran the swarm again without that help, from 00:40 to 01:01 UTC on six cores. The design was a copy of `designs/rect4.toml` whose own sizes are the hand start (3 NMOS and 7 PMOS fingers of 20 um), and the command was `grosize size` on that copy with `--evaluations 64 --jobs 6`, with the same seed and bounds. Each evaluation's score is in its `score.txt`.
 
 | search | evaluations | best worst margin | binding row | first evaluation above the grid's best | CPU s | simulated us |
 |---|---|---|---|---|---|---|
