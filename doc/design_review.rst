@@ -93,8 +93,9 @@ and a *listed miss* when the part is built and the case still fails.
      - ``grosize size``: 152 CPU s an evaluation in the swarm run of 22:42 UTC
        on 2026-12-24 (Sizing, The committed sizes), so 400 evaluations take
        about 17 CPU-hours, about 2.1 hours on 8 cores against the hour of the
-       plan. With the corner's models inline, the run of 00:40 UTC took 101
-       CPU s an evaluation, about 1.4 hours for 400 (Sizing, Cost of a run).
+       plan. With the corner's models inline, the run of 2026-12-25 at 00:40
+       UTC took 101 CPU s an evaluation, about 1.4 hours for 400 (Sizing, Cost
+       of a run).
      - listed miss
    * - R8
      - A cross-coupled switch sees the whole amplitude as its gate voltage, so

@@ -155,4 +155,4 @@ The first run shared the machine with two other simulation jobs on other cores, 
 
 The third run held the sweep at 15 corners as well, and its spec group took 2,454 s, of which the sweep is about three quarters. That leaves 13 minutes of the hour. The faults took 69 s, because swap_gate_decode reruns only the draw bench on its patched copy. swap_gate_sense, which reruns the sweep, runs only at a release, and the range bench, about 90 CPU-minutes at 15 corners, runs outside CI (Sweep and range benches, What is missing). The sweep line of the plan's budget is 20 CPU-minutes and the range line 10; both lines need planning again, since no point can cost less than its free run.
 
-The run of 00:27 UTC signed off the sized design. Its spec group took 2,113 s and its faults 145 s, of which quarter_alls_nmos, with a rebuild of the views and the pce bench at 15 corners on its copy, is most. During most of it, other simulation jobs ran on four to six of the other cores.
+The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores.

@@ -145,7 +145,7 @@ Each figure of one evaluation comes from a held steady state whose input power i
 
 ## The quartered-NMOS fault
 
-`tests/faults/quarter_alls_nmos.patch` cuts the NMOS of the sized design from five fingers of 19.56 um to one of 24.44 um, a quarter of the width. It builds, and it is entered as a fault that must fail pce_alls_1mw/schematic. It does not fail it, so the entry stands open in the pending list. The sized NMOS is more than twice as wide as the ALL-S optimum of about 40 um, so the quarter gains on the row at every corner. We ran the pce bench on a patched copy (`signoff sim signoff/rect4.toml pce --schematic --samples 0 -j 2`, 23:56 UTC) beside the sign-off run above.
+`tests/faults/quarter_alls_nmos.patch` cuts the NMOS of the sized design from five fingers of 19.56 um to one of 24.44 um, a quarter of the width. It builds, and it is entered as a fault that must fail pce_alls_1mw/schematic. It does not fail it, so the entry stands open in the pending list. The sized NMOS is more than twice as wide as the ALL-S optimum of about 40 um, so the quarter gains on the row at 14 corners. It loses 0.35 points at ss_85, and the least figure rises from 55.96 % at ff_85 to 58.46 % at fs_85. We ran the pce bench on a patched copy (`signoff sim signoff/rect4.toml pce --schematic --samples 0 -j 2`, 23:56 UTC) beside the sign-off run above.
 
 | corner | sized, sign-off run of 23:56 UTC (%) | NMOS quartered (%) |
 |---|---|---|
@@ -171,6 +171,6 @@ The fault can only be caught on a design whose NMOS is near the ALL-S optimum, w
 
 A run prints its evaluations, the CPU time of its ngspice jobs and the microseconds they simulated, and writes them into `[sized]`. The swarm of 22:42 UTC took 152 CPU s an evaluation, and the grid 109. At 152 CPU s the default of 400 evaluations is 17 CPU-hours, about 2.1 hours on 8 cores, and that is over the hour that the plan gives a sizing run. We have not run the default count to its end.
 
-Two things make an evaluation dearer than the plan's 5 us a point. Each held steady state takes about 1.5 us of simulation, so the four of a corner are cheap, but in runs of four periods they cost 1.4 to 1.9 CPU s a simulated microsecond, against 0.6 for a long transient. The start from 0 V at ss_m40 takes 12 us when it crosses and the whole 150 us when it stalls, and with its stalls the swarm of 22:42 UTC simulated 65 us an evaluation on average.
+Two things make an evaluation dearer than the plan's estimate. Each held steady state takes about 1.5 us of simulation, so the four of a corner are cheap, but in runs of four periods they cost 1.4 to 1.9 CPU s a simulated microsecond, against 0.6 for a long transient. The start from 0 V at ss_m40 takes 12 us when it crosses and the whole 150 us when it stalls, and with its stalls the swarm of 22:42 UTC simulated 65 us an evaluation on average.
 
 Each ngspice job used to spend about 3.6 CPU s reading the model library, because `.lib FILE SECTION` makes ngspice read the includes of every section of the kit's file. The decks now carry the corner's section inline. On the draw deck of one evaluation at tt_27, that took the job from 6.19 to 2.61 CPU s, with the same figures, and on a size deck at ss_m40 the figures were the same to every printed digit. That is about 43 CPU s an evaluation of twelve jobs. With it, one evaluation of the sized design on the schematic took 98 s of ngspice jobs (00:08 UTC), and the swarm from the hand start (00:40 UTC) took 101 CPU s an evaluation, stalls included. At that rate 400 evaluations take about 11 CPU-hours, about 1.4 hours on 8 cores, which is still over the hour. KLU did not help here: the size deck at ss_m40 took 28.3 CPU s with KLU and 29.8 with Sparse, with the same figures.
