@@ -150,9 +150,10 @@ The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode net
 | 2026-12-24, 09:18 UTC | sweep bench and swap_gate_decode in sign-off | 46 min 50 s | 87 min 41 s | the same |
 | 2026-12-24, 10:44 UTC | range bench moved out of CI, steady-state fixes (401c742) | 47 min 58 s | 89 min 16 s | the same |
 | 2026-12-25, 00:27 UTC | sized rect4 and quarter_alls_nmos (e472703) | 41 min 30 s | 73 min 5 s | the same |
+| 2026-12-25, 01:15 UTC | sizing documents and budget (90c70b4) | 37 min 41 s | 69 min 39 s | the same, with the other cores idle |
 
 The first run shared the machine with two other simulation jobs on other cores, so its wall time is an upper bound. Its sign-off took 372 s for the spec group, which held pce, pce678, startup and draw at 15 corners, balance at 3 and mismatch at 30 samples. In the second the spec group took 663 s, because the mode network grew from 24 to 70 devices and the draw bench from 8 DC states to 18 a corner, and the Python tests took 190 s. Its user CPU was not recorded.
 
 The third run held the sweep at 15 corners as well, and its spec group took 2,454 s, of which the sweep is about three quarters. That leaves 13 minutes of the hour. The faults took 69 s, because swap_gate_decode reruns only the draw bench on its patched copy. swap_gate_sense, which reruns the sweep, runs only at a release, and the range bench, about 90 CPU-minutes at 15 corners, runs outside CI (Sweep and range benches, What is missing). The sweep line of the plan's budget is 20 CPU-minutes and the range line 10; both lines need planning again, since no point can cost less than its free run.
 
-The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores.
+The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with.
