@@ -8,15 +8,30 @@ GROSIZE := target/release/grosize
 POWER_CELLS := rect4_mn rect4_mp
 POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 
-.PHONY: all views size update-views check-rings check-lef lint test budget study-startup study-vpeak study-range clean
+.PHONY: all views reduced size update-views check-rings check-lef lint test budget compare-extraction study-startup study-vpeak study-range clean
 
-all: views
+all: views reduced
 
 $(GROSIZE): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	cargo build --release --locked
 
 views: $(GROSIZE)
 	$(GROSIZE) gen $(DESIGN)
+
+# Magic's RC netlist of each laid-out cell, and the reduced view that sign-off simulates
+reduced: views
+	signoff extract -D reduced= signoff/rect4.toml $(POWER_CELLS)
+	for cell in $(POWER_CELLS); do \
+		$(GROSIZE) reduce build/extracted/$$cell.spice --merge-fingers --out build/reduced/$$cell.spice || exit 1; \
+	done
+
+# Reduced views against Magic's full extraction, at each layout change and not in CI
+COMPARE_JOBS ?= 2
+compare-extraction: reduced
+	for cell in $(POWER_CELLS); do \
+		$(GROSIZE) reduce build/extracted/$$cell.spice --out build/compare/exact/$$cell.spice || exit 1; \
+	done
+	$(PYTHON_EXE) benches/compare/run -j $(COMPARE_JOBS)
 
 # Writes designs/rect4.sized.toml from the target and its [size] table
 size: $(GROSIZE)
@@ -37,7 +52,7 @@ check-lef:
 lint:
 	cargo clippy --release --locked --all-targets -- -D warnings
 
-test: views
+test: views reduced
 	cargo clippy --release --locked --all-targets -- -D warnings
 	cargo test --release --locked
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'

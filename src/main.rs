@@ -6,6 +6,7 @@ mod hand;
 mod kit;
 mod layout;
 mod ngspice;
+mod reduce;
 mod size;
 mod spice;
 
@@ -59,6 +60,17 @@ enum Command {
         #[arg(long, default_value = "build/size")]
         work: PathBuf,
     },
+    /// Reduce the RC netlist of one cell from signoff extract
+    Reduce {
+        /// Flat netlist, such as build/extracted/rect4_mp.spice
+        input: PathBuf,
+        /// Reduced netlist to write
+        #[arg(long)]
+        out: PathBuf,
+        /// Short the terminals of each device's fingers, position by position, first
+        #[arg(long)]
+        merge_fingers: bool,
+    },
 }
 
 fn main() -> ExitCode {
@@ -68,6 +80,19 @@ fn main() -> ExitCode {
             let command = std::iter::once("grosize".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
             cell_netlists(&netlists).and_then(|netlists| size::size(&size::Options { design, evaluations, jobs, out, check, grid, netlists, work, command }))
         }
+        Command::Reduce { input, out, merge_fingers } => reduce::reduce_file(&input, &out, merge_fingers).map(|summary| {
+            println!(
+                "wrote {}: {} devices, {} of {} resistors, {} of {} nodes, {:.2} of {:.2} fF",
+                out.display(),
+                summary.devices,
+                summary.resistors_after,
+                summary.resistors_before,
+                summary.nodes_after,
+                summary.nodes_before,
+                summary.capacitance_after * 1e15,
+                summary.capacitance_before * 1e15
+            )
+        }),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

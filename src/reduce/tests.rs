@@ -1,0 +1,175 @@
+use super::*;
+
+const MOS: &str = "sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35";
+
+/// A netlist of one cell with ports `ports`, the device lines and the elements.
+fn cell(ports: &str, devices: &[&str], elements: &[&str]) -> Netlist {
+    let mut text = format!(".subckt cell {ports}\n");
+    for line in devices.iter().chain(elements) {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text.push_str(".ends cell\n");
+    parse(&text).unwrap()
+}
+
+fn resistance(netlist: &Netlist, a: &str, b: &str) -> Option<f64> {
+    netlist.resistors.iter().find(|r| (r.a == a && r.b == b) || (r.a == b && r.b == a)).map(|r| r.value)
+}
+
+fn close(value: f64, expected: f64) -> bool {
+    (value - expected).abs() <= 1e-9 * expected.abs()
+}
+
+#[test]
+fn ladder_reduces_to_its_hand_resistance() {
+    // A to n1 100, then n1 to T directly 200 and through n2 300 + 400:
+    // 100 + 200 * 700 / 900 = 255.556 Ohm
+    let netlist = cell("A S", &[&format!("X0 T G S S {MOS}")], &["R1 A n1 100", "R2 n1 T 200", "R3 n1 n2 300", "R4 n2 T 400"]);
+    let (reduced, summary) = reduce(&netlist, false).unwrap();
+    assert_eq!(reduced.resistors.len(), 1);
+    assert!(close(resistance(&reduced, "A", "T").unwrap(), 100.0 + 200.0 * 700.0 / 900.0));
+    assert_eq!((summary.resistors_before, summary.resistors_after), (4, 1));
+}
+
+#[test]
+fn star_becomes_its_hand_mesh() {
+    // R_ab = Ra + Rb + Ra Rb / Rc for a star of 100, 200 and 300 Ohm
+    let netlist = cell("A B C", &[&format!("X0 A B C C {MOS}")], &["R1 s A 100", "R2 s B 200", "R3 s C 300"]);
+    let (reduced, _) = reduce(&netlist, false).unwrap();
+    assert_eq!(reduced.resistors.len(), 3);
+    assert!(close(resistance(&reduced, "A", "B").unwrap(), 100.0 + 200.0 + 100.0 * 200.0 / 300.0));
+    assert!(close(resistance(&reduced, "A", "C").unwrap(), 100.0 + 300.0 + 100.0 * 300.0 / 200.0));
+    assert!(close(resistance(&reduced, "B", "C").unwrap(), 200.0 + 300.0 + 200.0 * 300.0 / 100.0));
+}
+
+#[test]
+fn eliminated_capacitance_moves_to_the_neighbours() {
+    // s carries 3 fF to G and goes; A takes two thirds, being twice as conductive as B
+    let netlist = cell("A B G", &[&format!("X0 A G B B {MOS}")], &["R1 s A 100", "R2 s B 200", "C1 s G 3f", "C2 A G 1f"]);
+    let (reduced, summary) = reduce(&netlist, false).unwrap();
+    assert!(close(summary.capacitance_before, 4e-15));
+    assert!(close(summary.capacitance_after, 4e-15));
+    let to_gate = |node: &str| reduced.capacitors.iter().find(|c| c.a == node && c.b == "G").map(|c| c.value).unwrap();
+    assert!(close(to_gate("A"), 3e-15));
+    assert!(close(to_gate("B"), 1e-15));
+}
+
+#[test]
+fn net_with_a_terminal_and_no_resistor_stays() {
+    let netlist = cell("D G S", &[&format!("X0 D G S S {MOS}")], &["C1 G S 1f"]);
+    let (reduced, summary) = reduce(&netlist, false).unwrap();
+    assert_eq!(reduced.devices, netlist.devices);
+    assert!(reduced.resistors.is_empty());
+    assert_eq!(summary.capacitors_after, 1);
+}
+
+#[test]
+fn node_order_of_an_element_does_not_matter() {
+    let forward = cell("A S", &[&format!("X0 T G S S {MOS}")], &["R1 A n 100", "R2 n T 50", "R3 A n 100", "C1 n S 2f"]);
+    let backward = cell("A S", &[&format!("X0 T G S S {MOS}")], &["R1 n A 100", "R2 T n 50", "R3 n A 100", "C1 S n 2f"]);
+    let (first, _) = reduce(&forward, false).unwrap();
+    let (second, _) = reduce(&backward, false).unwrap();
+    assert_eq!(first, second);
+    assert!(close(resistance(&first, "A", "T").unwrap(), 100.0));
+}
+
+#[test]
+fn resistor_in_parallel_with_a_thousandth_goes() {
+    // The direct 1 kOhm resistor lies beside a path through the terminal U
+    let with_path = |second: &str| {
+        cell(
+            "A S",
+            &[&format!("X0 T G S S {MOS}"), &format!("X1 U G S S {MOS}")],
+            &["R1 A T 1000", "R2 A U 0.5", &format!("R3 U T {second}")],
+        )
+    };
+    let (dropped, _) = reduce(&with_path("0.49"), false).unwrap();
+    assert!(resistance(&dropped, "A", "T").is_none());
+    let (kept, _) = reduce(&with_path("0.51"), false).unwrap();
+    assert!(close(resistance(&kept, "A", "T").unwrap(), 1000.0));
+}
+
+#[test]
+fn larger_of_two_parallel_resistors_goes_in_either_order() {
+    // A reaches T and U, which 0.5 Ohm joins; only the 1 kOhm side has a
+    // thousandth of itself beside it
+    let netlist = |to_t: &str, to_u: &str| {
+        cell(
+            "A S",
+            &[&format!("X0 T G S S {MOS}"), &format!("X1 U G S S {MOS}")],
+            &[&format!("R1 A T {to_t}"), &format!("R2 A U {to_u}"), "R3 U T 0.5"],
+        )
+    };
+    let (one, _) = reduce(&netlist("1000", "0.4"), false).unwrap();
+    assert!(resistance(&one, "A", "T").is_none());
+    assert!(close(resistance(&one, "A", "U").unwrap(), 0.4));
+    let (other, _) = reduce(&netlist("0.4", "1000"), false).unwrap();
+    assert!(resistance(&other, "A", "U").is_none());
+    assert!(close(resistance(&other, "A", "T").unwrap(), 0.4));
+}
+
+#[test]
+fn element_order_of_the_file_does_not_matter() {
+    let lines = ["R1 A n1 100", "R2 n1 T 200", "R3 n1 n2 300", "R4 n2 T 400", "R5 A T 1e6", "C1 n1 S 1f", "C2 n2 S 2f"];
+    let reversed: Vec<&str> = lines.iter().rev().copied().collect();
+    let (first, _) = reduce(&cell("A S", &[&format!("X0 T G S S {MOS}")], &lines), false).unwrap();
+    let (second, _) = reduce(&cell("A S", &[&format!("X0 T G S S {MOS}")], &reversed), false).unwrap();
+    assert_eq!(first, second);
+}
+
+#[test]
+fn floating_node_fails() {
+    let netlist = cell("A S", &[&format!("X0 A G S S {MOS}")], &["C1 n S 1f"]);
+    assert!(format!("{:#}", reduce(&netlist, false).unwrap_err()).contains("node n has no resistor"));
+}
+
+#[test]
+fn fingers_merge_into_one_node_per_terminal() {
+    // Two fingers, the second drawn with drain and source swapped; their drains
+    // reach D through 100 and 300 Ohm, so the merged drain sees 75 Ohm
+    let netlist = cell(
+        "D G S",
+        &[
+            "X0 d0 G s0 S sky130_fd_pr__nfet_01v8_lvt ad=1 as=2 w=2 l=0.35",
+            "X1 s1 G d1 S sky130_fd_pr__nfet_01v8_lvt ad=3 as=4 w=2 l=0.35",
+        ],
+        &["R1 D d0 100", "R2 D d1 300", "R3 s0 S 10", "R4 s1 S 10", "C1 d0 S 1f", "C2 d1 S 1f"],
+    );
+    let (merged, summary) = reduce(&netlist, true).unwrap();
+    assert_eq!(merged.devices[0].terminals, merged.devices[1].terminals);
+    assert_eq!(merged.devices[1].params[0], ("ad".to_string(), "4".to_string()));
+    assert_eq!(merged.devices[1].params[1], ("as".to_string(), "3".to_string()));
+    let drain = &merged.devices[0].terminals[0];
+    assert!(close(resistance(&merged, "D", drain).unwrap(), 75.0));
+    assert!(close(resistance(&merged, "S", &merged.devices[0].terminals[2]).unwrap(), 5.0));
+    assert!(close(summary.capacitance_after, 2e-15));
+}
+
+#[test]
+fn fingers_of_other_sizes_stay_apart() {
+    let netlist = cell(
+        "D G S",
+        &["X0 d0 G S S sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35", "X1 d1 G S S sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35"],
+        &["R1 D d0 100", "R2 D d1 300"],
+    );
+    let (merged, _) = reduce(&netlist, true).unwrap();
+    assert_ne!(merged.devices[0].terminals[0], merged.devices[1].terminals[0]);
+    assert_eq!(merged.resistors.len(), 2);
+}
+
+#[test]
+fn missing_netlist_fails_and_writes_nothing() {
+    let folder = std::env::temp_dir().join(format!("grosize-reduce-{}", std::process::id()));
+    let output = folder.join("out.spice");
+    let error = reduce_file(&folder.join("absent.spice"), &output, false).unwrap_err();
+    assert!(format!("{error:#}").contains("absent.spice"));
+    assert!(!output.exists());
+
+    fs::create_dir_all(&folder).unwrap();
+    let truncated = folder.join("truncated.spice");
+    fs::write(&truncated, ".subckt cell A\nX0 A G S S sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 A").unwrap();
+    assert!(reduce_file(&truncated, &output, false).is_err());
+    assert!(!output.exists());
+    fs::remove_dir_all(&folder).unwrap();
+}
