@@ -20,7 +20,7 @@ views: $(GROSIZE)
 
 # Magic's RC netlist of each laid-out cell, and the reduced view that sign-off simulates
 reduced: views
-	signoff extract -D reduced= signoff/rect4.toml $(POWER_CELLS)
+	signoff extract -D reduced= --out build/signoff/extract signoff/rect4.toml $(POWER_CELLS)
 	for cell in $(POWER_CELLS); do \
 		$(GROSIZE) reduce build/extracted/$$cell.spice --merge-fingers --out build/reduced/$$cell.spice || exit 1; \
 	done
@@ -60,7 +60,7 @@ test: views reduced
 	$(PYTHON_EXE) rules/lef_openroad.py views/*.lef
 	signoff run signoff/rect4.toml
 
-budget: views
+budget: views $(GROSIZE)
 	benches/budget/run
 
 study-startup: views

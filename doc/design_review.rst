@@ -61,9 +61,11 @@ and a *listed miss* when the part is built and the case still fails.
        the first layout, and a reduced netlist of our own as the view that the
        rows are signed off on.
      - the budget study, runs A to C of 2026-12-23 (Simulation budget, Results):
-       an extracted microsecond costs ten times a schematic one. The reduced
-       netlist is not built.
-     - open
+       an extracted microsecond costs ten times a schematic one. The power cells
+       are signed off on the reduced view, which costs about a tenth more than
+       the schematic and is within a tenth of each tolerance of the full
+       extraction (Simulation budget, The reduced view, runs of 2026-12-25).
+     - covered
    * - R5
      - A run started 5 % off its final value needs about 21 us to settle, so a
        search of such runs costs 80 to 180 us a point.
@@ -215,7 +217,8 @@ and a *listed miss* when the part is built and the case still fails.
      - the sweep at 15 corners costs about 60 CPU-minutes and the range about
        90, since a free run of 40 periods alone costs more than 3 CPU s (Sweep
        and range benches, Results with the selector network). The range runs
-       outside CI and the reduced extraction is not built.
+       outside CI. The reduced extraction is built and signed off for the power
+       cells (Simulation budget, The reduced view).
      - open
    * - R20
      - The sweep missed healthy points from its warm-start guesses, so rules

@@ -58,6 +58,7 @@ echo "p_in_mw = $p_in_text"
 echo "vout_mean = $vout_text"
 
 * Start from 0 V to 90 % of this view's own VOUT
+let steady_sim_us = tstop * 1e6
 let start_amp = $amp
 let start_level = 0.9 * vout_mean
 let start_limit = 150e-6

@@ -15,7 +15,7 @@ The bench is the fixture of grosize architecture (section Testbenches) in ALL-S.
 
 Each run is a 10 us transient from 0 V with a maximum step of a two-hundredth of the period (0.369 ns), on one thread, saving only v(RFP), v(RFN), v(VOUT) and the source current. The deck is `benches/budget/alls.cir`. It reads the kit models and the two cells from a small include that the run script writes into the run folder, so the schematic and the extracted cases differ only in that include. We added no DC path for the floating RF nodes. The operating point at 0 V converges without one, because the drain junctions of the power devices tie RFP and RFN to VSS and VOUT.
 
-`make budget` runs `benches/budget/run`. The script calls `signoff extract signoff/rect4.toml rect4_mn rect4_mp`, then runs the deck four times, one after the other, each in its own folder under `build/budget/`. ngspice 45 uses the Sparse 1.3 solver unless told otherwise, so we ran each netlist once with Sparse and once with KLU (`option klu`). The script prints every figure as a `name = number` line and exits non-zero when a run fails or a figure is missing.
+`make budget` runs `benches/budget/run`. The runs A to C below were made when the script called `signoff extract signoff/rect4.toml rect4_mn rect4_mp` and then ran the deck four times, one after the other, each in its own folder under `build/budget/`. ngspice 45 uses the Sparse 1.3 solver unless told otherwise, so we ran each netlist once with Sparse and once with KLU (`option klu`). The script now measures the reduced views as well, and The reduced view gives its runs. The script prints every figure as a `name = number` line and exits non-zero when a run fails or a figure is missing.
 
 We report two CPU times a run. The analysis time is ngspice's own `rusage` figure "Total analysis time", which covers the transient and its operating point. The process time is the user and system CPU time of the ngspice process, which the script takes from the operating system, and it also holds the loading of the kit. CPU seconds per simulated microsecond is the analysis time over 10 us.
 
@@ -61,6 +61,80 @@ Both netlists simulate the same circuit. The mean Vout over the last 1 us and P_
 | extracted | 0.7919 | 0.940 |
 
 P_IN is the mean of v(RFP,RFN) times the current delivered by the source. The extracted bridge gives 1.3 % less Vout and draws 2.9 % less power at the same amplitude. VOUT is still rising slowly at 10 us, so these are not steady-state figures and are not PCE rows.
+
+## The reduced view
+
+The full extraction costs too much a simulated microsecond for the table after extraction to fit CI, so the rows are signed off on a reduced view of each laid-out cell. `make` has signoff extract Magic's RC netlist of each power cell and writes the reduced view into `build/reduced/` with `grosize reduce --merge-fingers`. `signoff/rect4.toml` names that file as the cell's `extracted` netlist through its `reduced` variable, and `make` sets the variable empty for the extraction, so that signoff writes Magic's own netlist and not ours.
+
+### How it is made
+
+The reduction has two steps.
+
+1. The fingers of one device are merged. Fingers with the same model and sizes whose terminals lie on the same nets have their drains shorted together, and likewise their gates, sources and bulks. A finger drawn with drain and source the other way round is turned first, with its ad, as, pd and ps. Each finger stays an instance of its own with its own diffusion figures, so the device count is that of the schematic.
+2. Each net's resistor network is reduced. Every node that carries no device terminal and no port is eliminated by the star-mesh transform, which keeps the resistance between the remaining nodes exact, and its capacitance is shared among its neighbours in proportion to their conductance. A resistor in parallel with a path of at most a thousandth of its value is then dropped.
+
+Without `--merge-fingers`, grosize keeps every finger's terminals and only the second step runs. We call that the exact view. It is not signed off, but `make compare-extraction` and `make budget` measure it beside the others.
+
+| cell | netlist | resistors | capacitors | nodes | wiring capacitance |
+|---|---|---|---|---|---|
+| rect4_mn | Magic | 82 | 12 | 32 | 30.96 fF |
+| rect4_mn | exact | 85 | 48 | 23 | 30.96 fF |
+| rect4_mn | reduced | 5 | 8 | 7 | 30.96 fF |
+| rect4_mp | Magic | 959 | 24 | 103 | 131.88 fF |
+| rect4_mp | exact | 367 | 1,213 | 64 | 131.88 fF |
+| rect4_mp | reduced | 5 | 23 | 8 | 131.88 fF |
+
+Magic joins each finger's terminals to its net by a resistor mesh, so the exact view keeps a dense network among 60 terminal nodes of rect4_mp, and spreading the capacitance of eliminated nodes over their neighbours multiplies the capacitors. The merged view leaves one resistor from each port to the shorted terminals of its net, and one between the source and bulk nodes of each device. No capacitance is lost, because Magic puts every capacitor between two nets.
+
+signoff accepts the reduced view. The lvs check matches 5 and 15 devices and every port, and pex reports 30.96 fF and 131.9 fF of wiring on five resistors in each cell.
+
+### Against the full extraction
+
+`make compare-extraction` holds the reduced view to Magic's full netlist with a second simulation. It is run at each layout change and is not a CI step. At tt_27 and ff_85 the pce bench first finds the 1 mW amplitude of ALL-S on the full extraction. `benches/compare/alls.sp` then runs each view of the power cells at that amplitude, with the schematic mode network, for 120 periods from the VOUT that the pce bench found. It judges the last 40 periods, counting in the output power the energy that the load capacitor gains in them, so that a view that settles a little away from the starting VOUT is not biased. Then it starts the same view from 0 V and takes the crossing of 90 % of its own VOUT. The script `benches/compare/run` judges the reduced and the exact views against the full one and fails when any figure is outside its tolerance or missing.
+
+The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) gave these figures. The run at 02:46 UTC with Sparse (`make compare-extraction COMPARE_JOBS=6`) printed the same figures to every digit shown.
+
+| corner | view | PCE (%) | P_IN (mW) | VOUT (V) | t90 (us) | PCE against full (points) | P_IN against full | t90 against full |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | full | 62.4896 | 1.00004 | 0.79052 | 3.227 | | | |
+| tt_27 | reduced | 62.4799 | 1.00109 | 0.79087 | 3.226 | -0.010 | +0.10 % | -0.03 % |
+| tt_27 | exact | 62.4897 | 1.00004 | 0.79052 | 3.227 | +0.000 | +0.00 % | +0.00 % |
+| tt_27 | schematic | 62.5366 | 1.02876 | 0.80202 | 3.010 | +0.047 | +2.87 % | -6.72 % |
+| ff_85 | full | 55.7232 | 1.00167 | 0.74710 | 3.006 | | | |
+| ff_85 | reduced | 55.7080 | 1.00280 | 0.74742 | 3.005 | -0.015 | +0.11 % | -0.03 % |
+| ff_85 | exact | 55.7233 | 1.00166 | 0.74710 | 3.006 | +0.000 | -0.00 % | +0.00 % |
+| ff_85 | schematic | 55.3830 | 1.03546 | 0.75724 | 2.823 | -0.340 | +3.37 % | -6.09 % |
+
+The tolerances are 0.2 points of PCE, 1 % of P_IN and 5 % of t90. The reduced view is within a tenth of each. The exact view matches the full extraction to the digits shown, as it should, since it differs only by how the capacitance of eliminated nodes is placed and by resistors of a thousandth. The schematic misses P_IN by about 3 % and t90 by about 6 %, so the comparison tells wiring from none. The peak device voltage at 2 mW was not compared.
+
+### Cost
+
+`make budget` runs the bridge bench of this page (four power cells in ALL-S, 10 us from 0 V at tt_27) on each netlist, three times each with the netlists taking turns, and reports the median run. The run of 2026-12-25 at 03:07 UTC, on one core with CI on two others, gave these figures.
+
+| netlist | devices | resistors | capacitors | equations | CPU s per simulated us, Sparse | with KLU |
+|---|---|---|---|---|---|---|
+| schematic | 40 | 0 | 0 | 205 | 0.641 (0.572 to 0.752) | 0.599 (0.567 to 0.634) |
+| full extraction | 40 | 2,082 | 72 | 463 | 4.89 (4.81 to 5.18) | 2.45 (2.30 to 2.50) |
+| reduced | 40 | 20 | 62 | 221 | 0.701 (0.657 to 0.784) | 0.656 (0.602 to 0.680) |
+| exact | 40 | 904 | 2,522 | 365 | 8.19 (8.11 to 8.30) | 3.55 (3.33 to 3.73) |
+
+The brackets give the least and the most of the three runs. Against the schematic the full extraction costs 7.6 times with Sparse and 4.1 times with KLU, the exact view 12.8 and 5.9 times, and the reduced view 1.09 and 1.10 times. The reduced bridge gave a mean VOUT of 0.7903 V and a P_IN of 0.9333 mW, against 0.7900 V and 0.9324 mW on the full extraction and 0.8006 V and 0.9599 mW on the schematic.
+
+The comparison runs above give the same picture for the whole of rect4 with its mode network. Each run simulated about 12 us and held about 4 s of kit loading. With KLU it took 25.7 CPU s on the schematic, 27.0 on the reduced view, 48.1 on the full extraction and 62.4 on the exact view at tt_27, and 24.1, 28.5, 49.1 and 63.5 at ff_85.
+
+The reduced view therefore costs about a tenth more than the schematic with the same 40 fingers, and misses the plan's aim of no more than the schematic. We made three attempts.
+
+| attempt | cost against the schematic | comparison |
+|---|---|---|
+| exact view, every finger's terminals kept | 12.8 times with Sparse, 5.9 with KLU | within, to the digits shown |
+| fingers merged (the reduced view) | 1.09 times with Sparse, 1.10 with KLU | within |
+| fingers merged and every capacitor moved onto the ports of its nets, 18 capacitors in the bridge instead of 62 (one run each, about 02:44 UTC) | 0.632 against 0.633 CPU s per us for the merged view, no gain | not run |
+
+The exact view costs more than the full extraction, because eliminating the inner nodes of Magic's meshes fills the matrix and spreads each capacitor over many pairs. What is left in the merged view beyond the schematic is 16 nodes, the drain, gate, source and bulk of each of the four devices, with the 20 resistors that tie them to the ports. These carry the wiring resistance, and the comparison shows what it is worth. The schematic, which has none of it, misses P_IN by about 3 % and t90 by about 6 %. A view with no more nodes than the schematic cannot meet the 1 % on P_IN, so we keep the 10 % and list the cost as unmet in the pending list. On the top this is a tenth on the simulation lines of the budget, against the factor of 4 to 8 of the full extraction.
+
+### KLU
+
+KLU gave the same figures as Sparse in both comparison runs above, on the schematic and on the reduced view, to 0.0001 points of PCE. `signoff/rect4.toml` therefore sets `options = "klu"` under `[spice]`, and every bench of the sign-off runs with KLU. The pce bench at tt_27 on the schematic printed 63.0263 % with KLU, as it did with Sparse before.
 
 ## Projection of the CI budget
 
@@ -139,7 +213,7 @@ The benches run on the schematic netlists, where a simulated microsecond of the 
 | draw, with the ten points beyond the rails | 15 corners | DC only | 3.5 (ff_85, run of 2026-12-24 at 07:40 UTC) | about 50 |
 | sweep | 15 corners | 160 to 490 | 164 to 504 | 4,185 |
 
-The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode network, Diode modes). A pce run made 4 to 11 ngspice transients in all, held runs and free fixture runs together, and a sweep corner 324 to 880. On the extracted top the same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the reduced netlist stands in the pending list. The sweep and range benches have since been reworked and put in the sign-off, and Sweep and range benches (Cost) gives their cost a point and a corner. Both stay over their lines of the budget, because the free run of a point costs more than the 3 CPU s that the plan allows for the whole point.
+The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode network, Diode modes). A pce run made 4 to 11 ngspice transients in all, held runs and free fixture runs together, and a sweep corner 324 to 880. On the full extraction of the top the same benches would cost about ten times as much a microsecond, going by the measured cost above, which is why the rows are signed off on the reduced view (The reduced view). The sweep and range benches have since been reworked and put in the sign-off, and Sweep and range benches (Cost) gives their cost a point and a corner. Both stay over their lines of the budget, because the free run of a point costs more than the 3 CPU s that the plan allows for the whole point.
 
 ## CI wall time
 
