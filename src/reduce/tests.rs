@@ -173,3 +173,68 @@ fn missing_netlist_fails_and_writes_nothing() {
     assert!(!output.exists());
     fs::remove_dir_all(&folder).unwrap();
 }
+
+/// Resistance from `port` to the shorted `terminals` of its net, by a dense
+/// nodal solve of Magic's network: 1 A into the port, the terminals at 0 V.
+fn nodal_resistance(netlist: &Netlist, port: &str, terminals: &BTreeSet<String>) -> f64 {
+    let on_net = |node: &str| node == port || node.starts_with(&format!("{port}__"));
+    let mut nodes: Vec<String> = Vec::new();
+    for resistor in &netlist.resistors {
+        for node in [&resistor.a, &resistor.b] {
+            if on_net(node) && !terminals.contains(node) && !nodes.contains(node) {
+                nodes.push(node.clone());
+            }
+        }
+    }
+    let size = nodes.len();
+    let place = |node: &str| nodes.iter().position(|known| known == node);
+    let mut matrix = vec![vec![0.0; size + 1]; size];
+    for resistor in netlist.resistors.iter().filter(|r| on_net(&r.a)) {
+        let g = 1.0 / resistor.value;
+        let (a, b) = (place(&resistor.a), place(&resistor.b));
+        if let Some(a) = a {
+            matrix[a][a] += g;
+        }
+        if let Some(b) = b {
+            matrix[b][b] += g;
+        }
+        if let (Some(a), Some(b)) = (a, b) {
+            matrix[a][b] -= g;
+            matrix[b][a] -= g;
+        }
+    }
+    let driven = place(port).unwrap();
+    matrix[driven][size] = 1.0;
+
+    // Gaussian elimination with partial pivoting
+    for column in 0..size {
+        let pivot = (column..size).max_by(|&x, &y| matrix[x][column].abs().total_cmp(&matrix[y][column].abs())).unwrap();
+        matrix.swap(column, pivot);
+        for row in 0..size {
+            if row != column {
+                let factor = matrix[row][column] / matrix[column][column];
+                for entry in column..=size {
+                    matrix[row][entry] -= factor * matrix[column][entry];
+                }
+            }
+        }
+    }
+    matrix[driven][size] / matrix[driven][driven]
+}
+
+#[test]
+fn merged_magic_cell_matches_a_nodal_solve() {
+    let netlist = parse(include_str!("../../tests/fixtures/rect4_mn_magic.spice")).unwrap();
+    let (merged, summary) = reduce(&netlist, true).unwrap();
+    assert_eq!(summary.devices, 5);
+    assert!(close(summary.capacitance_after, summary.capacitance_before));
+    assert!(merged.devices.iter().all(|device| device.terminals == merged.devices[0].terminals));
+
+    // The five drains in one node, reached from D through one resistor
+    let drains: BTreeSet<String> = netlist.devices.iter().flat_map(|device| [device.terminals[0].clone(), device.terminals[2].clone()]).filter(|node| node.starts_with("D__")).collect();
+    assert_eq!(drains.len(), 5);
+    let expected = nodal_resistance(&netlist, "D", &drains);
+    let reduced = resistance(&merged, "D", &merged.devices[0].terminals[0]).unwrap();
+    assert!((reduced - expected).abs() <= 1e-9 * expected, "{reduced} Ohm against {expected} Ohm");
+    assert!(reduced > 1.0 && reduced < 3.0);
+}
