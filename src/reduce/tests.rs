@@ -210,11 +210,12 @@ fn nodal_resistance(netlist: &Netlist, port: &str, terminals: &BTreeSet<String>)
     for column in 0..size {
         let pivot = (column..size).max_by(|&x, &y| matrix[x][column].abs().total_cmp(&matrix[y][column].abs())).unwrap();
         matrix.swap(column, pivot);
-        for row in 0..size {
+        let pivot_row = matrix[column].clone();
+        for (row, values) in matrix.iter_mut().enumerate() {
             if row != column {
-                let factor = matrix[row][column] / matrix[column][column];
-                for entry in column..=size {
-                    matrix[row][entry] -= factor * matrix[column][entry];
+                let factor = values[column] / pivot_row[column];
+                for (entry, pivot_value) in values.iter_mut().zip(&pivot_row).skip(column) {
+                    *entry -= factor * pivot_value;
                 }
             }
         }
