@@ -63,8 +63,8 @@ and a *listed miss* when the part is built and the case still fails.
      - the budget study, runs A to C of 2026-12-23 (Simulation budget, Results):
        an extracted microsecond costs ten times a schematic one. The power cells
        are signed off on the reduced view, which costs about a tenth more than
-       the schematic and is within a tenth of each tolerance of the full
-       extraction (Simulation budget, The reduced view, runs of 2026-12-25).
+       the schematic and stays within about a tenth of each tolerance of the
+       full extraction (Simulation budget, The reduced view, runs of 2026-12-25).
      - covered
    * - R5
      - A run started 5 % off its final value needs about 21 us to settle, so a

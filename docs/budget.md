@@ -105,7 +105,7 @@ The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) ga
 | ff_85 | exact | 55.7233 | 1.00166 | 0.74710 | 3.006 | +0.000 | -0.00 % | +0.00 % |
 | ff_85 | schematic | 55.3830 | 1.03546 | 0.75724 | 2.823 | -0.340 | +3.37 % | -6.09 % |
 
-The tolerances are 0.2 points of PCE, 1 % of P_IN and 5 % of t90. The reduced view is within a tenth of each. The exact view matches the full extraction to the digits shown, as it should, since it differs only by how the capacitance of eliminated nodes is placed and by resistors of a thousandth. The schematic misses P_IN by about 3 % and t90 by about 6 %, so the comparison tells wiring from none. The peak device voltage at 2 mW was not compared.
+The tolerances are 0.2 points of PCE, 1 % of P_IN and 5 % of t90. The reduced view stays within 0.015 points, 0.11 % and 0.03 %, about a tenth of each tolerance or less. The exact view matches the full extraction to the digits shown, as it should, since it differs only in where the capacitance of eliminated nodes goes and in the resistors dropped beside a thousandth of their value. The schematic misses P_IN by about 3 % and t90 by about 6 %, so the comparison tells wiring from none. The peak device voltage at 2 mW was not compared.
 
 ### Cost
 
@@ -130,7 +130,7 @@ The reduced view therefore costs about a tenth more than the schematic with the 
 | fingers merged (the reduced view) | 1.09 times with Sparse, 1.10 with KLU | within |
 | fingers merged and every capacitor moved onto the ports of its nets, 18 capacitors in the bridge instead of 62 (one run each, about 02:44 UTC) | 0.632 against 0.633 CPU s per us for the merged view, no gain | not run |
 
-The exact view costs more than the full extraction, because eliminating the inner nodes of Magic's meshes fills the matrix and spreads each capacitor over many pairs. What is left in the merged view beyond the schematic is 16 nodes, the drain, gate, source and bulk of each of the four devices, with the 20 resistors that tie them to the ports. These carry the wiring resistance, and the comparison shows what it is worth. The schematic, which has none of it, misses P_IN by about 3 % and t90 by about 6 %. A view with no more nodes than the schematic cannot meet the 1 % on P_IN, so we keep the 10 % and list the cost as unmet in the pending list. On the top this is a tenth on the simulation lines of the budget, against the factor of 4 to 8 of the full extraction.
+The exact view costs more than the full extraction, because eliminating the inner nodes of Magic's meshes fills the matrix and spreads each capacitor over many pairs. What is left in the merged view beyond the schematic is 16 nodes, the drain, gate, source and bulk of each of the four devices, with the 20 resistors that tie them to the ports. These carry the wiring resistance, and the comparison shows what it is worth. The schematic, which has none of it, misses P_IN by about 3 % and t90 by about 6 %. A view with no more nodes than the schematic cannot meet the 1 % on P_IN, so we keep the 10 % and list the cost as unmet in the pending list. On the top this adds about a tenth to the simulation lines of the budget, where the full extraction would multiply them by 4 to 8.
 
 ### KLU
 
