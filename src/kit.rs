@@ -31,6 +31,12 @@ pub const MET2: Layer = layer("met2", 69, 20);
 pub const NSDM: Layer = layer("nsdm", 93, 44);
 pub const PSDM: Layer = layer("psdm", 94, 20);
 pub const LVTN: Layer = layer("lvtn", 125, 44);
+pub const HVI: Layer = layer("hvi", 75, 20);
+pub const HVNTM: Layer = layer("hvntm", 125, 20);
+pub const LVID: Layer = layer("areaid.lvnative", 81, 60);
+
+/// Text that names the substrate under it (pwell label purpose).
+pub const SUBSTRATE_LABEL: Layer = layer("pwell.label", 64, 59);
 
 /// Label (text) and pin purposes of a routing layer.
 pub fn label_of(drawing: Layer) -> Layer {
@@ -57,20 +63,35 @@ pub const GRID: i64 = 5;
 // diff/tap
 pub const DIFF_SPACE: i64 = 270; // difftap.3
 pub const NWELL_ENCLOSE_PDIFF: i64 = 180; // difftap.8
+pub const NDIFF_SPACE_NWELL: i64 = 340; // difftap.9
 pub const NWELL_ENCLOSE_NTAP: i64 = 180; // difftap.10
 pub const PTAP_SPACE_NWELL: i64 = 130; // difftap.11
+pub const MV_DIFF_WIDTH: i64 = 290; // difftap.14
+pub const HVI_ENCLOSE_DIFF: i64 = 180; // difftap.22
 
 // nwell
 pub const NWELL_WIDTH: i64 = 840; // nwell.1
 
+// hvi and hvntm
+pub const HVI_WIDTH: i64 = 600; // hvi.1
+pub const HVNTM_WIDTH: i64 = 700; // hvntm.1
+pub const HVNTM_ENCLOSE_DIFF: i64 = 185; // hvntm.3
+
 // poly
+pub const POLY_WIDTH: i64 = 150; // poly.1a
 pub const POLY_SPACE: i64 = 210; // poly.2
 pub const POLY_SPACE_DIFF: i64 = 75; // poly.4
 pub const DIFF_EXTEND_POLY: i64 = 250; // poly.7
 pub const POLY_ENDCAP: i64 = 130; // poly.8
 
 // lvtn
+pub const LVTN_WIDTH: i64 = 380; // lvtn.1a
+pub const LVTN_SPACE: i64 = 380; // lvtn.2
 pub const LVTN_ENCLOSE_GATE: i64 = 180; // lvtn.4b
+
+/// An LVT gate to a gate without LVTN, along the channel: lvtn.4b and lvtn.3b
+/// together, as the kit's Magic rules check them.
+pub const LVT_GATE_SPACE_GATE: i64 = 415;
 
 // implants
 pub const IMPLANT_WIDTH: i64 = 380; // nsd.1 and psd.1
@@ -86,20 +107,25 @@ pub const LICON_SPACE_GATE: i64 = 55; // licon.11
 pub const POLY_LICON_SPACE_DIFF: i64 = 190; // licon.14
 pub const NPC_ENCLOSE_POLY_LICON: i64 = 100; // licon.15
 pub const NPC_SPACE_DIFF_LICON: i64 = 90; // licon.4
+pub const POLY_LICON_SPACE_PSDM: i64 = 110; // licon.9
+pub const NPC_WIDTH: i64 = 270; // npc.1
 
 // li1
 pub const LI_WIDTH: i64 = 170; // li.1
 pub const LI_SPACE: i64 = 170; // li.3
 pub const LI_ENCLOSE_LICON_END: i64 = 80; // li.5
+pub const LI_MIN_AREA: i64 = 56_100; // li.6, in nm2
 
 // mcon
 pub const MCON_SIZE: i64 = 170; // ct.1
 pub const MCON_SPACE: i64 = 190; // ct.2
+pub const MET1_ENCLOSE_MCON: i64 = 30; // m1.4
 pub const MET1_ENCLOSE_MCON_END: i64 = 60; // m1.5
 
 // met1
 pub const MET1_WIDTH: i64 = 140; // m1.1
 pub const MET1_SPACE: i64 = 140; // m1.2
+pub const MET1_MIN_AREA: i64 = 83_000; // m1.6, in nm2
 
 // via
 pub const VIA_SIZE: i64 = 150; // via.1a

@@ -28,16 +28,26 @@ pub struct Pin {
     pub pin_use: PinUse,
 }
 
+/// Text alone, such as the name of a well or of the substrate, which have no pin shape.
+#[derive(Clone, Debug)]
+pub struct Label {
+    pub text: String,
+    pub layer: Layer,
+    pub x: i64,
+    pub y: i64,
+}
+
 #[derive(Clone, Debug)]
 pub struct Layout {
     pub name: String,
     pub shapes: Vec<(Layer, Rect)>,
     pub pins: Vec<Pin>,
+    pub labels: Vec<Label>,
 }
 
 impl Layout {
     pub fn new(name: &str) -> Layout {
-        Layout { name: name.to_string(), shapes: Vec::new(), pins: Vec::new() }
+        Layout { name: name.to_string(), shapes: Vec::new(), pins: Vec::new(), labels: Vec::new() }
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
@@ -53,6 +63,11 @@ impl Layout {
     /// Marks drawn metal as a port. The rectangle must lie on metal of its layer.
     pub fn pin(&mut self, name: &str, layer: Layer, rect: Rect, pin_use: PinUse) {
         self.pins.push(Pin { name: name.to_string(), layer, rect, pin_use });
+    }
+
+    /// Places text on a text layer, such as kit::label_of(kit::NWELL), with no pin under it.
+    pub fn label(&mut self, text: &str, layer: Layer, x: i64, y: i64) {
+        self.labels.push(Label { text: text.to_string(), layer, x, y });
     }
 
     pub fn bbox(&self) -> Option<Rect> {
@@ -71,10 +86,14 @@ impl Layout {
             for pin in &mut self.pins {
                 pin.rect = pin.rect.shift(dx, dy);
             }
+            for label in &mut self.labels {
+                label.x += dx;
+                label.y += dy;
+            }
         }
     }
 
-    /// Fails on a coordinate off the grid, an empty shape or a pin off its metal.
+    /// Fails on a coordinate off the grid, an empty shape, a pin off its metal or a label outside the shapes.
     pub fn validate(&self) -> Result<()> {
         for (layer, rect) in &self.shapes {
             if rect.width() <= 0 || rect.height() <= 0 {
@@ -93,6 +112,16 @@ impl Layout {
                 .any(|(layer, rect)| *layer == pin.layer && rect.contains(&pin.rect));
             if !on_metal {
                 bail!("{}: pin {} is not on {} metal", self.name, pin.name, pin.layer.name);
+            }
+        }
+        let bbox = self.bbox();
+        for label in &self.labels {
+            if label.x % kit::GRID != 0 || label.y % kit::GRID != 0 {
+                bail!("{}: label {} is off the {} nm grid", self.name, label.text, kit::GRID);
+            }
+            let point = Rect::new(label.x, label.y, label.x, label.y);
+            if !bbox.is_some_and(|bbox| bbox.contains(&point)) {
+                bail!("{}: label {} lies outside the layout", self.name, label.text);
             }
         }
         Ok(())
@@ -116,6 +145,15 @@ impl Layout {
                 layer: label.layer,
                 texttype: label.datatype,
                 xy: GdsPoint::new(coordinate(pin.rect.center_x())?, coordinate(pin.rect.center_y())?),
+                ..Default::default()
+            }));
+        }
+        for label in &self.labels {
+            cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: label.text.clone(),
+                layer: label.layer.layer,
+                texttype: label.layer.datatype,
+                xy: GdsPoint::new(coordinate(label.x)?, coordinate(label.y)?),
                 ..Default::default()
             }));
         }
@@ -320,6 +358,18 @@ mod tests {
 
         let mut layout = sample();
         layout.pin("B", kit::MET1, Rect::new(0, 0, 2000, 10), PinUse::Signal);
+        assert!(layout.validate().is_err());
+    }
+
+    #[test]
+    fn labels_move_and_stay_inside() {
+        let mut layout = sample();
+        layout.label("VSS", kit::SUBSTRATE_LABEL, 500, 250);
+        layout.add(kit::MET1, Rect::new(-100, -100, 0, 0));
+        layout.move_to_origin();
+        assert_eq!((layout.labels[0].x, layout.labels[0].y), (600, 350));
+        assert!(layout.validate().is_ok());
+        layout.label("B", kit::SUBSTRATE_LABEL, 5000, 0);
         assert!(layout.validate().is_err());
     }
 
