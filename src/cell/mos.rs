@@ -102,6 +102,7 @@ const GATE_GAP: i64 = 140;
 const GATE_BAR_HEIGHT: i64 = 330;
 const GATE_BAR_MIN_WIDTH: i64 = 330;
 const TRANSGATE_GAP: i64 = 380;
+const ROW_MARGIN: i64 = 135;
 
 /// How far the li of a contact column reaches past the diffusion
 const LI_OVERHANG: i64 = kit::LI_ENCLOSE_LICON_END - kit::DIFF_ENCLOSE_LICON;
@@ -155,10 +156,15 @@ const _: () = assert!(NARROWEST_WIDTH_NM + 2 * kit::HVI_ENCLOSE_DIFF >= kit::HVI
 const _: () = assert!(NARROWEST_WIDTH_NM + 2 * kit::HVNTM_ENCLOSE_DIFF >= kit::HVNTM_WIDTH);
 const _: () = assert!(2 * DIFFUSION_LENGTH_NM + SHORTEST_LENGTH_NM + 2 * kit::NWELL_ENCLOSE_PDIFF >= kit::NWELL_WIDTH);
 
+// Cells of one kind in a row, with or without LVTN
+const _: () = assert!(ROW_MARGIN >= kit::IMPLANT_ENCLOSE_DIFF);
+const _: () = assert!(2 * ROW_MARGIN >= kit::DIFF_SPACE);
+const _: () = assert!(ROW_MARGIN + kit::LVTN_ENCLOSE_GATE + 2 * DIFFUSION_LENGTH_NM >= kit::LVT_GATE_SPACE_GATE);
+
 // A transmission gate's NMOS beside its PMOS well, with LVTN on either or both
 const _: () = assert!(TRANSGATE_GAP >= kit::LVTN_SPACE);
-const _: () = assert!(TRANSGATE_GAP + kit::IMPLANT_ENCLOSE_DIFF >= kit::NDIFF_SPACE_NWELL);
-const _: () = assert!(TRANSGATE_GAP + kit::IMPLANT_ENCLOSE_DIFF + kit::NWELL_ENCLOSE_PDIFF + 2 * DIFFUSION_LENGTH_NM >= kit::LVT_GATE_SPACE_GATE);
+const _: () = assert!(TRANSGATE_GAP + ROW_MARGIN >= kit::NDIFF_SPACE_NWELL);
+const _: () = assert!(TRANSGATE_GAP + ROW_MARGIN + kit::NWELL_ENCLOSE_PDIFF + 2 * DIFFUSION_LENGTH_NM >= kit::LVT_GATE_SPACE_GATE);
 
 /// Where the parts of one drawn device lie.
 struct Drawn {
@@ -246,7 +252,7 @@ impl Mos {
 
     /// Diffusion to the left and right edges of the cell: the widest layer grown from it.
     fn side_margin(&self) -> i64 {
-        let mut margin = kit::IMPLANT_ENCLOSE_DIFF;
+        let mut margin = ROW_MARGIN;
         if self.model.is_pmos() {
             margin = margin.max(kit::NWELL_ENCLOSE_PDIFF);
         }
@@ -259,8 +265,13 @@ impl Mos {
         margin
     }
 
-    /// Width and height of the drawn cell, found without drawing it. A PMOS cell's
-    /// n-well is its whole bounding box, so PMOS cells that abut share one well.
+    /// Width and height of the drawn cell, found without drawing it.
+    ///
+    /// A PMOS cell's n-well is its whole bounding box. The implants, LVTN, thick
+    /// oxide and well run out to the left and right edges, so cells of one type and
+    /// oxide abut side by side with their diffusions level. PMOS cells of unequal
+    /// height then leave notches in their joined well, which the ring's own well
+    /// has to fill.
     pub fn outline_nm(&self, fingers: u32) -> Result<(i64, i64)> {
         let finger = self.finger_width_nm(fingers)?;
         let width = diffusion_length(fingers as i64, self.length_nm) + 2 * self.side_margin();
@@ -362,20 +373,21 @@ impl Mos {
             layout.add(kit::MET1, Rect::new(center - COLUMN_METAL_WIDTH / 2, bottom, center + COLUMN_METAL_WIDTH / 2, top));
         }
 
-        // Implants, threshold adjust and thick oxide
-        let implant = if self.model.is_pmos() { kit::PSDM } else { kit::NSDM };
-        layout.add(implant, diffusion.grow(kit::IMPLANT_ENCLOSE_DIFF));
-        if self.model.has_lvtn() {
-            layout.add(kit::LVTN, diffusion.grow(kit::LVTN_ENCLOSE_GATE));
-        }
-        if self.model.is_native() {
-            layout.add(kit::HVI, diffusion.grow(kit::HVI_ENCLOSE_DIFF));
-            layout.add(kit::HVNTM, diffusion.grow(kit::HVNTM_ENCLOSE_DIFF));
-            layout.add(kit::LVID, diffusion.grow(kit::LVTN_ENCLOSE_GATE));
-        }
-
         let margin = self.side_margin();
         let outline = Rect::new(left, -BELOW_DIFFUSION, diffusion.x1 + margin, source.y1);
+
+        // Implants, threshold adjust, thick oxide and well, out to the sides of the cell
+        let band = |enclosure: i64| Rect::new(outline.x0, diffusion.y0 - enclosure, outline.x1, diffusion.y1 + enclosure);
+        let implant = if self.model.is_pmos() { kit::PSDM } else { kit::NSDM };
+        layout.add(implant, band(kit::IMPLANT_ENCLOSE_DIFF));
+        if self.model.has_lvtn() {
+            layout.add(kit::LVTN, band(kit::LVTN_ENCLOSE_GATE));
+        }
+        if self.model.is_native() {
+            layout.add(kit::HVI, band(kit::HVI_ENCLOSE_DIFF));
+            layout.add(kit::HVNTM, band(kit::HVNTM_ENCLOSE_DIFF));
+            layout.add(kit::LVID, band(kit::LVTN_ENCLOSE_GATE));
+        }
         if self.model.is_pmos() {
             layout.add(kit::NWELL, outline);
         }
@@ -610,6 +622,23 @@ mod tests {
         let layout = Mos { model: Model::Nfet03v3Nvt, width_nm: 16000, length_nm: 500 }.layout("z", 2).unwrap();
         for layer in [kit::HVI, kit::HVNTM, kit::LVID, kit::LVTN, kit::NSDM] {
             assert_eq!(shapes(&layout, layer).len(), 1, "{}", layer.name);
+        }
+    }
+
+    #[test]
+    fn implants_reach_the_sides_for_abutment() {
+        let native = Mos { model: Model::Nfet03v3Nvt, width_nm: 8000, length_nm: 500 };
+        let plain = Mos { model: Model::Nfet01v8, width_nm: 420, length_nm: 150 };
+        for device in [lvt_nmos(), lvt_pmos(), native, plain] {
+            let layout = device.layout("x", 1).unwrap();
+            let bbox = layout.bbox().unwrap();
+            for layer in [kit::NSDM, kit::PSDM, kit::LVTN, kit::HVI, kit::HVNTM, kit::NWELL] {
+                for shape in shapes(&layout, layer) {
+                    assert_eq!((shape.x0, shape.x1), (bbox.x0, bbox.x1), "{device:?} {}", layer.name);
+                }
+            }
+            let diffusion = device.diffusion_nm(1).unwrap();
+            assert!(2 * (diffusion.x0 - bbox.x0) >= kit::DIFF_SPACE, "{device:?}");
         }
     }
 
