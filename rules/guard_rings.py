@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Guard-ring check of the power devices.
 
-A power device is a diffusion with a gate finger at least --min-finger um wide.
-An NMOS must sit in the hole of a closed p+ tap ring on the ground net. A PMOS
-must sit in the hole of a closed n+ tap ring on the supply net, and its n-well in
-the hole of a closed p+ tap ring on the ground net. Nets come from the labels
+A power device is a diffusion with a gate finger at least --min-finger um wide,
+and --min-finger 0 judges every device. An NMOS must sit in the hole of a closed
+p+ tap ring on the ground net. A PMOS must sit in the hole of a closed n+ tap ring
+on exactly one of the well nets given with --supply, and its n-well in the hole of
+a closed p+ tap ring on the ground net. Nets come from the labels
 through the contacts and the metal stack. Exit status is 0 when every device is
 ringed, 1 when one is not, and 2 when the layout cannot be judged.
 """
@@ -100,7 +101,7 @@ def ring_around(taps, inside):
     return None
 
 
-def check(path, ground, supply, min_finger_um, cell_name=None):
+def check(path, ground, supplies, min_finger_um, cell_name=None):
     """Returns the lines to print and the number of devices that fail."""
     layout, cell = load(path, cell_name)
     dbu = layout.dbu
@@ -145,10 +146,11 @@ def check(path, ground, supply, min_finger_um, cell_name=None):
                 problems.append(f"p+ ring is on {sorted(nets.names_of(ring))}, not {ground}")
         else:
             ring = ring_around(n_taps, device)
+            well_nets = [] if ring is None else sorted(nets.names_of(ring) & set(supplies))
             if ring is None:
                 problems.append("no closed n+ tap ring around the PMOS")
-            elif supply not in nets.names_of(ring):
-                problems.append(f"n+ ring is on {sorted(nets.names_of(ring))}, not {supply}")
+            elif len(well_nets) != 1:
+                problems.append(f"n+ ring is on {sorted(nets.names_of(ring))}, not on one of {', '.join(supplies)}")
             well = nwell.interacting(device)
             if well.is_empty():
                 problems.append("PMOS is in no n-well")
@@ -164,7 +166,7 @@ def check(path, ground, supply, min_finger_um, cell_name=None):
             failures += 1
             lines.append(f"FAIL {where} ({kind}): " + "; ".join(problems))
         else:
-            rings = f"n+ ring on {supply}, p+ ring on {ground}" if is_pmos else f"p+ ring on {ground}"
+            rings = f"n+ ring on {well_nets[0]}, p+ ring on {ground}" if is_pmos else f"p+ ring on {ground}"
             lines.append(f"ok   {where} ({kind}): {rings}")
     return lines, failures
 
@@ -174,14 +176,14 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--cell", help="cell to check, when a file has several top cells")
     parser.add_argument("--ground", default="VSS")
-    parser.add_argument("--supply", default="VOUT")
+    parser.add_argument("--supply", action="append", help="a net that an n-well may sit on (default VOUT); repeat for more")
     parser.add_argument("--min-finger", type=float, default=10.0, help="narrowest power finger, um")
     args = parser.parse_args(argv)
 
     failures = 0
     for path in args.gds:
         try:
-            lines, failed = check(path, args.ground, args.supply, args.min_finger, args.cell)
+            lines, failed = check(path, args.ground, args.supply or ["VOUT"], args.min_finger, args.cell)
         except Unjudged as error:
             print(f"ERROR {error}")
             print("guard rings: not judged")

@@ -124,6 +124,35 @@ class BrokenRings(unittest.TestCase):
         self.assertIn("not VSS", output)
 
 
+class WellNets(unittest.TestCase):
+    def relabel(self, old, new, keep=False):
+        cell = Damaged(self, PMOS)
+        for layer_index in cell.layout.layer_indexes():
+            for shape in list(cell.cell.shapes(layer_index).each()):
+                if shape.is_text() and shape.text_string == old:
+                    if keep:
+                        text = shape.text
+                        cell.cell.shapes(layer_index).insert(db.Text(new, text.trans))
+                    else:
+                        shape.text_string = new
+        return cell.save()
+
+    def test_well_on_a_listed_net(self):
+        status, output = run(self.relabel("VOUT", "VHP"), "--supply", "VOUT", "--supply", "VHP")
+        self.assertEqual(status, 0, output)
+        self.assertIn("n+ ring on VHP, p+ ring on VSS", output)
+
+    def test_well_on_a_net_not_listed(self):
+        status, output = run(PMOS, "--supply", "VHP", "--supply", "VHN")
+        self.assertEqual(status, 1, output)
+        self.assertIn("not on one of VHP, VHN", output)
+
+    def test_ring_joining_two_well_nets(self):
+        status, output = run(self.relabel("VOUT", "VHN", keep=True), "--supply", "VOUT", "--supply", "VHN")
+        self.assertEqual(status, 1, output)
+        self.assertIn("not on one of VOUT, VHN", output)
+
+
 class Unjudged(unittest.TestCase):
     def test_missing_file(self):
         status, output = run(os.path.join(ROOT, "build", "gds", "no_such_cell.gds"))
