@@ -71,6 +71,7 @@ pub const HVI_ENCLOSE_DIFF: i64 = 180; // difftap.22
 
 // nwell
 pub const NWELL_WIDTH: i64 = 840; // nwell.1
+pub const NWELL_SPACE: i64 = 1270; // nwell.2a
 
 // hvi and hvntm
 pub const HVI_WIDTH: i64 = 600; // hvi.1
@@ -130,10 +131,15 @@ pub const MET1_MIN_AREA: i64 = 83_000; // m1.6, in nm2
 // via
 pub const VIA_SIZE: i64 = 150; // via.1a
 pub const VIA_SPACE: i64 = 170; // via.2
+pub const MET1_ENCLOSE_VIA: i64 = 55; // via.4a
 pub const MET1_ENCLOSE_VIA_END: i64 = 85; // via.5a
 pub const MET2_ENCLOSE_VIA_END: i64 = 85; // m2.5
 
 // met2
+pub const MET2_WIDTH: i64 = 140; // m2.1
+pub const MET2_SPACE: i64 = 140; // m2.2
+pub const MET2_MIN_AREA: i64 = 67_600; // m2.6, in nm2
+pub const MET2_ENCLOSE_VIA: i64 = 55; // m2.4
 pub const MET2_WIDE_SPACE: i64 = 280; // m2.3ab, beside metal wider than 3 um
 
 /// Largest current per micrometre of met1 or met2 width, in mA.
@@ -161,6 +167,7 @@ mod tests {
             DIFF_ENCLOSE_LICON, MET2_WIDE_SPACE, NWELL_ENCLOSE_NTAP, NDIFF_SPACE_NWELL, MV_DIFF_WIDTH,
             HVI_ENCLOSE_DIFF, HVI_WIDTH, HVNTM_WIDTH, HVNTM_ENCLOSE_DIFF, POLY_WIDTH, LVTN_WIDTH, LVTN_SPACE,
             LVT_GATE_SPACE_GATE, POLY_LICON_SPACE_PSDM, NPC_WIDTH, MET1_ENCLOSE_MCON,
+            NWELL_SPACE, MET1_ENCLOSE_VIA, MET2_WIDTH, MET2_SPACE, MET2_ENCLOSE_VIA,
         ] {
             assert_eq!(value % GRID, 0, "{value}");
         }

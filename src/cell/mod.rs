@@ -1,6 +1,7 @@
 //! Typed cells of the rectifier, whose fields are their sizes.
 
 pub mod modenet;
+pub mod modenet_layout;
 pub mod mos;
 pub mod power_fet;
 pub mod rect4;

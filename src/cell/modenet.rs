@@ -131,33 +131,43 @@ impl ModeNet {
 
     pub fn schematic(&self) -> Subckt {
         let mut subckt = Subckt::new(&self.name, &self.ports());
+        for device in self.devices() {
+            let [drain, gate, source, bulk] = &device.nets;
+            device.mos.place_in(&mut subckt, &device.name, drain, gate, source, bulk);
+        }
+        subckt
+    }
+
+    /// Every transistor in the order of the netlist, which the layout draws too.
+    pub fn devices(&self) -> Vec<Device> {
+        let mut devices = Devices(Vec::new());
 
         // Selectors and keepers
         for (side, input) in [("P", "RFP"), ("N", "RFN")] {
             let high = format!("VH{side}");
             let low = format!("VL{side}");
-            self.high_select_rail.place_in(&mut subckt, &format!("XH{side}1"), &high, input, "VOUT", &high);
-            self.high_select_input.place_in(&mut subckt, &format!("XH{side}2"), &high, "VOUT", input, &high);
-            self.high_keeper.place_in(&mut subckt, &format!("XKH{side}"), &high, "VSS", "VOUT", &high);
-            self.low_select_rail.place_in(&mut subckt, &format!("XL{side}1"), &low, input, "VSS", "VSS");
-            self.low_select_input.place_in(&mut subckt, &format!("XL{side}2"), &low, "VSS", input, "VSS");
-            self.low_keeper.place_in(&mut subckt, &format!("XKL{side}"), &low, "VOUT", "VSS", "VSS");
+            devices.add(&format!("XH{side}1"), self.high_select_rail, [&high, input, "VOUT", &high]);
+            devices.add(&format!("XH{side}2"), self.high_select_input, [&high, "VOUT", input, &high]);
+            devices.add(&format!("XKH{side}"), self.high_keeper, [&high, "VSS", "VOUT", &high]);
+            devices.add(&format!("XL{side}1"), self.low_select_rail, [&low, input, "VSS", "VSS"]);
+            devices.add(&format!("XL{side}2"), self.low_select_input, [&low, "VSS", input, "VSS"]);
+            devices.add(&format!("XKL{side}"), self.low_keeper, [&low, "VOUT", "VSS", "VSS"]);
         }
 
         // Mode pin inverters, powered from VOUT
-        self.inverter_pmos.place(&mut subckt, "XINP", "DNB", "DN", "VOUT");
-        self.inverter_nmos.place(&mut subckt, "XINN", "DNB", "DN", "VSS");
-        self.inverter_pmos.place(&mut subckt, "XIP", "DPB", "DP", "VOUT");
-        self.inverter_nmos.place(&mut subckt, "XIN", "DPB", "DP", "VSS");
+        devices.add("XINP", self.inverter_pmos, ["DNB", "DN", "VOUT", "VOUT"]);
+        devices.add("XINN", self.inverter_nmos, ["DNB", "DN", "VSS", "VSS"]);
+        devices.add("XIP", self.inverter_pmos, ["DPB", "DP", "VOUT", "VOUT"]);
+        devices.add("XIN", self.inverter_nmos, ["DPB", "DP", "VSS", "VSS"]);
 
         // Level shifters into the high selectors
         for (index, (output, inverse, pin, pin_inverse, high)) in SHIFTERS.iter().enumerate() {
             let number = index + 1;
-            self.shifter_pullup.place_in(&mut subckt, &format!("XUA{number}"), output, inverse, high, high);
-            self.shifter_pullup.place_in(&mut subckt, &format!("XUB{number}"), inverse, output, high, high);
-            self.shifter_set.place_in(&mut subckt, &format!("XCB{number}"), inverse, pin, "VSS", "VSS");
-            self.shifter_reset.place_in(&mut subckt, &format!("XCA{number}"), output, pin_inverse, "VSS", "VSS");
-            self.shifter_native.place_in(&mut subckt, &format!("XZ{number}"), output, "VSS", pin, "VSS");
+            devices.add(&format!("XUA{number}"), self.shifter_pullup, [output, inverse, high, high]);
+            devices.add(&format!("XUB{number}"), self.shifter_pullup, [inverse, output, high, high]);
+            devices.add(&format!("XCB{number}"), self.shifter_set, [inverse, pin, "VSS", "VSS"]);
+            devices.add(&format!("XCA{number}"), self.shifter_reset, [output, pin_inverse, "VSS", "VSS"]);
+            devices.add(&format!("XZ{number}"), self.shifter_native, [output, "VSS", pin, "VSS"]);
         }
 
         // Switch NMOS gates: an enable, a clear to the low selector and the clear's gate
@@ -170,7 +180,7 @@ impl ModeNet {
                     // The partner gate follows the opposite input while DN is low and sits
                     // at VSS while it is high, so this enable never spans both inputs
                     let (partner, partner_high) = if number == 1 { ("G2", "VHP") } else { ("G1", "VHN") };
-                    self.nmos_enable.place_in(&mut subckt, &format!("XE{number}"), &enable, gate.pin, partner, partner_high);
+                    devices.add(&format!("XE{number}"), self.nmos_enable, [&enable, gate.pin, partner, partner_high]);
                 }
                 _ => {
                     // G3 and G4 follow their input late, so these enables take the opposite
@@ -178,14 +188,14 @@ impl ModeNet {
                     // the pin is high
                     let (input, input_high, input_shifted) = if number == 3 { ("RFP", "VHP", "DPHP") } else { ("RFN", "VHN", "DPHN") };
                     let middle = format!("QE{number}");
-                    self.pmos_enable.place_in(&mut subckt, &format!("XE{number}A"), &middle, input_shifted, input, input_high);
-                    self.pmos_enable.place_in(&mut subckt, &format!("XE{number}B"), &enable, gate.pin, &middle, input_high);
-                    self.enable_clamp.place_in(&mut subckt, &format!("XQ{number}"), &middle, gate.pin, "VSS", "VSS");
+                    devices.add(&format!("XE{number}A"), self.pmos_enable, [&middle, input_shifted, input, input_high]);
+                    devices.add(&format!("XE{number}B"), self.pmos_enable, [&enable, gate.pin, &middle, input_high]);
+                    devices.add(&format!("XQ{number}"), self.enable_clamp, [&middle, gate.pin, "VSS", "VSS"]);
                 }
             }
-            self.clear.place_in(&mut subckt, &format!("XC{number}"), &enable, &clear_gate, gate.low, "VSS");
-            self.clear_pullup.place_in(&mut subckt, &format!("XNU{number}"), &clear_gate, "VSS", gate.pin, "VOUT");
-            self.clear_pulldown.place_in(&mut subckt, &format!("XND{number}"), &clear_gate, &enable, gate.low, "VSS");
+            devices.add(&format!("XC{number}"), self.clear, [&enable, &clear_gate, gate.low, "VSS"]);
+            devices.add(&format!("XNU{number}"), self.clear_pullup, [&clear_gate, "VSS", gate.pin, "VOUT"]);
+            devices.add(&format!("XND{number}"), self.clear_pulldown, [&clear_gate, &enable, gate.low, "VSS"]);
         }
 
         // Switch and diode paths of each gate
@@ -196,16 +206,57 @@ impl ModeNet {
             match number {
                 1 | 2 => {
                     let clear_gate = format!("NC{number}");
-                    self.nmos_switch.place(&mut subckt, &switch, (gate.net, gate.switch_input), &enable, gate.shifted, gate.high);
-                    self.nmos_diode.place(&mut subckt, &format!("XD{number}"), (gate.net, "VSS"), &clear_gate, gate.shifted_inverse, gate.high);
+                    devices.add_gate(&switch, &self.nmos_switch, (gate.net, gate.switch_input), &enable, gate.shifted, gate.high);
+                    devices.add_gate(&format!("XD{number}"), &self.nmos_diode, (gate.net, "VSS"), &clear_gate, gate.shifted_inverse, gate.high);
                 }
                 _ => {
-                    self.pmos_switch.place(&mut subckt, &switch, (gate.net, gate.switch_input), &enable, gate.shifted, gate.high);
-                    self.pmos_diode.place_in(&mut subckt, &format!("XD{number}P"), gate.net, gate.shifted_inverse, "VOUT", gate.high);
+                    devices.add_gate(&switch, &self.pmos_switch, (gate.net, gate.switch_input), &enable, gate.shifted, gate.high);
+                    devices.add(&format!("XD{number}P"), self.pmos_diode, [gate.net, gate.shifted_inverse, "VOUT", gate.high]);
                 }
             }
         }
-        subckt
+        devices.0
+    }
+}
+
+/// One transistor of the network with its drain, gate, source and bulk nets.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub mos: Mos,
+    pub nets: [String; 4],
+}
+
+impl Device {
+    pub fn drain(&self) -> &str {
+        &self.nets[0]
+    }
+
+    pub fn gate(&self) -> &str {
+        &self.nets[1]
+    }
+
+    pub fn source(&self) -> &str {
+        &self.nets[2]
+    }
+
+    pub fn bulk(&self) -> &str {
+        &self.nets[3]
+    }
+}
+
+struct Devices(Vec<Device>);
+
+impl Devices {
+    fn add(&mut self, name: &str, mos: Mos, nets: [&str; 4]) {
+        self.0.push(Device { name: name.to_string(), mos, nets: nets.map(str::to_string) });
+    }
+
+    /// Both halves of a transmission gate, named NAMEN and NAMEP as TransGate::place names them.
+    fn add_gate(&mut self, name: &str, gate: &TransGate, ends: (&str, &str), nmos_gate: &str, pmos_gate: &str, well: &str) {
+        let (a, b) = ends;
+        self.add(&format!("{name}N"), gate.nmos, [a, nmos_gate, b, "VSS"]);
+        self.add(&format!("{name}P"), gate.pmos, [a, pmos_gate, b, well]);
     }
 }
 

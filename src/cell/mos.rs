@@ -102,7 +102,8 @@ const GATE_GAP: i64 = 140;
 const GATE_BAR_HEIGHT: i64 = 330;
 const GATE_BAR_MIN_WIDTH: i64 = 330;
 const TRANSGATE_GAP: i64 = 380;
-const ROW_MARGIN: i64 = 135;
+/// Narrowest margin beside a diffusion, to the side of its cell
+pub const ROW_MARGIN: i64 = 135;
 
 /// How far the li of a contact column reaches past the diffusion
 const LI_OVERHANG: i64 = kit::LI_ENCLOSE_LICON_END - kit::DIFF_ENCLOSE_LICON;
@@ -310,7 +311,8 @@ impl Mos {
 
     fn label_bulk(&self, layout: &mut Layout, name: &str, diffusion: Rect) {
         let layer = if self.model.is_pmos() { kit::label_of(kit::NWELL) } else { kit::SUBSTRATE_LABEL };
-        layout.label(name, layer, diffusion.center_x(), diffusion.center_y());
+        let snap = |value: i64| value.div_euclid(kit::GRID) * kit::GRID;
+        layout.label(name, layer, snap(diffusion.center_x()), snap(diffusion.center_y()));
     }
 
     /// Draws the device with its outline starting at `left` and its diffusion at y = 0.
