@@ -11,7 +11,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{bail, Context, Result};
 
 use crate::cell::modenet::{Device, ModeNet};
-use crate::cell::mos::{Mos, ROW_MARGIN};
+use crate::cell::mos::Mos;
 use crate::kit;
 use crate::layout::geom::cut_array;
 use crate::layout::{Layout, PinUse, Rect};
@@ -63,7 +63,7 @@ const FLOORPLAN: [BandPlan; 3] = [
         ],
     },
     BandPlan {
-        heights: &[4_000, 4_000, 4_000],
+        heights: &[2_000, 2_000, 2_000],
         blocks: &[
             BlockPlan {
                 body: Body::Substrate,
@@ -149,8 +149,6 @@ const _: () = assert!(BROAD_REACH < VIA_REACH);
 const _: () = assert!(GAP_WIDTH >= STUB_PITCH + STUB_WIDTH);
 const _: () = assert!(PIN_LENGTH >= STUB_WIDTH);
 
-// A spine that stays out of every cell clears the stubs inside them
-const _: () = assert!(ROW_MARGIN + VIA_REACH - STUB_WIDTH / 2 >= kit::MET2_SPACE);
 
 /// Where a terminal's stub leaves its row.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -556,13 +554,17 @@ impl ModeNet {
             centres.sort();
             spine_order.push((net.clone(), first, last, centres[centres.len() / 2]));
         }
-        // Long spines first, as they have the fewest free columns
+        // Stub positions, row by row
+        let stub_x = place_stubs(&terminals, row_count).with_context(|| self.name.clone())?;
+
+        // Spines cross rows between the stubs in them, long spines first as they have the fewest free columns
         spine_order.sort_by_key(|(net, first, last, _)| (std::cmp::Reverse(last - first), net.clone()));
         for (net, first, last, wanted) in spine_order {
             let mut blocked: Vec<(i64, i64)> = Vec::new();
-            let rows = first.saturating_sub(1)..last.min(row_count - 1) + 1;
-            for cell in placed.iter().filter(|cell| rows.contains(&cell.row)) {
-                blocked.push((cell.x - STUB_WIDTH / 2, cell.x + cell.width + STUB_WIDTH / 2));
+            let crosses = |terminal: &Terminal| (first..=last).contains(&terminal.channel()) || (first..last).contains(&terminal.row);
+            for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| crosses(terminal)) {
+                let reach = if terminal.broad { BROAD_WIDTH / 2 } else { STUB_WIDTH / 2 } + kit::MET2_SPACE + STUB_WIDTH / 2;
+                blocked.push((stub_x[index] - reach, stub_x[index] + reach));
             }
             for (_, _, x) in &pads {
                 blocked.push((x - STUB_PITCH, x + STUB_PITCH));
@@ -584,9 +586,6 @@ impl ModeNet {
             left = left.min(x - VIA_REACH);
             right = right.max(x + VIA_REACH);
         }
-
-        // Stub positions, row by row
-        let stub_x = place_stubs(&terminals, row_count).with_context(|| self.name.clone())?;
 
         // Tracks, packed from the left in each zone
         let mut slots: BTreeMap<Zone, BTreeMap<String, (usize, i64, i64)>> = BTreeMap::new();
@@ -1008,6 +1007,13 @@ mod tests {
         let layout = sample().layout().unwrap();
         check_spacing(&shapes(&layout, kit::MET2), kit::MET2_SPACE).unwrap();
         assert!(layout.lef_text().unwrap().contains("PIN G1"));
+    }
+
+    #[test]
+    fn sized_cell_meets_its_area_target() {
+        let bbox = sized().layout().unwrap().bbox().unwrap();
+        let area_um2 = bbox.width() as f64 * bbox.height() as f64 / 1e6;
+        assert!(area_um2 <= 2_500.0, "{area_um2:.0} um2");
     }
 
     #[test]
