@@ -45,7 +45,7 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 | sweep | `benches/sweep.sp`, then `benches/post/sweep.py` | pce_best_0p5mw, pce_best_1mw, pce_best_2mw, pce_best_min, gain_hybrid_pts, vpeak_2mw, unsettled_points |
 | range | `benches/range.sp`, then `benches/post/range.py` | dr_db with its peak and edges, range_unsettled_points |
 
-The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`, which a deck includes inside its own `.control` block. The startup and sweep benches start the block from 0 V with `benches/lib/start.ctl`, and the sweep and range benches take the modes and their hand guesses from `benches/lib/modes.ctl`. The draw bench uses `benches/lib/decode.ctl` with the points beyond the rails of `benches/lib/rail_points.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells, and runs ngspice with its KLU solver. Sweep and range benches describes the sweep and range benches, the search and their cost. The range bench is not in `signoff/rect4.toml`, because at 15 corners it costs more than CI can give it, and `make study-range` runs it instead.
+The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`, which a deck includes inside its own `.control` block. The startup and sweep benches start the block from 0 V with `benches/lib/start.ctl`, and the sweep and range benches take the modes and their hand guesses from `benches/lib/modes.ctl`. The draw bench uses `benches/lib/decode.ctl` with the points beyond the rails of `benches/lib/rail_points.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells. Sweep and range benches describes the sweep and range benches, the search and their cost. The range bench is not in `signoff/rect4.toml`, because at 15 corners it costs more than CI can give it, and `make study-range` runs it instead.
 
 `grosize gen` reads and checks the whole design before it writes anything: names, sizes against the kit's model bins, the finger cap, the strap widths, and the area of the power devices against the area row of the specification table that the design file names under `limits`. A bad design stops it with one line that names the file, the key and the cause. It writes the views into a fresh folder and only then swaps `cells/`, `gds/`, `lef/` and `benches/` under `build/` for the new ones.
 

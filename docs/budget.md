@@ -134,7 +134,7 @@ The exact view costs more than the full extraction, because eliminating the inne
 
 ### KLU
 
-KLU gave the same figures as Sparse in both comparison runs above, on the schematic and on the reduced view, to 0.0001 points of PCE. `signoff/rect4.toml` therefore sets `options = "klu"` under `[spice]`, and every bench of the sign-off runs with KLU. The pce bench at tt_27 on the schematic printed 63.0263 % with KLU, as it did with Sparse before.
+KLU gave the same figures as Sparse in both comparison runs above, on the schematic and on the reduced view, to 0.0001 points of PCE, and the pce bench at tt_27 on the schematic printed 63.0263 % with either solver. So we set `options = "klu"` under `[spice]` in `signoff/rect4.toml` for every bench, and the CI run of 03:30 UTC (93c33bd) failed. The balance bench's window run at ss_m40 in ND-PS at 2 mW found no DC operating point with KLU (gmin and source stepping both failed), so its free run started away from the held state. It took 3.36 mW in place of 2 mW, stored 0.83 mW in the load capacitor, and gave a balance error of 24.7 % against 5 %. The same bench passes with Sparse. The sign-off therefore keeps Sparse, and KLU stands in the pending list until that operating point converges with it. With KLU the schematic benches were no faster in that CI run either.
 
 ## Projection of the CI budget
 
@@ -225,9 +225,11 @@ The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode net
 | 2026-12-24, 10:44 UTC | range bench moved out of CI, steady-state fixes (401c742) | 47 min 58 s | 89 min 16 s | the same |
 | 2026-12-25, 00:27 UTC | sized rect4 and quarter_alls_nmos (e472703) | 41 min 30 s | 73 min 5 s | the same |
 | 2026-12-25, 01:15 UTC | sizing documents and budget (90c70b4) | 37 min 41 s | 69 min 39 s | the same, with the other cores idle |
+| 2026-12-25, 02:35 UTC | close-out of the sizing (8dda6e2) | 51 min 56 s | 96 min 42 s | the same, with comparison and budget runs on four to six other cores |
+| 2026-12-25, 03:30 UTC | reduced view and KLU (93c33bd), failed on balance_2mw | 54 min 44 s | 102 min 2 s | the same, with a helper's builds and checks on other cores |
 
 The first run shared the machine with two other simulation jobs on other cores, so its wall time is an upper bound. Its sign-off took 372 s for the spec group, which held pce, pce678, startup and draw at 15 corners, balance at 3 and mismatch at 30 samples. In the second the spec group took 663 s, because the mode network grew from 24 to 70 devices and the draw bench from 8 DC states to 18 a corner, and the Python tests took 190 s. Its user CPU was not recorded.
 
 The third run held the sweep at 15 corners as well, and its spec group took 2,454 s, of which the sweep is about three quarters. That leaves 13 minutes of the hour. The faults took 69 s, because swap_gate_decode reruns only the draw bench on its patched copy. swap_gate_sense, which reruns the sweep, runs only at a release, and the range bench, about 90 CPU-minutes at 15 corners, runs outside CI (Sweep and range benches, What is missing). The sweep line of the plan's budget is 20 CPU-minutes and the range line 10; both lines need planning again, since no point can cost less than its free run.
 
-The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with.
+The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with. The two runs after it shared the machine with other simulation jobs and builds, and took 14 to 17 minutes longer on much the same benches, with a spec group of 2,581 s and 2,725 s. The second ran every bench with KLU and failed (The reduced view, KLU).
