@@ -47,6 +47,30 @@ class Judge(unittest.TestCase):
             compare.judge(dict(FULL, t90_us=0.0), FULL)
 
 
+class JudgeDraw(unittest.TestCase):
+    FULL = {"i_mode_ua": 0.70, "decode_errors": 0.0}
+
+    def verdicts(self, view):
+        return {line[0]: line[5] for line in compare.judge_draw(self.FULL, view)}
+
+    def test_inside_the_tolerance_passes(self):
+        self.assertEqual(self.verdicts({"i_mode_ua": 0.734, "decode_errors": 0.0}), {"i_mode_ua": True, "decode_errors": True})
+
+    def test_draw_just_past_its_tolerance_fails_either_way(self):
+        self.assertFalse(self.verdicts({"i_mode_ua": 0.7357, "decode_errors": 0.0})["i_mode_ua"])
+        self.assertFalse(self.verdicts({"i_mode_ua": 0.6643, "decode_errors": 0.0})["i_mode_ua"])
+
+    def test_other_decode_count_fails_either_way(self):
+        self.assertFalse(self.verdicts({"i_mode_ua": 0.70, "decode_errors": 1.0})["decode_errors"])
+        full = {"i_mode_ua": 0.70, "decode_errors": 1.0}
+        lines = {line[0]: line[5] for line in compare.judge_draw(full, {"i_mode_ua": 0.70, "decode_errors": 0.0})}
+        self.assertFalse(lines["decode_errors"])
+
+    def test_zero_full_draw_fails(self):
+        with self.assertRaises(compare.CompareError):
+            compare.judge_draw({"i_mode_ua": 0.0, "decode_errors": 0.0}, self.FULL)
+
+
 class Figures(unittest.TestCase):
     LOG = "Circuit: rect4\npce = 61.5\np_in_mw = 0.98\nsome other line\n"
 
