@@ -3,8 +3,9 @@
 //! Devices stand in rows inside blocks, one block for the substrate devices and one
 //! for each n-well, and blocks sit side by side in bands down the cell. Each terminal
 //! strap drops a metal 2 stub to a metal 1 track in the channel above or below its
-//! row, and a metal 2 spine in a gap between cells joins a net's tracks across
-//! channels. The tap rings lie on tap and li alone, so tracks and stubs cross them.
+//! row, and a vertical metal 2 spine, threaded between the stubs of the rows that it
+//! crosses, joins a net's tracks. The tap rings lie on tap and li alone, so tracks,
+//! stubs and spines cross them.
 
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -133,7 +134,6 @@ const _: () = assert!(RING_CLEARANCE + RING_WIDTH + kit::NWELL_ENCLOSE_NTAP >= k
 const _: () = assert!(PAD_SIZE >= kit::MCON_SIZE + 2 * kit::MET1_ENCLOSE_MCON_END);
 const _: () = assert!(PAD_SIZE >= kit::VIA_SIZE + 2 * kit::MET1_ENCLOSE_VIA_END);
 const _: () = assert!(PAD_SIZE <= RING_WIDTH);
-const _: () = assert!(PAD_LIFT >= 0);
 
 // Tracks, stubs and spines
 const _: () = assert!(TRACK_WIDTH >= kit::VIA_SIZE + 2 * kit::MET1_ENCLOSE_VIA);
@@ -148,7 +148,6 @@ const _: () = assert!(STUB_PITCH - kit::VIA_SIZE >= kit::VIA_SPACE);
 const _: () = assert!(BROAD_REACH < VIA_REACH);
 const _: () = assert!(GAP_WIDTH >= STUB_PITCH + STUB_WIDTH);
 const _: () = assert!(PIN_LENGTH >= STUB_WIDTH);
-
 
 /// Where a terminal's stub leaves its row.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -231,7 +230,6 @@ pub struct Drawing {
     pub placed: Vec<Placed>,
     pub rings: Vec<Ring>,
     pub wells: Vec<(String, Rect)>,
-    pub frame: Rect,
 }
 
 /// Fewest fingers of equal width on the grid at or under `height`, else the narrowest split.
@@ -269,15 +267,15 @@ fn snap(value: i64) -> i64 {
     value.div_euclid(kit::GRID) * kit::GRID
 }
 
-/// Open intervals of metal 2 centres that a new vertical wire must keep out of.
+/// Whether a metal 2 centre lies outside every open interval of `blocked`.
 fn is_free(position: i64, blocked: &[(i64, i64)]) -> bool {
     blocked.iter().all(|&(low, high)| position <= low || position >= high)
 }
 
-/// A free centre nearest `wanted`: the wanted place itself or the edge of a blocked interval.
-fn nearest_free(wanted: i64, blocked: &[(i64, i64)]) -> i64 {
-    let wanted = snap(wanted);
-    let mut candidates = vec![wanted];
+/// The free centre that lengthens the net's tracks least, given the span of its stubs in each zone.
+fn cheapest_free(spans: &[(i64, i64)], blocked: &[(i64, i64)]) -> i64 {
+    let cost = |x: i64| spans.iter().map(|&(low, high)| (low - x).max(0) + (x - high).max(0)).sum::<i64>();
+    let mut candidates: Vec<i64> = spans.iter().flat_map(|&(low, high)| [low, high]).collect();
     for &(low, high) in blocked {
         candidates.push(snap(low));
         candidates.push(snap(high + kit::GRID - 1));
@@ -285,8 +283,8 @@ fn nearest_free(wanted: i64, blocked: &[(i64, i64)]) -> i64 {
     candidates
         .into_iter()
         .filter(|&position| is_free(position, blocked))
-        .min_by_key(|&position| ((position - wanted).abs(), position))
-        .unwrap_or(wanted)
+        .min_by_key(|&position| (cost(position), position))
+        .unwrap_or(0)
 }
 
 fn overlaps(a: &Rect, b: &Rect, space: i64) -> bool {
@@ -366,9 +364,12 @@ fn check_spacing(shapes: &[Rect], space: i64) -> Result<()> {
     Ok(())
 }
 
+fn square(x: i64, y: i64, size: i64) -> Rect {
+    Rect::new(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+}
+
 fn via_at(x: i64, y: i64) -> Rect {
-    let half = kit::VIA_SIZE / 2;
-    Rect::new(x - half, y - half, x + half, y + half)
+    square(x, y, kit::VIA_SIZE)
 }
 
 /// A closed tap ring on tap and li with its implant, contacted down to the tap.
@@ -537,7 +538,7 @@ impl ModeNet {
             }
         }
         let mut spines: BTreeMap<String, (i64, usize, usize)> = BTreeMap::new();
-        let mut spine_order: Vec<(String, usize, usize, i64)> = Vec::new();
+        let mut spine_order: Vec<(String, usize, usize)> = Vec::new();
         for (net, zones) in &zones_of {
             let mut first = zones.first().unwrap().0;
             let mut last = zones.last().unwrap().0;
@@ -550,16 +551,21 @@ impl ModeNet {
             if zones.len() == 1 && !TOP_PORTS.contains(&net.as_str()) && !BOTTOM_PORTS.contains(&net.as_str()) {
                 continue;
             }
-            let mut centres: Vec<i64> = terminals.iter().filter(|terminal| terminal.net == *net).map(|terminal| (terminal.low + terminal.high) / 2).collect();
-            centres.sort();
-            spine_order.push((net.clone(), first, last, centres[centres.len() / 2]));
+            spine_order.push((net.clone(), first, last));
         }
+
         // Stub positions, row by row
         let stub_x = place_stubs(&terminals, row_count).with_context(|| self.name.clone())?;
 
         // Spines cross rows between the stubs in them, long spines first as they have the fewest free columns
-        spine_order.sort_by_key(|(net, first, last, _)| (std::cmp::Reverse(last - first), net.clone()));
-        for (net, first, last, wanted) in spine_order {
+        spine_order.sort_by_key(|(net, first, last)| (std::cmp::Reverse(last - first), net.clone()));
+        for (net, first, last) in spine_order {
+            let mut spans: BTreeMap<Zone, (i64, i64)> = BTreeMap::new();
+            for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| terminal.net == net) {
+                let span = spans.entry(terminal.zone()).or_insert((stub_x[index], stub_x[index]));
+                *span = (span.0.min(stub_x[index]), span.1.max(stub_x[index]));
+            }
+            let spans: Vec<(i64, i64)> = spans.into_values().collect();
             let mut blocked: Vec<(i64, i64)> = Vec::new();
             let crosses = |terminal: &Terminal| (first..=last).contains(&terminal.channel()) || (first..last).contains(&terminal.row);
             for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| crosses(terminal)) {
@@ -574,7 +580,7 @@ impl ModeNet {
                     blocked.push((other_x - STUB_PITCH, other_x + STUB_PITCH));
                 }
             }
-            let x = nearest_free(wanted, &blocked);
+            let x = cheapest_free(&spans, &blocked);
             spines.insert(net, (x, first, last));
         }
 
@@ -736,7 +742,7 @@ impl ModeNet {
         for (_, row, x) in &pads {
             let y0 = row_y[*row] + PAD_LIFT;
             let pad = Rect::new(x - PAD_SIZE / 2, y0, x + PAD_SIZE / 2, y0 + PAD_SIZE);
-            layout.add(kit::MCON, Rect::new(pad.center_x() - kit::MCON_SIZE / 2, pad.center_y() - kit::MCON_SIZE / 2, pad.center_x() + kit::MCON_SIZE / 2, pad.center_y() + kit::MCON_SIZE / 2));
+            layout.add(kit::MCON, square(pad.center_x(), pad.center_y(), kit::MCON_SIZE));
             layout.add(kit::MET1, pad);
         }
 
@@ -763,6 +769,7 @@ impl ModeNet {
             layout.add(kit::VIA1, via_at(x, via_y));
             layout.add(kit::VIA1, via_at(x, track_centre));
         }
+
         // Spines, with the top and bottom ports run out to their edges
         let extent = layout.bbox().context("empty layout")?;
         let (bottom, top) = (extent.y0, extent.y1);
@@ -790,7 +797,7 @@ impl ModeNet {
             spine_rects.insert(net.clone(), spine);
         }
 
-        check_spacing(&metal2, kit::MET2_SPACE).with_context(|| format!("{}: metal 2 stubs", self.name))?;
+        check_spacing(&metal2, kit::MET2_SPACE).with_context(|| format!("{}: metal 2", self.name))?;
 
         // Ports on the edges, and a label on a track of every other net
         let mut labelled: BTreeSet<String> = BTreeSet::new();
@@ -838,7 +845,7 @@ impl ModeNet {
         let placed = placed.into_iter().map(|cell| Placed { x: cell.x + shift.0, y: row_y[cell.row] + shift.1, ..cell }).collect();
         let rings = rings.into_iter().map(|ring| Ring { outline: moved(ring.outline), ..ring }).collect();
         let wells = wells.into_iter().map(|(net, well)| (net, moved(well))).collect();
-        Ok(Drawing { layout, placed, rings, wells, frame: moved(frame) })
+        Ok(Drawing { layout, placed, rings, wells })
     }
 }
 
