@@ -35,7 +35,9 @@ struct BandPlan {
     blocks: &'static [BlockPlan],
 }
 
-/// A gap in a row, kept free for spines.
+/// A gap in a row, kept free for spines. The gap reaches across the space between
+/// the first two blocks of the top band where it can, so that long spines find a
+/// column free from top to bottom.
 const GAP: &str = "|";
 
 /// Bands from the top edge, which faces the power devices, to the bottom edge,
@@ -411,6 +413,7 @@ impl ModeNet {
         let mut used: BTreeSet<&str> = BTreeSet::new();
         let mut row_count = 0;
         let mut frame_right = 0;
+        let mut corridor: Option<(i64, i64)> = None;
         for (band_index, band) in FLOORPLAN.iter().enumerate() {
             let margin = band.blocks.iter().map(|block| margin_of(block.body)).max().unwrap_or(RING_CLEARANCE);
             let mut stripes = Vec::new();
@@ -433,7 +436,10 @@ impl ModeNet {
                     let mut at = x0;
                     for &name in names.iter() {
                         if name == GAP {
-                            at += GAP_WIDTH;
+                            at = match corridor {
+                                Some((start, end)) if at <= start => end.max(at + GAP_WIDTH),
+                                _ => at + GAP_WIDTH,
+                            };
                             continue;
                         }
                         let device = devices.get(name).with_context(|| format!("{}: the floorplan names {name}, which the netlist lacks", self.name))?;
@@ -458,6 +464,9 @@ impl ModeNet {
                 }
                 blocks.push(Block { body: plan.body, band: band_index, first: block_index == 0, x0, x1 });
                 x = x1;
+            }
+            if band_index == 0 && blocks.len() > 1 {
+                corridor = Some((blocks[0].x1, blocks[1].x0));
             }
             let last = band.blocks.last().map(|block| block.body).unwrap_or(Body::Substrate);
             frame_right = frame_right.max(x + margin_of(last));
