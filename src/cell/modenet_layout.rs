@@ -872,9 +872,13 @@ mod tests {
     use crate::cell::modenet::tests::sample;
     use crate::cell::mos::Model;
 
-    fn sized() -> ModeNet {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/rect4.sized.toml");
+    fn design(name: &str) -> ModeNet {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("designs").join(name);
         crate::design::load(&path).unwrap().block.modenet
+    }
+
+    fn sized() -> ModeNet {
+        design("rect4.sized.toml")
     }
 
     fn shapes(layout: &Layout, layer: kit::Layer) -> Vec<Rect> {
@@ -1020,9 +1024,11 @@ mod tests {
 
     #[test]
     fn metal_2_keeps_its_space() {
-        let layout = sample().layout().unwrap();
-        check_spacing(&shapes(&layout, kit::MET2), kit::MET2_SPACE).unwrap();
-        assert!(layout.lef_text().unwrap().contains("PIN G1"));
+        for network in [sized(), design("rect4.toml"), sample()] {
+            let layout = network.layout().unwrap();
+            check_spacing(&shapes(&layout, kit::MET2), kit::MET2_SPACE).unwrap();
+            assert!(layout.lef_text().unwrap().contains("PIN G1"));
+        }
     }
 
     #[test]
