@@ -218,6 +218,22 @@ struct Band {
     stripes: Vec<(i64, i64)>,
 }
 
+/// Metal 1 on a ring's side, tied to the ring's li below and to a stub above.
+struct Pad {
+    net: String,
+    row: usize,
+    x: i64,
+}
+
+struct Placement {
+    placed: Vec<Placed>,
+    blocks: Vec<Block>,
+    bands: Vec<Band>,
+    /// Outer edge of the frame's right side
+    frame_x1: i64,
+    row_height: Vec<i64>,
+}
+
 /// A closed tap ring: its outer edge, its net and whether it is n+ in a well.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Ring {
@@ -338,6 +354,59 @@ fn place_stubs(terminals: &[Terminal], row_count: usize) -> Result<Vec<i64>> {
     Ok(stub_x)
 }
 
+/// Centres of the spines, each with its first and last channel. A spine runs
+/// between the stubs of the rows that it crosses, where it lengthens its net's
+/// tracks least. Long spines go first, as they have the fewest free columns.
+fn place_spines(mut spine_order: Vec<(String, usize, usize)>, terminals: &[Terminal], stub_x: &[i64], pads: &[Pad]) -> BTreeMap<String, (i64, usize, usize)> {
+    let mut spines: BTreeMap<String, (i64, usize, usize)> = BTreeMap::new();
+    spine_order.sort_by_key(|(net, first, last)| (std::cmp::Reverse(last - first), net.clone()));
+    for (net, first, last) in spine_order {
+        let mut spans: BTreeMap<Zone, (i64, i64)> = BTreeMap::new();
+        for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| terminal.net == net) {
+            let span = spans.entry(terminal.zone()).or_insert((stub_x[index], stub_x[index]));
+            *span = (span.0.min(stub_x[index]), span.1.max(stub_x[index]));
+        }
+        let spans: Vec<(i64, i64)> = spans.into_values().collect();
+        let mut blocked: Vec<(i64, i64)> = Vec::new();
+        let crosses = |terminal: &Terminal| (first..=last).contains(&terminal.channel()) || (first..last).contains(&terminal.row);
+        for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| crosses(terminal)) {
+            let reach = if terminal.broad { BROAD_WIDTH / 2 } else { STUB_WIDTH / 2 } + kit::MET2_SPACE + STUB_WIDTH / 2;
+            blocked.push((stub_x[index] - reach, stub_x[index] + reach));
+        }
+        for pad in pads {
+            blocked.push((pad.x - STUB_PITCH, pad.x + STUB_PITCH));
+        }
+        for (other_x, other_first, other_last) in spines.values() {
+            if *other_first <= last + 1 && first <= *other_last + 1 {
+                blocked.push((other_x - STUB_PITCH, other_x + STUB_PITCH));
+            }
+        }
+        let x = cheapest_free(&spans, &blocked);
+        spines.insert(net, (x, first, last));
+    }
+    spines
+}
+
+/// Slots for the tracks of one zone, packed from the left, each with its track's ends.
+fn pack_tracks(spans: &BTreeMap<String, (i64, i64)>) -> BTreeMap<String, (usize, i64, i64)> {
+    let mut ordered: Vec<(&String, &(i64, i64))> = spans.iter().collect();
+    ordered.sort_by_key(|(net, (low, _))| (*low, (*net).clone()));
+    let mut ends: Vec<i64> = Vec::new();
+    let mut slots = BTreeMap::new();
+    for (net, &(low, high)) in ordered {
+        let slot = match ends.iter().position(|end| end + TRACK_SPACE <= low) {
+            Some(slot) => slot,
+            None => {
+                ends.push(i64::MIN);
+                ends.len() - 1
+            }
+        };
+        ends[slot] = high;
+        slots.insert(net.clone(), (slot, low, high));
+    }
+    slots
+}
+
 /// Metal 2 of a stub from a via on its terminal to a via on its track.
 fn stub_shapes(x: i64, via_y: i64, track_y: i64, broad: bool) -> Vec<Rect> {
     let half = STUB_WIDTH / 2;
@@ -396,17 +465,9 @@ fn draw_stripe(layout: &mut Layout, stripe: Rect) -> Result<()> {
 }
 
 impl ModeNet {
-    pub fn layout(&self) -> Result<Layout> {
-        Ok(self.drawing()?.layout)
-    }
-
-    /// The layout with the placement and rings behind it.
-    pub fn drawing(&self) -> Result<Drawing> {
-        self.check()?;
+    /// Devices in their rows, blocks and bands, from the left side of the frame.
+    fn place(&self) -> Result<Placement> {
         let devices: BTreeMap<String, Device> = self.devices().into_iter().map(|device| (device.name.clone(), device)).collect();
-        let mut layout = Layout::new(&self.name);
-
-        // Rows and blocks, placed from the left frame side
         let mut placed: Vec<Placed> = Vec::new();
         let mut blocks: Vec<Block> = Vec::new();
         let mut bands: Vec<Band> = Vec::new();
@@ -491,9 +552,15 @@ impl ModeNet {
             .map(|row| placed.iter().filter(|cell| cell.row == row).map(|cell| cell.height).max().unwrap_or(0))
             .collect();
 
+        Ok(Placement { placed, blocks, bands, frame_x1, row_height })
+    }
+
+    /// Terminals of the devices, then the pads of the rings in the bottom row of each
+    /// band: the frame at both sides and each well's ring at its outer side.
+    fn terminals(&self, placed: &[Placed], blocks: &[Block], bands: &[Band], frame_x1: i64) -> Result<(Vec<Terminal>, Vec<Pad>)> {
         // Terminals: sources rise, gates fall, and drains fall unless the gate stub leaves no room
         let mut terminals: Vec<Terminal> = Vec::new();
-        for cell in &placed {
+        for cell in placed {
             let pin = |name: &str| cell.cell.pins.iter().find(|pin| pin.name == name).map(|pin| pin.rect.shift(cell.x, 0));
             let (drain, gate, source) = match (pin("D"), pin("G"), pin("S")) {
                 (Some(drain), Some(gate), Some(source)) => (drain, gate, source),
@@ -517,23 +584,38 @@ impl ModeNet {
             }
         }
 
-        // Ring pads in the bottom row of each band: the frame at both sides, each well's ring at its outer side
-        let mut pads: Vec<(String, usize, i64)> = Vec::new();
+        // Ring pads
+        let mut pads: Vec<Pad> = Vec::new();
         for (band_index, band) in bands.iter().enumerate() {
             let row = band.rows.end - 1;
-            pads.push(("VSS".to_string(), row, RING_WIDTH / 2));
-            pads.push(("VSS".to_string(), row, frame_x1 - RING_WIDTH / 2));
+            pads.push(Pad { net: "VSS".to_string(), row, x: RING_WIDTH / 2 });
+            pads.push(Pad { net: "VSS".to_string(), row, x: frame_x1 - RING_WIDTH / 2 });
             for block in blocks.iter().filter(|block| block.band == band_index) {
                 if let Body::Well(net) = block.body {
                     let reach = RING_CLEARANCE + RING_WIDTH;
                     let x = if block.first { block.x0 - reach + RING_WIDTH / 2 } else { block.x1 + reach - RING_WIDTH / 2 };
-                    pads.push((net.to_string(), row, x));
+                    pads.push(Pad { net: net.to_string(), row, x });
                 }
             }
         }
-        for (net, row, x) in &pads {
-            terminals.push(Terminal { net: net.clone(), row: *row, side: Side::Down, low: *x, high: *x, lift: PAD_LIFT + PAD_SIZE / 2, broad: false });
+        for pad in &pads {
+            terminals.push(Terminal { net: pad.net.clone(), row: pad.row, side: Side::Down, low: pad.x, high: pad.x, lift: PAD_LIFT + PAD_SIZE / 2, broad: false });
         }
+
+        Ok((terminals, pads))
+    }
+
+    pub fn layout(&self) -> Result<Layout> {
+        Ok(self.drawing()?.layout)
+    }
+
+    /// The layout with the placement and rings behind it.
+    pub fn drawing(&self) -> Result<Drawing> {
+        self.check()?;
+        let mut layout = Layout::new(&self.name);
+        let Placement { placed, blocks, bands, frame_x1, row_height } = self.place()?;
+        let row_count = row_height.len();
+        let (terminals, pads) = self.terminals(&placed, &blocks, &bands, frame_x1)?;
 
         // Channels of each net, and spines for nets in several channels or leaving on the top or bottom edge
         let channel_count = row_count + 1;
@@ -546,7 +628,6 @@ impl ModeNet {
                 bail!("{}: port {port} reaches no device", self.name);
             }
         }
-        let mut spines: BTreeMap<String, (i64, usize, usize)> = BTreeMap::new();
         let mut spine_order: Vec<(String, usize, usize)> = Vec::new();
         for (net, zones) in &zones_of {
             let mut first = zones.first().unwrap().0;
@@ -566,32 +647,8 @@ impl ModeNet {
         // Stub positions, row by row
         let stub_x = place_stubs(&terminals, row_count).with_context(|| self.name.clone())?;
 
-        // Spines cross rows between the stubs in them, long spines first as they have the fewest free columns
-        spine_order.sort_by_key(|(net, first, last)| (std::cmp::Reverse(last - first), net.clone()));
-        for (net, first, last) in spine_order {
-            let mut spans: BTreeMap<Zone, (i64, i64)> = BTreeMap::new();
-            for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| terminal.net == net) {
-                let span = spans.entry(terminal.zone()).or_insert((stub_x[index], stub_x[index]));
-                *span = (span.0.min(stub_x[index]), span.1.max(stub_x[index]));
-            }
-            let spans: Vec<(i64, i64)> = spans.into_values().collect();
-            let mut blocked: Vec<(i64, i64)> = Vec::new();
-            let crosses = |terminal: &Terminal| (first..=last).contains(&terminal.channel()) || (first..last).contains(&terminal.row);
-            for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| crosses(terminal)) {
-                let reach = if terminal.broad { BROAD_WIDTH / 2 } else { STUB_WIDTH / 2 } + kit::MET2_SPACE + STUB_WIDTH / 2;
-                blocked.push((stub_x[index] - reach, stub_x[index] + reach));
-            }
-            for (_, _, x) in &pads {
-                blocked.push((x - STUB_PITCH, x + STUB_PITCH));
-            }
-            for (other_x, other_first, other_last) in spines.values() {
-                if *other_first <= last + 1 && first <= *other_last + 1 {
-                    blocked.push((other_x - STUB_PITCH, other_x + STUB_PITCH));
-                }
-            }
-            let x = cheapest_free(&spans, &blocked);
-            spines.insert(net, (x, first, last));
-        }
+        // Spines
+        let spines = place_spines(spine_order, &terminals, &stub_x, &pads);
 
         // Cell extent across, with room for the spines beyond the frame
         let implant = kit::IMPLANT_ENCLOSE_DIFF;
@@ -624,21 +681,7 @@ impl ModeNet {
                     span.1 = right;
                 }
             }
-            let mut ordered: Vec<(&String, &(i64, i64))> = zone_spans.iter().collect();
-            ordered.sort_by_key(|(net, (low, _))| (*low, (*net).clone()));
-            let mut ends: Vec<i64> = Vec::new();
-            let slot_map = slots.entry(*zone).or_default();
-            for (net, &(low, high)) in ordered {
-                let slot = match ends.iter().position(|end| end + TRACK_SPACE <= low) {
-                    Some(slot) => slot,
-                    None => {
-                        ends.push(i64::MIN);
-                        ends.len() - 1
-                    }
-                };
-                ends[slot] = high;
-                slot_map.insert(net.clone(), (slot, low, high));
-            }
+            slots.insert(*zone, pack_tracks(zone_spans));
         }
         let slot_count = |zone: Zone| slots.get(&zone).map_or(0, |slot_map| slot_map.values().map(|(slot, _, _)| slot + 1).max().unwrap_or(0));
 
@@ -748,9 +791,9 @@ impl ModeNet {
         }
 
         // Ring pads
-        for (_, row, x) in &pads {
-            let y0 = row_y[*row] + PAD_LIFT;
-            let pad = Rect::new(x - PAD_SIZE / 2, y0, x + PAD_SIZE / 2, y0 + PAD_SIZE);
+        for pad in &pads {
+            let y0 = row_y[pad.row] + PAD_LIFT;
+            let pad = Rect::new(pad.x - PAD_SIZE / 2, y0, pad.x + PAD_SIZE / 2, y0 + PAD_SIZE);
             layout.add(kit::MCON, square(pad.center_x(), pad.center_y(), kit::MCON_SIZE));
             layout.add(kit::MET1, pad);
         }
