@@ -8,6 +8,9 @@ GROSIZE := target/release/grosize
 POWER_CELLS := rect4_mn rect4_mp
 POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 
+# The mode network's wells sit on VOUT and on its two high selectors
+RINGS_MODENET := $(PYTHON_EXE) rules/guard_rings.py --min-finger 0 --supply VOUT --supply VHP --supply VHN build/gds/modenet.gds
+
 .PHONY: all views reduced size update-views check-rings check-lef lint test budget compare-extraction study-startup study-vpeak study-range clean
 
 all: views reduced
@@ -45,6 +48,7 @@ update-views: views
 
 check-rings: views
 	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
+	$(RINGS_MODENET)
 
 check-lef:
 	$(PYTHON_EXE) rules/lef_openroad.py views/*.lef
@@ -57,6 +61,7 @@ test: views reduced
 	cargo test --release --locked
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
 	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
+	$(RINGS_MODENET)
 	$(PYTHON_EXE) rules/lef_openroad.py views/*.lef
 	signoff run signoff/rect4.toml
 

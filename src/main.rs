@@ -186,10 +186,14 @@ fn views(design: &design::Design, source: &str) -> Result<Vec<(PathBuf, Vec<u8>)
     let mut views: Vec<(PathBuf, Vec<u8>)> = netlists(design, source).into_iter().map(|(path, text)| (path, text.into_bytes())).collect();
 
     // Layouts and abstracts
+    let mut layouts = Vec::new();
     for device in [&block.nmos, &block.pmos] {
-        let layout = device.layout()?;
-        views.push((PathBuf::from(format!("gds/{}.gds", device.name)), layout.gds_bytes()?));
-        views.push((PathBuf::from(format!("lef/{}.lef", device.name)), layout.lef_text()?.into_bytes()));
+        layouts.push((device.name.clone(), device.layout()?));
+    }
+    layouts.push((block.modenet.name.clone(), block.modenet.layout()?));
+    for (name, layout) in layouts {
+        views.push((PathBuf::from(format!("gds/{name}.gds")), layout.gds_bytes()?));
+        views.push((PathBuf::from(format!("lef/{name}.lef")), layout.lef_text()?.into_bytes()));
     }
     Ok(views)
 }

@@ -16,6 +16,8 @@ import guard_rings  # noqa: E402
 
 NMOS = os.path.join(ROOT, "build", "gds", "rect4_mn.gds")
 PMOS = os.path.join(ROOT, "build", "gds", "rect4_mp.gds")
+MODENET = os.path.join(ROOT, "build", "gds", "modenet.gds")
+MODENET_ARGS = ("--min-finger", "0", "--supply", "VOUT", "--supply", "VHP", "--supply", "VHN")
 TAP, NWELL, NSDM, PSDM = (65, 44), (64, 20), (93, 44), (94, 20)
 
 # difftap.3 is 0.27 um, so a gap of 0.28 um is a legal break in the ring
@@ -151,6 +153,28 @@ class WellNets(unittest.TestCase):
         status, output = run(self.relabel("VOUT", "VHN", keep=True), "--supply", "VOUT", "--supply", "VHN")
         self.assertEqual(status, 1, output)
         self.assertIn("not on one of VOUT, VHN", output)
+
+
+class ModeNet(unittest.TestCase):
+    def test_built_cell_passes(self):
+        status, output = run(MODENET, *MODENET_ARGS)
+        self.assertEqual(status, 0, output)
+        for net in ("VOUT", "VHP", "VHN"):
+            self.assertIn(f"n+ ring on {net}, p+ ring on VSS", output)
+
+    def test_one_wells_outer_ring_removed(self):
+        cell = Damaged(self, MODENET)
+        wells = list(cell.region(NWELL).each())
+        self.assertGreaterEqual(len(wells), 3)
+        well = db.Region(max(wells, key=lambda polygon: polygon.area()))
+
+        # Every p+ tap within 2 um of the largest well goes
+        p_taps = cell.region(TAP) & cell.region(PSDM)
+        near = p_taps & well.sized(um(cell.layout, 2.0))
+        cell.replace(TAP, cell.region(TAP) - near)
+        status, output = run(cell.save(), *MODENET_ARGS)
+        self.assertEqual(status, 1, output)
+        self.assertIn("no closed p+ tap ring outside the n-well", output)
 
 
 class Unjudged(unittest.TestCase):
