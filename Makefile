@@ -11,7 +11,7 @@ POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 # The mode network's wells sit on VOUT and on its two high selectors
 RINGS_MODENET := $(PYTHON_EXE) rules/guard_rings.py --min-finger 0 --supply VOUT --supply VHP --supply VHN build/gds/modenet.gds
 
-.PHONY: all views reduced size update-views check-rings check-lef lint test budget compare-extraction study-startup study-vpeak study-range clean
+.PHONY: all views reduced size update-views check-rings check-lef lint test budget compare-extraction pictures study-startup study-vpeak study-range clean
 
 all: views reduced
 
@@ -49,6 +49,10 @@ update-views: views
 check-rings: views
 	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
 	$(RINGS_MODENET)
+
+# Pictures of the layouts for the design notes, rendered from the built GDS
+pictures: views
+	$(PYTHON_EXE) docs/pictures/render.py build/gds/modenet.gds docs/pictures/modenet.png --width 900
 
 check-lef:
 	$(PYTHON_EXE) rules/lef_openroad.py views/*.lef

@@ -1,6 +1,6 @@
 # Mode network
 
-modenet connects the gate of each power device of rect4 either to the opposite RF input, which makes the device a cross-coupled switch, or to its diode node, which makes it a diode. DN selects the NMOS pair and DP the PMOS pair, and with both pins low the block is ALL-S. grosize generates the cell from the `[modenet]` table of `designs/rect4.toml` into `cells/modenet.spice`. It has a schematic only so far.
+modenet connects the gate of each power device of rect4 either to the opposite RF input, which makes the device a cross-coupled switch, or to its diode node, which makes it a diode. DN selects the NMOS pair and DP the PMOS pair, and with both pins low the block is ALL-S. grosize generates the cell from the `[modenet]` table of `designs/rect4.toml` into `cells/modenet.spice`, and draws its layout from the same list of devices into `build/gds/modenet.gds` and `views/modenet.lef`. The rows are still signed off on the schematic, for the reasons in Layout.
 
 In the diode modes the RF inputs swing a diode drop past both rails, from about 0.65 V below VSS to about 0.7 V above VOUT at 2 mW. A pass device that the mode table turns off must stay off over that whole swing, and the network below is built so that it does.
 
@@ -154,6 +154,41 @@ We do not put both RF pins at the same level. The switch NMOS are driven by the 
 ## Energy balance
 
 The balance bench (`benches/balance/balance.py`) checks the PCE measurement at 0.5 mW in ALL-S and at 2 mW in the best mode, at tt_27, ss_m40 and ff_85. Since every voltage and current comes from one solution of the circuit, the element powers cancel at each time step, and what is left is the energy the 10 nF gains over the window. So the bench catches a wrong P_IN or P_OUT, a window that has not settled and power into an element that it does not see, but not a fault of the models.
+
+## Layout
+
+![modenet layout](pictures/modenet.png)
+
+The picture is rendered from the built GDS by `make pictures` (`docs/pictures/render.py`). The cell is 38.43 by 59.43 um, 2,284 um2 against our layout target of 2,500 um2.
+
+The devices stand in three bands, from the top edge, which will face the power devices, to the bottom edge, which will face the RF straps. The top band holds the VHP and VHN wells side by side, three rows each, with the wide selector and switch PMOS in their top rows. The middle band holds the NMOS in the substrate in three rows of about 2 um fingers, with the small VOUT well of the inverters to their right. The four native devices have the bottom band to themselves, eight fingers of 2 um each, because their thick oxide cannot abut the thin-oxide rows. A p+ frame on VSS runs round the cell with p+ stripes between the bands and blocks, and each well has an n+ ring on its own bulk net inside it. The rings are drawn on tap and li alone, so that metal 1 and metal 2 cross them. Each device takes the fewest equal fingers on the 5 nm grid that fit its row.
+
+Each terminal strap drops a metal 2 stub to a metal 1 track in the channel above or below its row, and vertical metal 2 spines join a net's tracks across the channels. Every inner net with a track is labelled on metal 1, which covers the nets that the benches probe (NG1 to NG4, DNB, DPB, VHP, VHN, VLP and VLN).
+
+| port | layer | edge |
+|---|---|---|
+| G1 to G4 | metal 2 | top |
+| RFP, RFN | metal 2 | bottom |
+| VOUT, VSS | metal 1 | left |
+| DN, DP | metal 1 | right |
+
+### Checks
+
+With modenet's layout named in `signoff/rect4.toml`, `signoff run signoff/rect4.toml --only drc,lvs,pex,lef,rebuilt` (2026-12-25, about 04:46 UTC) passed every item. DRC found nothing in the kit's KLayout deck or in Magic's full rules, LVS matched 70 devices and 10 ports with their sizes, and pex gave 635.7 fF of wiring on 5,547 resistors. OpenROAD reads `views/modenet.lef` with no warning (`make check-lef`). The guard-ring check passes on the cell with every device judged and VOUT, VHP and VHN as the well nets, and `make test` runs it in CI.
+
+### After extraction
+
+The same run then had `make reduced` write the reduced view of modenet, 170 fingers on 285 nodes with 2,794 resistors, and `signoff sim signoff/rect4.toml draw --corner ff_85 --samples 0` judged the draw bench on it.
+
+| figure at ff_85 | schematic | reduced view | limit |
+|---|---|---|---|
+| i_mode_ua | 0.70 uA | 1.12 uA | 2 uA |
+| decode_errors | 0 | 4 | 0 |
+| CPU time of the bench | about 3.5 s | 6 min 27 s | |
+
+The decode errors come from wiring that two gates' paths share. In ALL-S the switches of G1 and G3 both reach RFN, and the RFN wire that they share before the pin has tens of ohms. A step on G1 then pushes current into G3 through it, so the bench measured 0.456 mS from G1 to G3 against 3.28 mS on G1's own path, a ratio of 7 where it asks for 100. In the diode modes G1 and G2 share the VSS wiring in the same way. The fix is in the layout, by giving each switch and diode path its own wire to the pin, and it is not made yet.
+
+The cost comes from the reduced view's matrix. Eliminating the inner nodes of each net joins all its device terminals to each other, so a DC solution of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist and 6.5 ms on the schematic with 395. At that cost the draw bench at 15 corners would take about 97 CPU-minutes, more than the whole CI budget, so the cell is not yet signed off as laid out and stands in the pending list.
 
 ## How we got here
 
