@@ -178,7 +178,7 @@ With modenet's layout named in `signoff/rect4.toml`, `signoff run signoff/rect4.
 
 ### After extraction
 
-The same run then had `make reduced` write the reduced view of modenet, 170 fingers on 285 nodes with 2,794 resistors, and `signoff sim signoff/rect4.toml draw --corner ff_85 --samples 0` judged the draw bench on it.
+With the layout named, `make reduced` wrote the reduced view of modenet, 170 fingers on 285 nodes with 2,794 resistors, and `signoff sim signoff/rect4.toml draw --corner ff_85 --samples 0` (about 04:47 UTC) judged the draw bench on it.
 
 | figure at ff_85 | schematic | reduced view | limit |
 |---|---|---|---|
@@ -188,7 +188,7 @@ The same run then had `make reduced` write the reduced view of modenet, 170 fing
 
 The decode errors come from wiring that two gates' paths share. In ALL-S the switches of G1 and G3 both reach RFN, and the RFN wire that they share before the pin has tens of ohms. A step on G1 then pushes current into G3 through it, so the bench measured 0.456 mS from G1 to G3 against 3.28 mS on G1's own path, a ratio of 7 where it asks for 100. In the diode modes G1 and G2 share the VSS wiring in the same way. The fix is in the layout, by giving each switch and diode path its own wire to the pin, and it is not made yet.
 
-The cost comes from the reduced view's matrix. Eliminating the inner nodes of each net joins all its device terminals to each other, so a DC solution of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist and 6.5 ms on the schematic with 395. At that cost the draw bench at 15 corners would take about 97 CPU-minutes, more than the whole CI budget, so the cell is not yet signed off as laid out and stands in the pending list.
+The cost comes from the reduced view's matrix. Eliminating the inner nodes of each net joins all its device terminals to each other, so one operating point of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist with 1,841 and 6.5 ms on the schematic with 395 (one ngspice run of each at ff_85, about 04:58 UTC). At that cost the draw bench at 15 corners would take about 97 CPU-minutes, more than the whole CI budget, so the cell is not yet signed off as laid out and stands in the pending list.
 
 ## How we got here
 
