@@ -162,7 +162,8 @@ and a *listed miss* when the part is built and the case still fails.
        ring, so a patch that drops the outer p+ ring passes.
      - medium
      - The guard-ring check asks for both rings of a PMOS.
-     - the guard-ring tests, and the fault no_guard_ring in sign-off.
+     - the guard-ring tests, among them modenet with one well's outer ring
+       removed, and the fault no_guard_ring in sign-off.
      - covered
    * - R14
      - Saving every terminal current of the extracted netlist over a run takes
@@ -218,7 +219,9 @@ and a *listed miss* when the part is built and the case still fails.
        90, since a free run of 40 periods alone costs more than 3 CPU s (Sweep
        and range benches, Results with the selector network). The range runs
        outside CI. The reduced extraction is built and signed off for the power
-       cells (Simulation budget, The reduced view).
+       cells (Simulation budget, The reduced view). The reduced view of the
+       drawn modenet costs about 150 times its schematic a DC solution (Mode
+       network, Layout).
      - open
    * - R20
      - The sweep missed healthy points from its warm-start guesses, so rules
