@@ -31,10 +31,12 @@ reduced: views
 # Reduced views against Magic's full extraction, at each layout change and not in CI
 COMPARE_JOBS ?= 2
 compare-extraction: reduced
-	for cell in $(POWER_CELLS); do \
+	signoff extract -D reduced= -D modenet_layout=build/gds/modenet.gds --out build/signoff/extract signoff/rect4.toml modenet
+	$(GROSIZE) reduce build/extracted/modenet.spice --merge-fingers --out build/reduced/modenet.spice
+	for cell in $(POWER_CELLS) modenet; do \
 		$(GROSIZE) reduce build/extracted/$$cell.spice --out build/compare/exact/$$cell.spice || exit 1; \
 	done
-	$(PYTHON_EXE) benches/compare/run -j $(COMPARE_JOBS)
+	$(PYTHON_EXE) benches/compare/run -j $(COMPARE_JOBS) --modenet
 
 # Writes designs/rect4.sized.toml from the target and its [size] table
 size: $(GROSIZE)
