@@ -28,6 +28,10 @@ pub const MCON: Layer = layer("mcon", 67, 44);
 pub const MET1: Layer = layer("met1", 68, 20);
 pub const VIA1: Layer = layer("via", 68, 44);
 pub const MET2: Layer = layer("met2", 69, 20);
+pub const VIA2: Layer = layer("via2", 69, 44);
+pub const MET3: Layer = layer("met3", 70, 20);
+pub const VIA3: Layer = layer("via3", 70, 44);
+pub const MET4: Layer = layer("met4", 71, 20);
 pub const NSDM: Layer = layer("nsdm", 93, 44);
 pub const PSDM: Layer = layer("psdm", 94, 20);
 pub const LVTN: Layer = layer("lvtn", 125, 44);
@@ -141,6 +145,31 @@ pub const MET2_SPACE: i64 = 140; // m2.2
 pub const MET2_MIN_AREA: i64 = 67_600; // m2.6, in nm2
 pub const MET2_ENCLOSE_VIA: i64 = 55; // m2.4
 pub const MET2_WIDE_SPACE: i64 = 280; // m2.3ab, beside metal wider than 3 um
+
+// via2
+pub const VIA2_SIZE: i64 = 200; // via2.1a
+pub const VIA2_SPACE: i64 = 200; // via2.2
+pub const MET2_ENCLOSE_VIA2: i64 = 40; // via2.4
+pub const MET2_ENCLOSE_VIA2_END: i64 = 85; // via2.4a
+
+// met3
+pub const MET3_WIDTH: i64 = 300; // m3.1
+pub const MET3_SPACE: i64 = 300; // m3.2
+pub const MET3_MIN_AREA: i64 = 240_000; // m3.6, in nm2
+pub const MET3_ENCLOSE_VIA2: i64 = 65; // m3.4
+pub const MET3_WIDE: i64 = 3_000; // m3.3cd, wider metal needs more space
+
+// via3
+pub const VIA3_SIZE: i64 = 200; // via3.1
+pub const VIA3_SPACE: i64 = 200; // via3.2
+pub const MET3_ENCLOSE_VIA3_END: i64 = 90; // via3.5
+
+// met4
+pub const MET4_WIDTH: i64 = 300; // m4.1
+pub const MET4_SPACE: i64 = 300; // m4.2
+pub const MET4_MIN_AREA: i64 = 240_000; // m4.4a, in nm2
+pub const MET4_ENCLOSE_VIA3: i64 = 65; // m4.3
+pub const MET4_WIDE: i64 = 3_000; // m4.5ab, wider metal needs more space
 
 /// Largest current per micrometre of met1 or met2 width, in mA.
 /// SkyWater publishes no current-density rule. This is the estimate for

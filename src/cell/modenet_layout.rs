@@ -5,7 +5,9 @@
 //! strap drops a metal 2 stub to a metal 1 track in the channel above or below its
 //! row, and a vertical metal 2 spine, threaded between the stubs of the rows that it
 //! crosses, joins a net's tracks. The tap rings lie on tap and li alone, so tracks,
-//! stubs and spines cross them.
+//! stubs and spines cross them. The sources of the switches and diode paths also rise
+//! to power straps of their own on metal 3 and metal 4, which meet only in a wide bus
+//! at their port's pin.
 
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -108,6 +110,19 @@ const PIN_LENGTH: i64 = 400;
 /// Via centre to the end of the metal around it
 const VIA_REACH: i64 = kit::VIA_SIZE / 2 + kit::MET1_ENCLOSE_VIA_END;
 
+/// A stub that also carries a via up to a power strap, lifted so that the stub's end encloses it
+const STRAPPED_STUB_WIDTH: i64 = kit::VIA2_SIZE + 2 * kit::MET2_ENCLOSE_VIA2;
+const VIA2_LIFT: i64 = kit::VIA2_SIZE / 2 + kit::MET2_ENCLOSE_VIA2_END - VIA_REACH;
+
+/// Power straps: metal 3 drops to a bus on the bottom edge, metal 4 runs to a bus on the left edge
+const DROP_WIDTH: i64 = 600;
+const LANDING_SIZE: i64 = 600;
+const BUS_WIDTH: i64 = 2_000;
+
+/// Via 2 and via 3 cuts stand in a column up a strapped stub, as many as the stub and a run hold
+const STACK_PITCH: i64 = 400;
+const STACK_CUTS: i64 = 4;
+
 /// A broad stub end: the wide enclosure across and the narrow one along
 const BROAD_WIDTH: i64 = kit::VIA_SIZE + 2 * kit::MET2_ENCLOSE_VIA_END;
 const BROAD_REACH: i64 = kit::VIA_SIZE / 2 + kit::MET2_ENCLOSE_VIA;
@@ -151,6 +166,19 @@ const _: () = assert!(BROAD_REACH < VIA_REACH);
 const _: () = assert!(GAP_WIDTH >= STUB_PITCH + STUB_WIDTH);
 const _: () = assert!(PIN_LENGTH >= STUB_WIDTH);
 
+// Power straps
+const _: () = assert!(STRAPPED_STUB_WIDTH >= STUB_WIDTH && STRAPPED_STUB_WIDTH >= kit::VIA_SIZE + 2 * kit::MET2_ENCLOSE_VIA);
+const _: () = assert!(VIA2_LIFT >= 0 && VIA2_LIFT % kit::GRID == 0);
+const _: () = assert!(DROP_WIDTH >= kit::VIA2_SIZE + 2 * kit::MET3_ENCLOSE_VIA2 && DROP_WIDTH >= kit::MET3_WIDTH);
+const _: () = assert!(LANDING_SIZE >= kit::VIA2_SIZE + 2 * kit::MET3_ENCLOSE_VIA2);
+const _: () = assert!(LANDING_SIZE >= kit::VIA3_SIZE + 2 * kit::MET3_ENCLOSE_VIA3_END);
+const _: () = assert!(LANDING_SIZE * LANDING_SIZE >= kit::MET3_MIN_AREA);
+const _: () = assert!(BUS_WIDTH >= kit::VIA3_SIZE + 2 * kit::MET4_ENCLOSE_VIA3 && BUS_WIDTH >= kit::MET4_WIDTH);
+const _: () = assert!(BUS_WIDTH < kit::MET3_WIDE && BUS_WIDTH < kit::MET4_WIDE);
+const _: () = assert!(BUS_WIDTH * BUS_WIDTH >= kit::MET4_MIN_AREA && BUS_WIDTH >= PIN_LENGTH);
+const _: () = assert!(STACK_PITCH - kit::VIA2_SIZE >= kit::VIA2_SPACE && STACK_PITCH - kit::VIA3_SIZE >= kit::VIA3_SPACE);
+const _: () = assert!((STACK_CUTS - 1) * STACK_PITCH + LANDING_SIZE <= BUS_WIDTH);
+
 /// Where a terminal's stub leaves its row.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 enum Side {
@@ -171,6 +199,8 @@ struct Terminal {
     /// The stub widens around its via on the terminal and stops short after it,
     /// so that a drain stub that rises clears the gate stub that falls below it
     broad: bool,
+    /// A source of a switch or diode path, which reaches its port's pin on a power strap of its own
+    strapped: bool,
 }
 
 /// A channel and the side of it that a terminal's stub comes from: rising stubs end
@@ -179,6 +209,14 @@ struct Terminal {
 type Zone = (usize, Side);
 
 impl Terminal {
+    fn stub_width(&self) -> i64 {
+        if self.strapped {
+            STRAPPED_STUB_WIDTH
+        } else {
+            STUB_WIDTH
+        }
+    }
+
     fn zone(&self) -> Zone {
         (self.channel(), self.side)
     }
@@ -309,29 +347,33 @@ fn overlaps(a: &Rect, b: &Rect, space: i64) -> bool {
     a.x0 < b.x1 + space && b.x0 < a.x1 + space && a.y0 < b.y1 + space && b.y0 < a.y1 + space
 }
 
-/// Centres of the stubs, first fit from the left. Stubs of one row keep clear of
-/// each other, as they run side by side out of the row.
-fn place_stubs(terminals: &[Terminal], row_count: usize) -> Result<Vec<i64>> {
+/// Centres of the stubs, first fit from the left, or from the right for strapped
+/// sources. Stubs of one row keep clear of each other, as they run side by side out
+/// of the row. A strapped source with no room for its wider stub stays on the tracks.
+fn place_stubs(terminals: &mut [Terminal], row_count: usize) -> Result<Vec<i64>> {
     let far = 1_000_000;
-    let shapes_of = |index: usize, x: i64| {
+    let shapes_of = |terminals: &[Terminal], index: usize, x: i64| {
         let terminal = &terminals[index];
         let end = if terminal.side == Side::Up { far } else { -far };
-        stub_shapes(x, terminal.lift, end, terminal.broad)
+        stub_shapes(x, terminal.lift, end, terminal.broad, terminal.stub_width())
     };
-    let fits = |index: usize, x: i64, taken: &[(usize, Rect)]| {
-        shapes_of(index, x).iter().all(|shape| taken.iter().all(|(other, rect)| *other == index || !overlaps(rect, shape, kit::MET2_SPACE)))
+    let fits = |terminals: &[Terminal], index: usize, x: i64, taken: &[(usize, Rect)]| {
+        shapes_of(terminals, index, x).iter().all(|shape| taken.iter().all(|(other, rect)| *other == index || !overlaps(rect, shape, kit::MET2_SPACE)))
     };
-    let candidates_of = |index: usize, taken: &[(usize, Rect)]| {
+    let candidates_of = |terminals: &[Terminal], index: usize, taken: &[(usize, Rect)]| {
         let terminal = &terminals[index];
         let mut candidates = vec![terminal.low, terminal.high];
         for (_, rect) in taken {
-            for half in [STUB_WIDTH / 2, BROAD_WIDTH / 2] {
+            for half in [STUB_WIDTH / 2, BROAD_WIDTH / 2, STRAPPED_STUB_WIDTH / 2] {
                 candidates.push(rect.x1 + kit::MET2_SPACE + half);
                 candidates.push(rect.x0 - kit::MET2_SPACE - half);
             }
         }
         candidates.sort();
         candidates.retain(|x| (terminal.low..=terminal.high).contains(x));
+        if terminal.strapped {
+            candidates.reverse();
+        }
         candidates
     };
 
@@ -341,13 +383,15 @@ fn place_stubs(terminals: &[Terminal], row_count: usize) -> Result<Vec<i64>> {
         let mut members: Vec<usize> = (0..terminals.len()).filter(|&index| terminals[index].row == row).collect();
         members.sort_by_key(|&index| (terminals[index].high - terminals[index].low, terminals[index].low));
         for index in members {
+            let mut found = candidates_of(terminals, index, row_taken).into_iter().find(|&x| fits(terminals, index, x, row_taken));
+            if found.is_none() && terminals[index].strapped {
+                terminals[index].strapped = false;
+                found = candidates_of(terminals, index, row_taken).into_iter().find(|&x| fits(terminals, index, x, row_taken));
+            }
             let terminal = &terminals[index];
-            let x = candidates_of(index, row_taken)
-                .into_iter()
-                .find(|&x| fits(index, x, row_taken))
-                .with_context(|| format!("no room in row {row} for the stub of {} at {}..{}", terminal.net, terminal.low, terminal.high))?;
+            let x = found.with_context(|| format!("no room in row {row} for the stub of {} at {}..{}", terminal.net, terminal.low, terminal.high))?;
             stub_x[index] = x;
-            row_taken.extend(shapes_of(index, x).into_iter().map(|shape| (index, shape)));
+            row_taken.extend(shapes_of(terminals, index, x).into_iter().map(|shape| (index, shape)));
         }
     }
 
@@ -370,7 +414,7 @@ fn place_spines(mut spine_order: Vec<(String, usize, usize)>, terminals: &[Termi
         let mut blocked: Vec<(i64, i64)> = Vec::new();
         let crosses = |terminal: &Terminal| (first..=last).contains(&terminal.channel()) || (first..last).contains(&terminal.row);
         for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| crosses(terminal)) {
-            let reach = if terminal.broad { BROAD_WIDTH / 2 } else { STUB_WIDTH / 2 } + kit::MET2_SPACE + STUB_WIDTH / 2;
+            let reach = if terminal.broad { BROAD_WIDTH / 2 } else { terminal.stub_width() / 2 } + kit::MET2_SPACE + STUB_WIDTH / 2;
             blocked.push((stub_x[index] - reach, stub_x[index] + reach));
         }
         for pad in pads {
@@ -408,11 +452,12 @@ fn pack_tracks(spans: &BTreeMap<String, (i64, i64)>) -> BTreeMap<String, (usize,
 }
 
 /// Metal 2 of a stub from a via on its terminal to a via on its track.
-fn stub_shapes(x: i64, via_y: i64, track_y: i64, broad: bool) -> Vec<Rect> {
-    let half = STUB_WIDTH / 2;
+fn stub_shapes(x: i64, via_y: i64, track_y: i64, broad: bool, width: i64) -> Vec<Rect> {
     if !broad {
+        let half = width / 2;
         return vec![Rect::new(x - half, via_y.min(track_y) - VIA_REACH, x + half, via_y.max(track_y) + VIA_REACH)];
     }
+    let half = STUB_WIDTH / 2;
     let end = if track_y > via_y { track_y + VIA_REACH } else { track_y - VIA_REACH };
     let pad = Rect::new(x - BROAD_WIDTH / 2, via_y - BROAD_REACH, x + BROAD_WIDTH / 2, via_y + BROAD_REACH);
     vec![pad, Rect::new(x - half, via_y, x + half, end)]
@@ -580,7 +625,9 @@ impl ModeNet {
                     bail!("{}: a via does not fit on a terminal of {}", self.name, cell.device.name);
                 }
                 let broad = side == Side::Up && rect == drain;
-                terminals.push(Terminal { net: net.to_string(), row: cell.row, side, low, high, lift: rect.center_y(), broad });
+                let power_port = BOTTOM_PORTS.contains(&net) || LEFT_PORTS.contains(&net);
+                let strapped = rect == source && power_port && TOP_PORTS.contains(&cell.device.drain());
+                terminals.push(Terminal { net: net.to_string(), row: cell.row, side, low, high, lift: rect.center_y(), broad, strapped });
             }
         }
 
@@ -599,7 +646,7 @@ impl ModeNet {
             }
         }
         for pad in &pads {
-            terminals.push(Terminal { net: pad.net.clone(), row: pad.row, side: Side::Down, low: pad.x, high: pad.x, lift: PAD_LIFT + PAD_SIZE / 2, broad: false });
+            terminals.push(Terminal { net: pad.net.clone(), row: pad.row, side: Side::Down, low: pad.x, high: pad.x, lift: PAD_LIFT + PAD_SIZE / 2, broad: false, strapped: false });
         }
 
         Ok((terminals, pads))
@@ -615,7 +662,7 @@ impl ModeNet {
         let mut layout = Layout::new(&self.name);
         let Placement { placed, blocks, bands, frame_x1, row_height } = self.place()?;
         let row_count = row_height.len();
-        let (terminals, pads) = self.terminals(&placed, &blocks, &bands, frame_x1)?;
+        let (mut terminals, pads) = self.terminals(&placed, &blocks, &bands, frame_x1)?;
 
         // Channels of each net, and spines for nets in several channels or leaving on the top or bottom edge
         let channel_count = row_count + 1;
@@ -645,7 +692,7 @@ impl ModeNet {
         }
 
         // Stub positions, row by row
-        let stub_x = place_stubs(&terminals, row_count).with_context(|| self.name.clone())?;
+        let stub_x = place_stubs(&mut terminals, row_count).with_context(|| self.name.clone())?;
 
         // Spines
         let spines = place_spines(spine_order, &terminals, &stub_x, &pads);
@@ -814,7 +861,7 @@ impl ModeNet {
             let track_centre = track_y(zone, slot) + TRACK_WIDTH / 2;
             let via_y = row_y[terminal.row] + terminal.lift;
             let x = stub_x[index];
-            for shape in stub_shapes(x, via_y, track_centre, terminal.broad) {
+            for shape in stub_shapes(x, via_y, track_centre, terminal.broad, terminal.stub_width()) {
                 layout.add(kit::MET2, shape);
                 metal2.push(shape);
             }
@@ -851,6 +898,72 @@ impl ModeNet {
 
         check_spacing(&metal2, kit::MET2_SPACE).with_context(|| format!("{}: metal 2", self.name))?;
 
+        // Power straps
+        //
+        // Gates whose switches or diode paths share a narrow wire before a port's pin
+        // couple through it, so each strapped source rises on a via of its own to a wide
+        // drop or run, and these meet only in a wide bus at the pin.
+        let mut drops: BTreeMap<String, Vec<(i64, i64)>> = BTreeMap::new();
+        let mut runs: BTreeMap<String, Vec<(i64, i64)>> = BTreeMap::new();
+        let mut metal3: Vec<Rect> = Vec::new();
+        let mut metal4: Vec<Rect> = Vec::new();
+        for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| terminal.strapped) {
+            let zone = terminal.zone();
+            let track_centre = track_y(zone, slots[&zone][&terminal.net].0) + TRACK_WIDTH / 2;
+            let (x, first) = (stub_x[index], row_y[terminal.row] + terminal.lift + VIA2_LIFT);
+            let highest = track_centre + VIA_REACH - kit::MET2_ENCLOSE_VIA2_END - kit::VIA2_SIZE / 2;
+            let cuts = ((highest - first).div_euclid(STACK_PITCH) + 1).clamp(1, STACK_CUTS);
+            let column: Vec<i64> = (0..cuts).map(|cut| first + cut * STACK_PITCH).collect();
+            let last = column[column.len() - 1];
+            layout.add_all(kit::VIA2, column.iter().map(|&y| square(x, y, kit::VIA2_SIZE)));
+            if BOTTOM_PORTS.contains(&terminal.net.as_str()) {
+                drops.entry(terminal.net.clone()).or_default().push((x, last));
+            } else {
+                layout.add_all(kit::VIA3, column.iter().map(|&y| square(x, y, kit::VIA3_SIZE)));
+                metal3.push(Rect::new(x - LANDING_SIZE / 2, first - LANDING_SIZE / 2, x + LANDING_SIZE / 2, last + LANDING_SIZE / 2));
+                runs.entry(terminal.net.clone()).or_default().push((x, first));
+            }
+        }
+        let mut strap_pins: BTreeMap<String, (kit::Layer, Rect)> = BTreeMap::new();
+
+        // Drops to the bottom edge, joined where closer than the metal 3 space
+        let half = DROP_WIDTH / 2;
+        let drop_top = |y: i64| y + kit::VIA2_SIZE / 2 + kit::MET3_ENCLOSE_VIA2;
+        for (net, mut points) in drops {
+            points.sort();
+            for &(x, y) in &points {
+                metal3.push(Rect::new(x - half, bottom, x + half, drop_top(y)));
+            }
+            for pair in points.windows(2) {
+                let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
+                if x1 - x0 > DROP_WIDTH && x1 - x0 < DROP_WIDTH + kit::MET3_SPACE {
+                    metal3.push(Rect::new(x0 + half, bottom, x1 - half, drop_top(y0.min(y1))));
+                }
+            }
+            let (low, high) = (points[0].0 - half, points[points.len() - 1].0 + half);
+            metal3.push(Rect::new(low, bottom, high, bottom + BUS_WIDTH));
+            let middle = snap((low + high) / 2);
+            strap_pins.insert(net, (kit::MET3, Rect::new(middle - half, bottom, middle + half, bottom + PIN_LENGTH)));
+        }
+
+        // Runs to the left edge
+        let left_edge = extent.x0;
+        for (net, points) in runs {
+            let below = LANDING_SIZE / 2;
+            for &(x, y) in &points {
+                metal4.push(Rect::new(left_edge, y - below, x + LANDING_SIZE / 2, y - below + BUS_WIDTH));
+            }
+            let low = points.iter().map(|&(_, y)| y).min().unwrap_or(0) - below;
+            let high = points.iter().map(|&(_, y)| y).max().unwrap_or(0) - below + BUS_WIDTH;
+            metal4.push(Rect::new(left_edge, low, left_edge + BUS_WIDTH, high));
+            let middle = snap((low + high) / 2);
+            strap_pins.insert(net, (kit::MET4, Rect::new(left_edge, middle - PIN_LENGTH / 2, left_edge + PIN_LENGTH, middle + PIN_LENGTH / 2)));
+        }
+        layout.add_all(kit::MET3, metal3.iter().copied());
+        layout.add_all(kit::MET4, metal4.iter().copied());
+        check_spacing(&metal3, kit::MET3_SPACE).with_context(|| format!("{}: metal 3", self.name))?;
+        check_spacing(&metal4, kit::MET4_SPACE).with_context(|| format!("{}: metal 4", self.name))?;
+
         // Ports on the edges, and a label on a track of every other net
         let mut labelled: BTreeSet<String> = BTreeSet::new();
         for port in self.ports() {
@@ -859,6 +972,11 @@ impl ModeNet {
                 "VOUT" => PinUse::Power,
                 _ => PinUse::Signal,
             };
+            // A port on a strap keeps a label on its tracks as well, for checks that trace no higher than metal 2
+            if let Some((layer, pin)) = strap_pins.get(port) {
+                layout.pin(port, *layer, *pin, pin_use);
+                continue;
+            }
             if let Some(spine) = spine_rects.get(port).filter(|_| TOP_PORTS.contains(&port) || BOTTOM_PORTS.contains(&port)) {
                 let pin = if TOP_PORTS.contains(&port) {
                     Rect::new(spine.x0, spine.y1 - PIN_LENGTH, spine.x1, spine.y1)
@@ -1071,6 +1189,20 @@ mod tests {
             let layout = network.layout().unwrap();
             check_spacing(&shapes(&layout, kit::MET2), kit::MET2_SPACE).unwrap();
             assert!(layout.lef_text().unwrap().contains("PIN G1"));
+        }
+    }
+
+    #[test]
+    fn switches_reach_their_pins_on_straps_of_their_own() {
+        let drawing = sized().drawing().unwrap();
+        let cuts = shapes(&drawing.layout, kit::VIA2);
+        for cell in drawing.placed.iter().filter(|cell| TOP_PORTS.contains(&cell.device.drain()) && BOTTOM_PORTS.contains(&cell.device.source())) {
+            let source = cell.cell.pins.iter().find(|pin| pin.name == "S").unwrap().rect.shift(cell.x, cell.y);
+            let column = source.grow(VIA_REACH);
+            assert!(cuts.iter().any(|cut| column.contains(cut)), "{}", cell.device.name);
+        }
+        for pin in drawing.layout.pins.iter().filter(|pin| ["RFP", "RFN", "VSS", "VOUT"].contains(&pin.name.as_str())) {
+            assert!(pin.layer == kit::MET3 || pin.layer == kit::MET4, "{} on {}", pin.name, pin.layer.name);
         }
     }
 

@@ -202,7 +202,7 @@ impl Layout {
         }
 
         let mut obstructions: Vec<LefLayerGeometries> = Vec::new();
-        for routing in [kit::LI, kit::MET1, kit::MET2] {
+        for routing in [kit::LI, kit::MET1, kit::MET2, kit::MET3, kit::MET4] {
             for (layer, rect) in &self.shapes {
                 let is_pin = self.pins.iter().any(|pin| pin.layer == *layer && pin.rect == *rect);
                 if *layer == routing && !is_pin {
