@@ -114,6 +114,9 @@ const VIA_REACH: i64 = kit::VIA_SIZE / 2 + kit::MET1_ENCLOSE_VIA_END;
 const STRAPPED_STUB_WIDTH: i64 = kit::VIA2_SIZE + 2 * kit::MET2_ENCLOSE_VIA2;
 const VIA2_LIFT: i64 = kit::VIA2_SIZE / 2 + kit::MET2_ENCLOSE_VIA2_END - VIA_REACH;
 
+/// How far a strapped stub may lean off its via 1, keeping that via's enclosure on its narrow side
+const LEAN: i64 = (STRAPPED_STUB_WIDTH - STUB_WIDTH) / 2;
+
 /// Power straps: metal 3 drops to a bus on the bottom edge, metal 4 runs to a bus on the left edge
 const DROP_WIDTH: i64 = 600;
 const LANDING_SIZE: i64 = 600;
@@ -167,7 +170,7 @@ const _: () = assert!(GAP_WIDTH >= STUB_PITCH + STUB_WIDTH);
 const _: () = assert!(PIN_LENGTH >= STUB_WIDTH);
 
 // Power straps
-const _: () = assert!(STRAPPED_STUB_WIDTH >= STUB_WIDTH && STRAPPED_STUB_WIDTH >= kit::VIA_SIZE + 2 * kit::MET2_ENCLOSE_VIA);
+const _: () = assert!(STRAPPED_STUB_WIDTH / 2 - LEAN >= kit::VIA_SIZE / 2 + kit::MET2_ENCLOSE_VIA && LEAN % kit::GRID == 0);
 const _: () = assert!(VIA2_LIFT >= 0 && VIA2_LIFT % kit::GRID == 0);
 const _: () = assert!(DROP_WIDTH >= kit::VIA2_SIZE + 2 * kit::MET3_ENCLOSE_VIA2 && DROP_WIDTH >= kit::MET3_WIDTH);
 const _: () = assert!(LANDING_SIZE >= kit::VIA2_SIZE + 2 * kit::MET3_ENCLOSE_VIA2);
@@ -201,6 +204,8 @@ struct Terminal {
     broad: bool,
     /// A source of a switch or diode path, which reaches its port's pin on a power strap of its own
     strapped: bool,
+    /// Offset of a strapped stub and its via 2 column from the via 1 on the terminal
+    lean: i64,
 }
 
 /// A channel and the side of it that a terminal's stub comes from: rising stubs end
@@ -209,11 +214,12 @@ struct Terminal {
 type Zone = (usize, Side);
 
 impl Terminal {
-    fn stub_width(&self) -> i64 {
+    /// Edges of the stub's metal 2 from its via 1, left and right
+    fn stub_edges(&self) -> (i64, i64) {
         if self.strapped {
-            STRAPPED_STUB_WIDTH
+            (self.lean - STRAPPED_STUB_WIDTH / 2, self.lean + STRAPPED_STUB_WIDTH / 2)
         } else {
-            STUB_WIDTH
+            (-STUB_WIDTH / 2, STUB_WIDTH / 2)
         }
     }
 
@@ -349,13 +355,14 @@ fn overlaps(a: &Rect, b: &Rect, space: i64) -> bool {
 
 /// Centres of the stubs, first fit from the left, or from the right for strapped
 /// sources. Stubs of one row keep clear of each other, as they run side by side out
-/// of the row. A strapped source with no room for its wider stub stays on the tracks.
+/// of the row. A strapped source with no room for its wider stub leans it away from
+/// a neighbour, and where that fails too it stays on the tracks.
 fn place_stubs(terminals: &mut [Terminal], row_count: usize) -> Result<Vec<i64>> {
     let far = 1_000_000;
     let shapes_of = |terminals: &[Terminal], index: usize, x: i64| {
         let terminal = &terminals[index];
         let end = if terminal.side == Side::Up { far } else { -far };
-        stub_shapes(x, terminal.lift, end, terminal.broad, terminal.stub_width())
+        stub_shapes(terminal, x, terminal.lift, end)
     };
     let fits = |terminals: &[Terminal], index: usize, x: i64, taken: &[(usize, Rect)]| {
         shapes_of(terminals, index, x).iter().all(|shape| taken.iter().all(|(other, rect)| *other == index || !overlaps(rect, shape, kit::MET2_SPACE)))
@@ -364,7 +371,7 @@ fn place_stubs(terminals: &mut [Terminal], row_count: usize) -> Result<Vec<i64>>
         let terminal = &terminals[index];
         let mut candidates = vec![terminal.low, terminal.high];
         for (_, rect) in taken {
-            for half in [STUB_WIDTH / 2, BROAD_WIDTH / 2, STRAPPED_STUB_WIDTH / 2] {
+            for half in [STUB_WIDTH / 2, BROAD_WIDTH / 2, STRAPPED_STUB_WIDTH / 2, STRAPPED_STUB_WIDTH / 2 + LEAN] {
                 candidates.push(rect.x1 + kit::MET2_SPACE + half);
                 candidates.push(rect.x0 - kit::MET2_SPACE - half);
             }
@@ -384,8 +391,15 @@ fn place_stubs(terminals: &mut [Terminal], row_count: usize) -> Result<Vec<i64>>
         members.sort_by_key(|&index| (terminals[index].high - terminals[index].low, terminals[index].low));
         for index in members {
             let mut found = candidates_of(terminals, index, row_taken).into_iter().find(|&x| fits(terminals, index, x, row_taken));
+            for lean in [LEAN, -LEAN] {
+                if found.is_none() && terminals[index].strapped {
+                    terminals[index].lean = lean;
+                    found = candidates_of(terminals, index, row_taken).into_iter().find(|&x| fits(terminals, index, x, row_taken));
+                }
+            }
             if found.is_none() && terminals[index].strapped {
                 terminals[index].strapped = false;
+                terminals[index].lean = 0;
                 found = candidates_of(terminals, index, row_taken).into_iter().find(|&x| fits(terminals, index, x, row_taken));
             }
             let terminal = &terminals[index];
@@ -414,8 +428,9 @@ fn place_spines(mut spine_order: Vec<(String, usize, usize)>, terminals: &[Termi
         let mut blocked: Vec<(i64, i64)> = Vec::new();
         let crosses = |terminal: &Terminal| (first..=last).contains(&terminal.channel()) || (first..last).contains(&terminal.row);
         for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| crosses(terminal)) {
-            let reach = if terminal.broad { BROAD_WIDTH / 2 } else { terminal.stub_width() / 2 } + kit::MET2_SPACE + STUB_WIDTH / 2;
-            blocked.push((stub_x[index] - reach, stub_x[index] + reach));
+            let (left, right) = if terminal.broad { (-BROAD_WIDTH / 2, BROAD_WIDTH / 2) } else { terminal.stub_edges() };
+            let clear = kit::MET2_SPACE + STUB_WIDTH / 2;
+            blocked.push((stub_x[index] + left - clear, stub_x[index] + right + clear));
         }
         for pad in pads {
             blocked.push((pad.x - STUB_PITCH, pad.x + STUB_PITCH));
@@ -452,10 +467,10 @@ fn pack_tracks(spans: &BTreeMap<String, (i64, i64)>) -> BTreeMap<String, (usize,
 }
 
 /// Metal 2 of a stub from a via on its terminal to a via on its track.
-fn stub_shapes(x: i64, via_y: i64, track_y: i64, broad: bool, width: i64) -> Vec<Rect> {
-    if !broad {
-        let half = width / 2;
-        return vec![Rect::new(x - half, via_y.min(track_y) - VIA_REACH, x + half, via_y.max(track_y) + VIA_REACH)];
+fn stub_shapes(terminal: &Terminal, x: i64, via_y: i64, track_y: i64) -> Vec<Rect> {
+    if !terminal.broad {
+        let (left, right) = terminal.stub_edges();
+        return vec![Rect::new(x + left, via_y.min(track_y) - VIA_REACH, x + right, via_y.max(track_y) + VIA_REACH)];
     }
     let half = STUB_WIDTH / 2;
     let end = if track_y > via_y { track_y + VIA_REACH } else { track_y - VIA_REACH };
@@ -627,7 +642,7 @@ impl ModeNet {
                 let broad = side == Side::Up && rect == drain;
                 let power_port = BOTTOM_PORTS.contains(&net) || LEFT_PORTS.contains(&net);
                 let strapped = rect == source && power_port && TOP_PORTS.contains(&cell.device.drain());
-                terminals.push(Terminal { net: net.to_string(), row: cell.row, side, low, high, lift: rect.center_y(), broad, strapped });
+                terminals.push(Terminal { net: net.to_string(), row: cell.row, side, low, high, lift: rect.center_y(), broad, strapped, lean: 0 });
             }
         }
 
@@ -646,7 +661,7 @@ impl ModeNet {
             }
         }
         for pad in &pads {
-            terminals.push(Terminal { net: pad.net.clone(), row: pad.row, side: Side::Down, low: pad.x, high: pad.x, lift: PAD_LIFT + PAD_SIZE / 2, broad: false, strapped: false });
+            terminals.push(Terminal { net: pad.net.clone(), row: pad.row, side: Side::Down, low: pad.x, high: pad.x, lift: PAD_LIFT + PAD_SIZE / 2, broad: false, strapped: false, lean: 0 });
         }
 
         Ok((terminals, pads))
@@ -861,7 +876,7 @@ impl ModeNet {
             let track_centre = track_y(zone, slot) + TRACK_WIDTH / 2;
             let via_y = row_y[terminal.row] + terminal.lift;
             let x = stub_x[index];
-            for shape in stub_shapes(x, via_y, track_centre, terminal.broad, terminal.stub_width()) {
+            for shape in stub_shapes(terminal, x, via_y, track_centre) {
                 layout.add(kit::MET2, shape);
                 metal2.push(shape);
             }
@@ -910,7 +925,7 @@ impl ModeNet {
         for (index, terminal) in terminals.iter().enumerate().filter(|(_, terminal)| terminal.strapped) {
             let zone = terminal.zone();
             let track_centre = track_y(zone, slots[&zone][&terminal.net].0) + TRACK_WIDTH / 2;
-            let (x, first) = (stub_x[index], row_y[terminal.row] + terminal.lift + VIA2_LIFT);
+            let (x, first) = (stub_x[index] + terminal.lean, row_y[terminal.row] + terminal.lift + VIA2_LIFT);
             let highest = track_centre + VIA_REACH - kit::MET2_ENCLOSE_VIA2_END - kit::VIA2_SIZE / 2;
             let cuts = ((highest - first).div_euclid(STACK_PITCH) + 1).clamp(1, STACK_CUTS);
             let column: Vec<i64> = (0..cuts).map(|cut| first + cut * STACK_PITCH).collect();
@@ -1193,10 +1208,11 @@ mod tests {
     }
 
     #[test]
-    fn switches_reach_their_pins_on_straps_of_their_own() {
+    fn switches_and_diode_paths_reach_their_pins_on_straps_of_their_own() {
         let drawing = sized().drawing().unwrap();
         let cuts = shapes(&drawing.layout, kit::VIA2);
-        for cell in drawing.placed.iter().filter(|cell| TOP_PORTS.contains(&cell.device.drain()) && BOTTOM_PORTS.contains(&cell.device.source())) {
+        let power_port = |net: &str| BOTTOM_PORTS.contains(&net) || LEFT_PORTS.contains(&net);
+        for cell in drawing.placed.iter().filter(|cell| TOP_PORTS.contains(&cell.device.drain()) && power_port(cell.device.source())) {
             let source = cell.cell.pins.iter().find(|pin| pin.name == "S").unwrap().rect.shift(cell.x, cell.y);
             let column = source.grow(VIA_REACH);
             assert!(cuts.iter().any(|cut| column.contains(cut)), "{}", cell.device.name);
