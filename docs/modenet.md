@@ -159,36 +159,43 @@ The balance bench (`benches/balance/balance.py`) checks the PCE measurement at 0
 
 ![modenet layout](pictures/modenet.png)
 
-The picture is rendered from the built GDS by `make pictures` (`docs/pictures/render.py`). The cell is 38.43 by 59.43 um, 2,284 um2 against our layout target of 2,500 um2.
+The picture is rendered from the built GDS by `make pictures` (`docs/pictures/render.py`). The cell is 38.83 by 59.06 um, 2,293 um2 against our layout target of 2,500 um2.
 
 The devices stand in three bands, from the top edge, which will face the power devices, to the bottom edge, which will face the RF straps. The top band holds the VHP and VHN wells side by side, three rows each, with the wide selector and switch PMOS in their top rows. The middle band holds the NMOS in the substrate in three rows of about 2 um fingers, with the small VOUT well of the inverters to their right. The four native devices have the bottom band to themselves, eight fingers of 2 um each, because their thick oxide cannot abut the thin-oxide rows. A p+ frame on VSS runs round the cell with p+ stripes between the bands and blocks, and each well has an n+ ring on its own bulk net inside it. The rings are drawn on tap and li alone, so that metal 1 and metal 2 cross them. Each device takes the fewest equal fingers on the 5 nm grid that fit its row.
 
 Each terminal strap drops a metal 2 stub to a metal 1 track in the channel above or below its row, and vertical metal 2 spines join a net's tracks across the channels. Every inner net with a track is labelled on metal 1, which covers the nets that the benches probe (NG1 to NG4, DNB, DPB, VHP, VHN, VLP and VLN).
 
+The sources of the switch and diode paths are the exception. Two gates whose paths reach the same port would otherwise share that port's wiring, and a shared resistance of more than about 1 % of a path's on-resistance makes the draw bench count a wrong path between the two gates. So each such source has a strap of its own to its pin, on a metal 3 drop to a 2 um metal 3 bus for RFP and RFN, and through via 3 on a metal 4 run to a 2 um metal 4 bus for VSS and VOUT. The resistance that two gates share before a pin is 0.3 to 0.7 ohm, where the first layout had 17 to 24 ohm on RFN, RFP and VSS, against about 3 ohm for 1 % of G1's switch. Those pins are therefore on metal 3 and metal 4, and the cell routes on four metals where the plan asked for two.
+
 | port | layer | edge |
 |---|---|---|
 | G1 to G4 | metal 2 | top |
-| RFP, RFN | metal 2 | bottom |
-| VOUT, VSS | metal 1 | left |
+| RFP, RFN | metal 3 | bottom |
+| VOUT, VSS | metal 4 | left |
 | DN, DP | metal 1 | right |
 
 ### Checks
 
-With modenet's layout named in `signoff/rect4.toml`, `signoff run signoff/rect4.toml --only drc,lvs,pex,lef,rebuilt` (2026-12-25, about 04:46 UTC) passed every item. DRC found nothing in the kit's KLayout deck or in Magic's full rules, LVS matched 70 devices and 10 ports with their sizes, and pex gave 635.7 fF of wiring on 5,547 resistors. OpenROAD reads `views/modenet.lef` with no warning (`make check-lef`). The guard-ring check passes on the cell with every device judged and VOUT, VHP and VHN as the well nets, and `make test` runs it in CI.
+With modenet's layout named, `signoff run signoff/rect4.toml -D modenet_layout=build/gds/modenet.gds --only drc,lvs,pex,rebuilt` (2026-12-25, 05:26 UTC) passed every item. DRC found nothing in the kit's KLayout deck or in Magic's full rules, LVS matched 70 devices and 10 ports with their sizes, and pex gave 679.7 fF of wiring on 5,580 resistors. OpenROAD reads `views/modenet.lef` with no warning (`make check-lef`). The guard-ring check passes on the cell with every device judged and VOUT, VHP and VHN as the well nets, and `make test` runs it in CI. signoff's own lef check of the cell was run only in a scratch configuration, because `signoff/rect4.toml` gives modenet no LEF while its rows are judged on the schematic.
 
 ### After extraction
 
-With the layout named, `make reduced` wrote the reduced view of modenet, 170 fingers on 285 nodes with 2,794 resistors, and `signoff sim signoff/rect4.toml draw --corner ff_85 --samples 0` (about 04:47 UTC) judged the draw bench on it.
+`make compare-extraction` (2026-12-25, 05:26 UTC, six jobs on six cores) names the layout, extracts modenet and writes its reduced view, 170 fingers on 285 nodes with 2,614 resistors. It then runs the draw bench on Magic's full netlist, on the reduced view and on the schematic at tt_27 and ff_85.
 
-| figure at ff_85 | schematic | reduced view | limit |
-|---|---|---|---|
-| i_mode_ua | 0.70 uA | 1.12 uA | 2 uA |
-| decode_errors | 0 | 4 | 0 |
-| CPU time of the bench | about 3.5 s | 6 min 27 s | |
+| corner | netlist | i_mode_ua | decode_errors | CPU s of the bench |
+|---|---|---|---|---|
+| tt_27 | full extraction | 0.00734 | 0 | 266 |
+| tt_27 | reduced view | 0.00734 | 0 | 757 |
+| tt_27 | schematic | 0.00254 | 0 | 10 |
+| ff_85 | full extraction | 1.1238 | 0 | 135 |
+| ff_85 | reduced view | 1.1240 | 0 | 371 |
+| ff_85 | schematic | 0.6986 | 0 | 8 |
 
-The decode errors come from wiring that two gates' paths share. In ALL-S the switches of G1 and G3 both reach RFN, and the RFN wire that they share before the pin has tens of ohms. A step on G1 then pushes current into G3 through it, so the bench measured 0.456 mS from G1 to G3 against 3.28 mS on G1's own path, a ratio of 7 where it asks for 100. In the diode modes G1 and G2 share the VSS wiring in the same way. The fix is in the layout, by giving each switch and diode path its own wire to the pin, and it is not made yet.
+The reduced view gives the full extraction's draw within 0.01 %, against the 5 % it is held to, and the same decode count. mode_draw is 1.12 uA at ff_85 after extraction, against 0.70 uA on the schematic and a limit of 2 uA. The schematic writes the junction areas of one contacted finger for every device, while the layout folds the wide devices into several fingers with more drain and source area, and the extra junction leakage at 85 C is most of the difference.
 
-The cost comes from the reduced view's matrix. Eliminating the inner nodes of each net joins all its device terminals to each other, so one operating point of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist with 1,841 and 6.5 ms on the schematic with 395 (one ngspice run of each at ff_85, about 04:58 UTC). At that cost the draw bench at 15 corners would take about 97 CPU-minutes, more than the whole CI budget, so the cell is not yet signed off as laid out and stands in the pending list.
+The same comparison on the layout before the own source straps (05:05 UTC) found 4 decode errors on both the full and the reduced view at both corners, with the same draw. In ALL-S the switches of G1 and G3 both reached RFN over tens of ohms of shared wire, so a step on G1 pushed current into G3, and the bench measured 0.456 mS from G1 to G3 against 3.28 mS on G1's own path, a ratio of 7 where it asks for 100.
+
+The cost keeps the rows on the schematic for now. Eliminating the inner nodes of each net joins all its device terminals to each other, so the reduced view is a dense network and costs more than Magic's netlist, and both cost 15 to 75 times the schematic. One operating point of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist with 1,841 equations and 6.5 ms on the schematic with 395 (one ngspice run of each at ff_85 on the first layout, about 04:58 UTC). At 15 corners the draw bench on the reduced view would take one to three CPU-hours, more than the whole CI budget, so `signoff/rect4.toml` does not name the layout yet and the cell stands in the pending list.
 
 ## How we got here
 
