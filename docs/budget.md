@@ -105,7 +105,7 @@ The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) ga
 | ff_85 | exact | 55.7233 | 1.00166 | 0.74710 | 3.006 | +0.000 | -0.00 % | +0.00 % |
 | ff_85 | schematic | 55.3830 | 1.03546 | 0.75724 | 2.823 | -0.340 | +3.37 % | -6.09 % |
 
-The tolerances are 0.2 points of PCE, 1 % of P_IN and 5 % of t90. The reduced view stays within 0.015 points, 0.11 % and 0.03 %, about a tenth of each tolerance or less. The exact view matches the full extraction to the digits shown, as it should, since it differs only in where the capacitance of eliminated nodes goes and in the resistors dropped beside a thousandth of their value. The schematic misses P_IN by about 3 % and t90 by about 6 %, so the comparison tells wiring from none. The peak device voltage at 2 mW was not compared.
+The tolerances are 0.2 points of PCE, 1 % of P_IN and 5 % of t90. The reduced view stays within 0.015 points, 0.11 % and 0.03 %, about a tenth of each tolerance or less. The exact view matches the full extraction to the digits shown, as it should, since it differs only in where the capacitance of eliminated nodes goes and in the resistors dropped beside a thousandth of their value. The schematic misses P_IN by about 3 % and t90 by about 6 %, so the comparison tells wiring from none. The peak device voltage at 2 mW was not compared. Since the mode network was drawn, `make compare-extraction` also runs its draw bench on each of its views, and Mode network (Layout, After extraction) gives those figures.
 
 ### Cost
 

@@ -195,7 +195,7 @@ The reduced view gives the full extraction's draw within 0.01 %, against the 5 %
 
 The same comparison on the layout before the own source straps (05:05 UTC) found 4 decode errors on both the full and the reduced view at both corners, with the same draw. In ALL-S the switches of G1 and G3 both reached RFN over tens of ohms of shared wire, so a step on G1 pushed current into G3, and the bench measured 0.456 mS from G1 to G3 against 3.28 mS on G1's own path, a ratio of 7 where it asks for 100.
 
-The cost keeps the rows on the schematic for now. Eliminating the inner nodes of each net joins all its device terminals to each other, so the reduced view is a dense network and costs more than Magic's netlist, and both cost 15 to 75 times the schematic. One operating point of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist with 1,841 equations and 6.5 ms on the schematic with 395 (one ngspice run of each at ff_85 on the first layout, about 04:58 UTC). At 15 corners the draw bench on the reduced view would take one to three CPU-hours, more than the whole CI budget, so `signoff/rect4.toml` does not name the layout yet and the cell stands in the pending list.
+The cost keeps the rows on the schematic for now. Eliminating the inner nodes of each net joins all its device terminals to each other, so the reduced view is a dense network and costs more than Magic's netlist, and the two cost 17 to 76 times the schematic. One operating point of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist with 1,841 equations and 6.5 ms on the schematic with 395 (one ngspice run of each at ff_85 on the first layout, about 04:58 UTC). At 15 corners the draw bench on the reduced view would take 1.5 to 3 CPU-hours, more than the whole CI budget, so `signoff/rect4.toml` does not name the layout yet and the cell stands in the pending list.
 
 ## How we got here
 
