@@ -86,13 +86,13 @@ Without `--merge-fingers`, grosize keeps every finger's terminals and only the s
 
 Magic joins each finger's terminals to its net by a resistor mesh, so the exact view keeps a dense network among 60 terminal nodes of rect4_mp, and spreading the capacitance of eliminated nodes over their neighbours multiplies the capacitors. The merged view leaves one resistor from each port to the shorted terminals of its net, and one between the source and bulk nodes of each device. No capacitance is lost, because Magic puts every capacitor between two nets.
 
-signoff accepts the reduced view. The lvs check matches 5 and 15 devices and every port, and pex reports 30.96 fF and 131.9 fF of wiring on five resistors in each cell.
+signoff accepts the reduced view. The lvs check matches 5 and 15 devices and all ports, and pex reports 30.96 fF and 131.9 fF of wiring on five resistors in each cell.
 
 ### Against the full extraction
 
 `make compare-extraction` holds the reduced view to Magic's full netlist with a second simulation. It is run at each layout change and is not a CI step. At tt_27 and ff_85 the pce bench first finds the 1 mW amplitude of ALL-S on the full extraction. `benches/compare/alls.sp` then runs each view of the power cells at that amplitude, with the schematic mode network, for 120 periods from the VOUT that the pce bench found. It judges the last 40 periods, counting in the output power the energy that the load capacitor gains in them, so that a view that settles a little away from the starting VOUT is not biased. Then it starts the same view from 0 V and takes the crossing of 90 % of its own VOUT. The script `benches/compare/run` judges the reduced and the exact views against the full one and fails when any figure is outside its tolerance or missing.
 
-The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) gave these figures. The run at 02:46 UTC with Sparse (`make compare-extraction COMPARE_JOBS=6`) printed the same figures to every digit shown.
+The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) gave these figures. The run at 02:46 UTC with Sparse (`make compare-extraction COMPARE_JOBS=6`) printed the same figures to the digits shown.
 
 | corner | view | PCE (%) | P_IN (mW) | VOUT (V) | t90 (us) | PCE against full (points) | P_IN against full | t90 against full |
 |---|---|---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ The reduced view therefore costs about a tenth more than the schematic with the 
 |---|---|---|
 | exact view, every finger's terminals kept | 12.8 times with Sparse, 5.9 with KLU | within, to the digits shown |
 | fingers merged (the reduced view) | 1.09 times with Sparse, 1.10 with KLU | within |
-| fingers merged and every capacitor moved onto the ports of its nets, 18 capacitors in the bridge instead of 62 (one run each, about 02:44 UTC) | 0.632 against 0.633 CPU s per us for the merged view, no gain | not run |
+| fingers merged and the capacitors moved onto the ports of their nets, 18 capacitors in the bridge instead of 62 (one run each, about 02:44 UTC) | 0.632 against 0.633 CPU s per us for the merged view, no gain | not run |
 
 The exact view costs more than the full extraction, because eliminating the inner nodes of Magic's meshes fills the matrix and spreads each capacitor over many pairs. What is left in the merged view beyond the schematic is 16 nodes, the drain, gate, source and bulk of each of the four devices, with the 20 resistors that tie them to the ports. These carry the wiring resistance, and the comparison shows what it is worth. The schematic, which has none of it, misses P_IN by about 3 % and t90 by about 6 %. A view with no more nodes than the schematic cannot meet the 1 % on P_IN, so we keep the 10 % and list the cost as unmet in the pending list. On the top this adds about a tenth to the simulation lines of the budget, where the full extraction would multiply them by 4 to 8.
 
@@ -227,9 +227,10 @@ The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode net
 | 2026-12-25, 01:15 UTC | sizing documents and budget (90c70b4) | 37 min 41 s | 69 min 39 s | the same, with the other cores idle |
 | 2026-12-25, 02:35 UTC | close-out of the sizing (8dda6e2) | 51 min 56 s | 96 min 42 s | the same, with comparison and budget runs on four to six other cores |
 | 2026-12-25, 03:30 UTC | reduced view and KLU (93c33bd), failed on balance_2mw | 54 min 44 s | 102 min 2 s | the same, with a helper's builds and checks on other cores |
+| 2026-12-25, 05:45 UTC | reduced view signed off, mode network drawn (d3fcdea) | 50 min 20 s | 93 min 20 s | the same, with the other cores idle |
 
 The first run shared the machine with two other simulation jobs on other cores, so its wall time is an upper bound. Its sign-off took 372 s for the spec group, which held pce, pce678, startup and draw at 15 corners, balance at 3 and mismatch at 30 samples. In the second the spec group took 663 s, because the mode network grew from 24 to 70 devices and the draw bench from 8 DC states to 18 a corner, and the Python tests took 190 s. Its user CPU was not recorded.
 
 The third run held the sweep at 15 corners as well, and its spec group took 2,454 s, of which the sweep is about three quarters. That leaves 13 minutes of the hour. The faults took 69 s, because swap_gate_decode reruns only the draw bench on its patched copy. swap_gate_sense, which reruns the sweep, runs only at a release, and the range bench, about 90 CPU-minutes at 15 corners, runs outside CI (Sweep and range benches, What is missing). The sweep line of the plan's budget is 20 CPU-minutes and the range line 10; both lines need planning again, since no point can cost less than its free run.
 
-The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with. The two runs after it shared the machine with other simulation jobs and builds, and took 14 to 17 minutes longer on much the same benches, with a spec group of 2,581 s and 2,725 s. The second ran every bench with KLU and failed (The reduced view, KLU).
+The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with. The two runs after it shared the machine with other simulation jobs and builds, and took 14 to 17 minutes longer on much the same benches, with a spec group of 2,581 s and 2,725 s. The second ran every bench with KLU and failed (The reduced view, KLU). The run of 05:45 UTC had the machine to itself again, with a spec group of 2,441 s and faults of 233 s. It took 12.6 minutes longer than the idle run of 01:15 UTC, although the benches that it ran are the same. We did not find the cause, and it leaves about 10 minutes of the hour.

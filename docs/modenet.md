@@ -161,7 +161,7 @@ The balance bench (`benches/balance/balance.py`) checks the PCE measurement at 0
 
 The picture is rendered from the built GDS by `make pictures` (`docs/pictures/render.py`). The cell is 38.83 by 59.06 um, 2,293 um2 against our layout target of 2,500 um2.
 
-The devices stand in three bands, from the top edge, which will face the power devices, to the bottom edge, which will face the RF straps. The top band holds the VHP and VHN wells side by side, three rows each, with the wide selector and switch PMOS in their top rows. The middle band holds the NMOS in the substrate in three rows of about 2 um fingers, with the small VOUT well of the inverters to their right. The four native devices have the bottom band to themselves, eight fingers of 2 um each, because their thick oxide cannot abut the thin-oxide rows. A p+ frame on VSS runs round the cell with p+ stripes between the bands and blocks, and each well has an n+ ring on its own bulk net inside it. The rings are drawn on tap and li alone, so that metal 1 and metal 2 cross them. Each device takes the fewest equal fingers on the 5 nm grid that fit its row.
+The devices stand in three bands, from the top edge, which will face the power devices, to the bottom edge, which will face the RF straps. The top band holds the VHP and VHN wells side by side, three rows each, with the wide selector and switch PMOS in their top rows. The middle band holds the NMOS in the substrate in three rows of about 2 um fingers, with the small VOUT well of the inverters to their right. The four native devices have the bottom band to themselves, eight fingers of 2 um each, because their thick oxide cannot abut the thin-oxide rows. A p+ frame on VSS runs round the cell with p+ stripes between the bands and blocks, and each well has an n+ ring on its bulk net inside it. The rings are drawn on tap and li alone, so that metal 1 and metal 2 cross them. Each device takes the fewest equal fingers on the 5 nm grid that fit its row.
 
 Each terminal strap drops a metal 2 stub to a metal 1 track in the channel above or below its row, and vertical metal 2 spines join a net's tracks across the channels. Every inner net with a track is labelled on metal 1, which covers the nets that the benches probe (NG1 to NG4, DNB, DPB, VHP, VHN, VLP and VLN).
 
@@ -176,7 +176,7 @@ The sources of the switch and diode paths are the exception. Two gates whose pat
 
 ### Checks
 
-With modenet's layout named, `signoff run signoff/rect4.toml -D modenet_layout=build/gds/modenet.gds --only drc,lvs,pex,rebuilt` (2026-12-25, 05:26 UTC) passed every item. DRC found nothing in the kit's KLayout deck or in Magic's full rules, LVS matched 70 devices and 10 ports with their sizes, and pex gave 679.7 fF of wiring on 5,580 resistors. OpenROAD reads `views/modenet.lef` with no warning (`make check-lef`). The guard-ring check passes on the cell with every device judged and VOUT, VHP and VHN as the well nets, and `make test` runs it in CI. signoff's own lef check of the cell was run only in a scratch configuration, because `signoff/rect4.toml` gives modenet no LEF while its rows are judged on the schematic.
+With modenet's layout named, `signoff run signoff/rect4.toml -D modenet_layout=build/gds/modenet.gds --only drc,lvs,pex,rebuilt` (2026-12-25, 05:26 UTC) passed all its items. DRC found nothing in the kit's KLayout deck or in Magic's full rules, LVS matched 70 devices and 10 ports with their sizes, and pex gave 679.7 fF of wiring on 5,580 resistors. OpenROAD reads `views/modenet.lef` with no warning (`make check-lef`). The guard-ring check passes on the cell with every device judged and VOUT, VHP and VHN as the well nets, and `make test` runs it in CI. signoff's own lef check of the cell was run only in a scratch configuration, because `signoff/rect4.toml` gives modenet no LEF while its rows are judged on the schematic.
 
 ### After extraction
 
@@ -193,7 +193,7 @@ With modenet's layout named, `signoff run signoff/rect4.toml -D modenet_layout=b
 
 The reduced view gives the full extraction's draw within 0.01 %, against the 5 % it is held to, and the same decode count. mode_draw is 1.12 uA at ff_85 after extraction, against 0.70 uA on the schematic and a limit of 2 uA. The schematic writes the junction areas of one contacted finger for every device, while the layout folds the wide devices into several fingers with more drain and source area, and the extra junction leakage at 85 C is most of the difference.
 
-The same comparison on the layout before the own source straps (05:05 UTC) found 4 decode errors on both the full and the reduced view at both corners, with the same draw. In ALL-S the switches of G1 and G3 both reached RFN over tens of ohms of shared wire, so a step on G1 pushed current into G3, and the bench measured 0.456 mS from G1 to G3 against 3.28 mS on G1's own path, a ratio of 7 where it asks for 100.
+The same comparison on the layout before the separate source straps (05:05 UTC) found 4 decode errors on both the full and the reduced view at both corners, with the same draw. In ALL-S the switches of G1 and G3 both reached RFN over tens of ohms of shared wire, so a step on G1 pushed current into G3, and the bench measured 0.456 mS from G1 to G3 against 3.28 mS on G1's own path, a ratio of 7 where it asks for 100.
 
 The cost keeps the rows on the schematic for now. Eliminating the inner nodes of each net joins all its device terminals to each other, so the reduced view is a dense network and costs more than Magic's netlist, and the two cost 17 to 76 times the schematic. One operating point of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist with 1,841 equations and 6.5 ms on the schematic with 395 (one ngspice run of each at ff_85 on the first layout, about 04:58 UTC). At 15 corners the draw bench on the reduced view would take 1.5 to 3 CPU-hours, more than the whole CI budget, so `signoff/rect4.toml` does not name the layout yet and the cell stands in the pending list.
 
