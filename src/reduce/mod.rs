@@ -2,10 +2,16 @@
 //!
 //! Every node that carries no device terminal and no port is eliminated by the
 //! star-mesh transform, which keeps the resistance between the remaining nodes
-//! exact, and its capacitance is shared among its neighbours in proportion to
-//! their conductance. A resistor in parallel with a path of at most a thousandth
-//! of its value is then dropped. With `merge`, the fingers of one device first
-//! have their terminals shorted, each position to one node, before the reduction.
+//! exact, and its capacitance moves whole to its most conductive neighbour. A
+//! resistor in parallel with a path of at most a thousandth of its value is then
+//! dropped. With `merge`, the fingers of one device first have their terminals
+//! shorted, each position to one node, before the reduction.
+//!
+//! Sharing an eliminated node's capacitance among all its neighbours would be the
+//! better first-order split, but along a long net it joins every terminal of one
+//! net to every terminal of its neighbour. On the mode network that gave 18,850
+//! capacitors where Magic wrote 1,668, and the filled matrix made a DC point five
+//! times dearer.
 
 mod netlist;
 
@@ -115,14 +121,18 @@ impl Network {
             }
         }
 
+        // Capacitance to the most conductive neighbour
+        let nearest = list
+            .iter()
+            .max_by(|x, y| x.1.total_cmp(&y.1).then_with(|| self.names[y.0].cmp(&self.names[x.0])))
+            .map(|&(neighbour, _)| neighbour)
+            .expect("an eliminated node has a resistor");
         let touching: Vec<((usize, usize), f64)> =
             self.capacitance.iter().filter(|((a, b), _)| *a == node || *b == node).map(|(&pair, &value)| (pair, value)).collect();
         for ((a, b), value) in touching {
             self.capacitance.remove(&(a, b));
             let far = if a == node { b } else { a };
-            for &(neighbour, g) in &list {
-                self.add_capacitance(neighbour, far, value * g / total);
-            }
+            self.add_capacitance(nearest, far, value);
         }
     }
 

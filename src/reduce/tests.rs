@@ -17,6 +17,11 @@ fn resistance(netlist: &Netlist, a: &str, b: &str) -> Option<f64> {
     netlist.resistors.iter().find(|r| (r.a == a && r.b == b) || (r.a == b && r.b == a)).map(|r| r.value)
 }
 
+/// Capacitance between two nodes, in either order, or zero.
+fn to_node(netlist: &Netlist, a: &str, b: &str) -> f64 {
+    netlist.capacitors.iter().filter(|c| (c.a == a && c.b == b) || (c.a == b && c.b == a)).map(|c| c.value).sum()
+}
+
 fn close(value: f64, expected: f64) -> bool {
     (value - expected).abs() <= 1e-9 * expected.abs()
 }
@@ -44,15 +49,44 @@ fn star_becomes_its_hand_mesh() {
 }
 
 #[test]
-fn eliminated_capacitance_moves_to_the_neighbours() {
-    // s carries 3 fF to G and goes; A takes two thirds, being twice as conductive as B
+fn eliminated_capacitance_moves_to_the_nearest_neighbour() {
+    // s carries 3 fF to G and goes; A is twice as conductive as B and takes all of it
     let netlist = cell("A B G", &[&format!("X0 A G B B {MOS}")], &["R1 s A 100", "R2 s B 200", "C1 s G 3f", "C2 A G 1f"]);
     let (reduced, summary) = reduce(&netlist, false).unwrap();
     assert!(close(summary.capacitance_before, 4e-15));
     assert!(close(summary.capacitance_after, 4e-15));
-    let to_gate = |node: &str| reduced.capacitors.iter().find(|c| c.a == node && c.b == "G").map(|c| c.value).unwrap();
-    assert!(close(to_gate("A"), 3e-15));
-    assert!(close(to_gate("B"), 1e-15));
+    assert!(close(to_node(&reduced, "A", "G"), 4e-15));
+    assert_eq!(reduced.capacitors.len(), 1);
+}
+
+#[test]
+fn nearest_neighbour_follows_the_conductance_in_either_order() {
+    let netlist = cell("A B G", &[&format!("X0 A G B B {MOS}")], &["R1 s A 200", "R2 s B 100", "C1 s G 3f"]);
+    let (reduced, _) = reduce(&netlist, false).unwrap();
+    assert!(close(to_node(&reduced, "B", "G"), 3e-15));
+    assert_eq!(reduced.capacitors.len(), 1);
+}
+
+#[test]
+fn equal_neighbours_give_the_capacitance_to_the_first_name() {
+    let netlist = cell("A B G", &[&format!("X0 A G B B {MOS}")], &["R1 s B 100", "R2 s A 100", "C1 s G 3f"]);
+    let (reduced, _) = reduce(&netlist, false).unwrap();
+    assert!(close(to_node(&reduced, "A", "G"), 3e-15));
+    assert_eq!(reduced.capacitors.len(), 1);
+}
+
+#[test]
+fn coupling_of_two_eliminated_nets_stays_one_capacitor() {
+    // Shared by conductance this would be four capacitors, A and B to C and D
+    let netlist = cell(
+        "A B C D",
+        &[&format!("X0 A C B D {MOS}")],
+        &["R1 s A 100", "R2 s B 300", "R3 t C 300", "R4 t D 100", "C1 s t 2f"],
+    );
+    let (reduced, summary) = reduce(&netlist, false).unwrap();
+    assert_eq!(reduced.capacitors.len(), 1);
+    assert!(close(to_node(&reduced, "A", "D"), 2e-15));
+    assert!(close(summary.capacitance_after, 2e-15));
 }
 
 #[test]
