@@ -6,6 +6,7 @@ SIZE_JOBS ?= 7
 PYTHON_EXE ?= /opt/eda/bin/python3
 GROSIZE := target/release/grosize
 POWER_CELLS := rect4_mn rect4_mp
+LAID_OUT := $(POWER_CELLS) modenet
 POWER_GDS := $(POWER_CELLS:%=build/gds/%.gds)
 
 # The mode network's wells sit on VOUT and on its two high selectors
@@ -23,17 +24,15 @@ views: $(GROSIZE)
 
 # Magic's RC netlist of each laid-out cell, and the reduced view that sign-off simulates
 reduced: views
-	signoff extract -D reduced= --out build/signoff/extract signoff/rect4.toml $(POWER_CELLS)
-	for cell in $(POWER_CELLS); do \
+	signoff extract -D reduced= --out build/signoff/extract signoff/rect4.toml $(LAID_OUT)
+	for cell in $(LAID_OUT); do \
 		$(GROSIZE) reduce build/extracted/$$cell.spice --merge-fingers --out build/reduced/$$cell.spice || exit 1; \
 	done
 
 # Reduced views against Magic's full extraction, at each layout change and not in CI
 COMPARE_JOBS ?= 2
 compare-extraction: reduced
-	signoff extract -D reduced= -D modenet_layout=build/gds/modenet.gds --out build/signoff/extract signoff/rect4.toml modenet
-	$(GROSIZE) reduce build/extracted/modenet.spice --merge-fingers --out build/reduced/modenet.spice
-	for cell in $(POWER_CELLS) modenet; do \
+	for cell in $(LAID_OUT); do \
 		$(GROSIZE) reduce build/extracted/$$cell.spice --out build/compare/exact/$$cell.spice || exit 1; \
 	done
 	$(PYTHON_EXE) benches/compare/run -j $(COMPARE_JOBS) --modenet
@@ -66,9 +65,7 @@ test: views reduced
 	cargo clippy --release --locked --all-targets -- -D warnings
 	cargo test --release --locked
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
-	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
-	$(RINGS_MODENET)
-	$(PYTHON_EXE) rules/lef_openroad.py views/*.lef
+	$(MAKE) --no-print-directory check-rings check-lef
 	signoff run signoff/rect4.toml
 
 budget: views $(GROSIZE)

@@ -10,6 +10,10 @@ rect4 draw: mode network alone at DC with VOUT held at vdd
 * counts the gates that are wrong in any mode, RF state or point.
 .param vscale=1 dn=0 dp=0 rfp=0 rfn=0 rgate=1e15 vg1=0 vg2=0 vg3=0 vg4=0
 
+* KLU factors the extracted mode network about four times faster than Sparse,
+* and this bench solves only DC points
+.options klu
+
 Xmn RFP RFN VOUT VSS DN DP G1 G2 G3 G4 modenet
 VVSS VSS 0 0
 VVOUT VOUT 0 {vdd * vscale}

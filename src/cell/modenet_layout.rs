@@ -52,16 +52,16 @@ const FLOORPLAN: [BandPlan; 3] = [
             BlockPlan {
                 body: Body::Well("VHP"),
                 rows: &[
-                    &["XD4P", "XS2P", "XHP2", "XHP1", "XE3A", "XE3B"],
-                    &["XS4P", "XE1", "XD2P"],
+                    &["XD4P", "XS4P", "XS2P", "XHP2", "XHP1"],
+                    &["XE1", "XD2P", "XE3A", "XE3B"],
                     &["XKHP", "XUA2", "XUB2", "XUA4", "XUB4"],
                 ],
             },
             BlockPlan {
                 body: Body::Well("VHN"),
                 rows: &[
-                    &["XE4B", "XE4A", "XHN1", "XHN2", "XS1P", "XD3P"],
-                    &["XD1P", "XE2", "XS3P"],
+                    &["XHN1", "XHN2", "XS1P", "XS3P", "XD3P"],
+                    &["XE4B", "XE4A", "XD1P", "XE2"],
                     &["XUB3", "XUA3", "XUB1", "XUA1", "XKHN"],
                 ],
             },
@@ -941,19 +941,24 @@ impl ModeNet {
         }
         let mut strap_pins: BTreeMap<String, (kit::Layer, Rect)> = BTreeMap::new();
 
-        // Drops to the bottom edge, joined where closer than the metal 3 space
+        // Drops to the bottom edge. Drops of one net closer than the metal 3 space
+        // become one wide drop, as a gap between them would be a notch.
         let half = DROP_WIDTH / 2;
         let drop_top = |y: i64| y + kit::VIA2_SIZE / 2 + kit::MET3_ENCLOSE_VIA2;
         for (net, mut points) in drops {
             points.sort();
+            let mut clusters: Vec<(i64, i64, i64)> = Vec::new();
             for &(x, y) in &points {
-                metal3.push(Rect::new(x - half, bottom, x + half, drop_top(y)));
-            }
-            for pair in points.windows(2) {
-                let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
-                if x1 - x0 > DROP_WIDTH && x1 - x0 < DROP_WIDTH + kit::MET3_SPACE {
-                    metal3.push(Rect::new(x0 + half, bottom, x1 - half, drop_top(y0.min(y1))));
+                match clusters.last_mut() {
+                    Some((_, right, top)) if x - half - *right < kit::MET3_SPACE => {
+                        *right = x + half;
+                        *top = (*top).max(drop_top(y));
+                    }
+                    _ => clusters.push((x - half, x + half, drop_top(y))),
                 }
+            }
+            for &(left, right, top) in &clusters {
+                metal3.push(Rect::new(left, bottom, right, top));
             }
             let (low, high) = (points[0].0 - half, points[points.len() - 1].0 + half);
             metal3.push(Rect::new(low, bottom, high, bottom + BUS_WIDTH));
@@ -1130,17 +1135,18 @@ mod tests {
     }
 
     #[test]
-    fn fingers_split_the_width_exactly() {
+    fn fingers_give_the_width_within_a_thousandth() {
         let drawing = sized().drawing().unwrap();
         for cell in &drawing.placed {
             let finger = cell.device.mos.finger_width_nm(cell.fingers).unwrap();
-            assert_eq!(finger * cell.fingers as i64, cell.device.mos.width_nm, "{}", cell.device.name);
+            let drawn = finger * cell.fingers as i64;
+            assert!((drawn - cell.device.mos.width_nm).abs() * 1000 <= cell.device.mos.width_nm, "{}", cell.device.name);
             assert_eq!(finger % kit::GRID, 0);
         }
         let fingers = |name: &str| drawing.placed.iter().find(|cell| cell.device.name == name).unwrap().fingers;
-        // 23.47 um splits only in two on the grid, and 40.69 um in 13
+        // The switch PMOS of G3 and G4 stand in the tall row, since narrow fingers leak more
         assert_eq!(fingers("XHP2"), 2);
-        assert_eq!(fingers("XS4P"), 13);
+        assert_eq!(fingers("XS4P"), 4);
         assert!(fingers("XZ1") > 1);
     }
 
@@ -1148,8 +1154,8 @@ mod tests {
     fn fingers_for_takes_the_fewest_that_fit() {
         let device = |width_nm| Mos { model: Model::Nfet01v8Lvt, width_nm, length_nm: 150 };
         assert_eq!(fingers_for(&device(4000), 4000).unwrap(), 1);
-        assert_eq!(fingers_for(&device(9550), 4000).unwrap(), 5);
-        assert_eq!(fingers_for(&device(23_470), 4000).unwrap(), 2);
+        assert_eq!(fingers_for(&device(9550), 4000).unwrap(), 3);
+        assert_eq!(fingers_for(&device(23_470), 4000).unwrap(), 6);
         assert_eq!(fingers_for(&device(420), 100).unwrap(), 1);
     }
 

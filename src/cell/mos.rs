@@ -80,6 +80,10 @@ const NATIVE_MAX_WIDTH_NM: i64 = 100_000;
 const SHORTEST_LENGTH_NM: i64 = 150;
 const NARROWEST_WIDTH_NM: i64 = 420;
 
+/// Part of W that the grid may take from or add to a device split into fingers.
+/// LVS holds sizes to 1 %, so this stays far inside it.
+const WIDTH_ROUNDING: f64 = 1e-3;
+
 /// Length of a contacted source or drain of one finger: the gate-to-contact space,
 /// the contact and the diffusion's enclosure of it (licon.11, licon.1, licon.5a).
 pub const DIFFUSION_LENGTH_NM: i64 = kit::LICON_SPACE_GATE + kit::LICON_SIZE + kit::DIFF_ENCLOSE_LICON;
@@ -234,16 +238,17 @@ impl Mos {
 }
 
 impl Mos {
-    /// W of each finger when the device is drawn with `fingers`.
+    /// W of each finger when the device is drawn with `fingers`, rounded to the grid.
+    /// The drawn total may miss W by up to WIDTH_ROUNDING of it.
     pub fn finger_width_nm(&self, fingers: u32) -> Result<i64> {
         if fingers == 0 {
             bail!("a device has at least one finger");
         }
         let count = fingers as i64;
-        if self.width_nm % (count * kit::GRID) != 0 {
+        let finger = ((self.width_nm as f64 / count as f64 / kit::GRID as f64).round() as i64) * kit::GRID;
+        if ((finger * count - self.width_nm).abs() as f64) > self.width_nm as f64 * WIDTH_ROUNDING {
             bail!("W of {} nm does not split into {fingers} fingers on the {} nm grid", self.width_nm, kit::GRID);
         }
-        let finger = self.width_nm / count;
         let (_, min_width) = self.model.minimum_nm();
         if finger < min_width {
             bail!("{fingers} fingers of {finger} nm are narrower than the {min_width} nm of {}", self.model.name());
@@ -578,6 +583,15 @@ mod tests {
         assert_eq!(gates(&layout), [(1000, 350); 3]);
         let single = Mos { model: Model::Pfet01v8, width_nm: 840, length_nm: 150 };
         assert_eq!(gates(&single.layout("p", 1).unwrap()), [(840, 150)]);
+    }
+
+    #[test]
+    fn fingers_round_to_the_grid_within_a_thousandth() {
+        let device = |width_nm| Mos { model: Model::Pfet01v8Lvt, width_nm, length_nm: 500 };
+        assert_eq!(device(40_690).finger_width_nm(4).unwrap(), 10_175);
+        assert_eq!(device(5_005).finger_width_nm(2).unwrap(), 2_505);
+        assert!(device(4_995).finger_width_nm(2).is_err());
+        assert!(device(3_000).finger_width_nm(0).is_err());
     }
 
     #[test]
