@@ -62,8 +62,8 @@ and a *listed miss* when the part is built and the case still fails.
        rows are signed off on.
      - the budget study, runs A to C of 2026-12-23 (Simulation budget, Results):
        an extracted microsecond costs ten times a schematic one. The power cells
-       are signed off on the reduced view, which costs about a tenth more than
-       the schematic and stays within about a tenth of each tolerance of the
+       and modenet are signed off on the reduced view, which costs 5 to 11 %
+       more than the schematic and stays within about a tenth of each tolerance of the
        full extraction (Simulation budget, The reduced view, runs of 2026-12-25).
      - covered
    * - R5
@@ -219,9 +219,10 @@ and a *listed miss* when the part is built and the case still fails.
        90, since a free run of 40 periods alone costs more than 3 CPU s (Sweep
        and range benches, Results with the selector network). The range runs
        outside CI. The reduced extraction is built and signed off for the power
-       cells (Simulation budget, The reduced view). The reduced view of the
-       drawn modenet costs about 150 times its schematic a DC solution (Mode
-       network, Layout).
+       cells and for modenet (Simulation budget, The reduced view). With its
+       capacitance moved to one neighbour and KLU, modenet's draw bench takes
+       10 to 45 s of wall time a corner on one core each on the reduced view,
+       against 6 to 10 CPU s on the schematic (Mode network, Layout).
      - open
    * - R20
      - The sweep missed healthy points from its warm-start guesses, so rules

@@ -64,35 +64,38 @@ P_IN is the mean of v(RFP,RFN) times the current delivered by the source. The ex
 
 ## The reduced view
 
-The full extraction costs too much a simulated microsecond for the table after extraction to fit CI, so the rows are signed off on a reduced view of each laid-out cell. `make` has signoff extract Magic's RC netlist of each power cell and writes the reduced view into `build/reduced/` with `grosize reduce --merge-fingers`. `signoff/rect4.toml` names that file as the cell's `extracted` netlist through its `reduced` variable, and `make` sets the variable empty for the extraction, so that signoff writes Magic's own netlist and not ours.
+The full extraction costs too much a simulated microsecond for the table after extraction to fit CI, so the rows are signed off on a reduced view of each laid-out cell. `make` has signoff extract Magic's RC netlist of each laid-out cell, the two power cells and the mode network, and writes the reduced view into `build/reduced/` with `grosize reduce --merge-fingers`. `signoff/rect4.toml` names that file as the cell's `extracted` netlist through its `reduced` variable, and `make` sets the variable empty for the extraction, so that signoff writes Magic's own netlist and not ours.
 
 ### How it is made
 
 The reduction has two steps.
 
 1. The fingers of one device are merged. Fingers with the same model and sizes whose terminals lie on the same nets have their drains shorted together, and likewise their gates, sources and bulks. A finger drawn with drain and source the other way round is turned first, with its ad, as, pd and ps. Each finger stays an instance of its own with its own diffusion figures, so the device count is that of the schematic.
-2. Each net's resistor network is reduced. Every node that carries no device terminal and no port is eliminated by the star-mesh transform, which keeps the resistance between the remaining nodes exact, and its capacitance is shared among its neighbours in proportion to their conductance. A resistor in parallel with a path of at most a thousandth of its value is then dropped.
+2. Each net's resistor network is reduced. Every node that carries no device terminal and no port is eliminated by the star-mesh transform, which keeps the resistance between the remaining nodes exact, and its capacitance moves whole to its most conductive neighbour. A resistor in parallel with a path of at most a thousandth of its value is then dropped.
 
 Without `--merge-fingers`, grosize keeps every finger's terminals and only the second step runs. We call that the exact view. It is not signed off, but `make compare-extraction` and `make budget` measure it beside the others.
 
 | cell | netlist | resistors | capacitors | nodes | wiring capacitance |
 |---|---|---|---|---|---|
 | rect4_mn | Magic | 82 | 12 | 32 | 30.96 fF |
-| rect4_mn | exact | 85 | 48 | 23 | 30.96 fF |
-| rect4_mn | reduced | 5 | 8 | 7 | 30.96 fF |
+| rect4_mn | exact | 85 | 10 | 23 | 30.96 fF |
+| rect4_mn | reduced | 5 | 7 | 7 | 30.96 fF |
 | rect4_mp | Magic | 959 | 24 | 103 | 131.88 fF |
-| rect4_mp | exact | 367 | 1,213 | 64 | 131.88 fF |
-| rect4_mp | reduced | 5 | 23 | 8 | 131.88 fF |
+| rect4_mp | exact | 367 | 20 | 64 | 131.88 fF |
+| rect4_mp | reduced | 5 | 15 | 8 | 131.88 fF |
+| modenet | Magic | 4,616 | 1,590 | 902 | 684.18 fF |
+| modenet | exact | 16,089 | 927 | 612 | 684.18 fF |
+| modenet | reduced | 2,637 | 948 | 284 | 684.18 fF |
 
-Magic joins each finger's terminals to its net by a resistor mesh, so the exact view keeps a dense network among 60 terminal nodes of rect4_mp, and spreading the capacitance of eliminated nodes over their neighbours multiplies the capacitors. The merged view leaves one resistor from each port to the shorted terminals of its net, and one between the source and bulk nodes of each device. No capacitance is lost, because Magic puts every capacitor between two nets.
+Magic joins each finger's terminals to its net by a resistor mesh, so the exact view keeps a dense network among 60 terminal nodes of rect4_mp. The merged view leaves one resistor from each port to the shorted terminals of its net, and one between the source and bulk nodes of each device. No capacitance is lost, because Magic puts every capacitor between two nets.
 
-signoff accepts the reduced view. The lvs check matches 5 and 15 devices and all ports, and pex reports 30.96 fF and 131.9 fF of wiring on five resistors in each cell.
+signoff accepts the reduced view. The lvs check matches 5, 15 and 70 devices and all ports, and pex reports 30.96 fF and 131.9 fF of wiring on five resistors in each power cell and 684.2 fF on 2,637 resistors in the mode network. The mode network keeps far more of its resistors, because each of its nets reaches many small devices and the reduction keeps the resistance between every pair of their terminals. Without merged fingers that gives 16,089 resistors.
 
 ### Against the full extraction
 
 `make compare-extraction` holds the reduced view to Magic's full netlist with a second simulation. It is run at each layout change and is not a CI step. At tt_27 and ff_85 the pce bench first finds the 1 mW amplitude of ALL-S on the full extraction. `benches/compare/alls.sp` then runs each view of the power cells at that amplitude, with the schematic mode network, for 120 periods from the VOUT that the pce bench found. It judges the last 40 periods, counting in the output power the energy that the load capacitor gains in them, so that a view that settles a little away from the starting VOUT is not biased. Then it starts the same view from 0 V and takes the crossing of 90 % of its own VOUT. The script `benches/compare/run` judges the reduced and the exact views against the full one and fails when any figure is outside its tolerance or missing.
 
-The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) gave these figures. The run at 02:46 UTC with Sparse (`make compare-extraction COMPARE_JOBS=6`) printed the same figures to the digits shown.
+The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) gave these figures. The run at 02:46 UTC with Sparse (`make compare-extraction COMPARE_JOBS=6`) printed the same figures to the digits shown. Since then the reduction moves the capacitance of an eliminated node whole to one neighbour, and the run of 08:26 UTC with Sparse (`make compare-extraction COMPARE_JOBS=2`) gave the same P_IN and t90 to the digits shown and PCE within 0.0001 points, on both views.
 
 | corner | view | PCE (%) | P_IN (mW) | VOUT (V) | t90 (us) | PCE against full (points) | P_IN against full | t90 against full |
 |---|---|---|---|---|---|---|---|---|
@@ -109,32 +112,35 @@ The tolerances are 0.2 points of PCE, 1 % of P_IN and 5 % of t90. The reduced vi
 
 ### Cost
 
-`make budget` runs the bridge bench of this page (four power cells in ALL-S, 10 us from 0 V at tt_27) on each netlist, three times each with the netlists taking turns, and reports the median run. The run of 2026-12-25 at 03:07 UTC, on one core with CI on two others, gave these figures.
+`make budget` runs the bridge bench of this page (four power cells in ALL-S, 10 us from 0 V at tt_27) on each netlist, three times each with the netlists taking turns, and reports the median run. The run of 2026-12-25 at 08:41 UTC, on one core with CI on two others, gave these figures.
 
 | netlist | devices | resistors | capacitors | equations | CPU s per simulated us, Sparse | with KLU |
 |---|---|---|---|---|---|---|
-| schematic | 40 | 0 | 0 | 205 | 0.641 (0.572 to 0.752) | 0.599 (0.567 to 0.634) |
-| full extraction | 40 | 2,082 | 72 | 463 | 4.89 (4.81 to 5.18) | 2.45 (2.30 to 2.50) |
-| reduced | 40 | 20 | 62 | 221 | 0.701 (0.657 to 0.784) | 0.656 (0.602 to 0.680) |
-| exact | 40 | 904 | 2,522 | 365 | 8.19 (8.11 to 8.30) | 3.55 (3.33 to 3.73) |
+| schematic | 40 | 0 | 0 | 205 | 0.541 (0.537 to 0.664) | 0.509 (0.496 to 0.528) |
+| full extraction | 40 | 2,082 | 72 | 463 | 4.41 (4.31 to 4.49) | 2.12 (2.07 to 2.12) |
+| reduced | 40 | 20 | 44 | 221 | 0.566 (0.559 to 0.598) | 0.566 (0.513 to 0.642) |
+| exact | 40 | 904 | 60 | 365 | 1.89 (1.78 to 2.02) | 1.25 (1.23 to 1.28) |
 
-The brackets give the least and the most of the three runs. Against the schematic the full extraction costs 7.6 times with Sparse and 4.1 times with KLU, the exact view 12.8 and 5.9 times, and the reduced view 1.09 and 1.10 times. The reduced bridge gave a mean VOUT of 0.7903 V and a P_IN of 0.9333 mW, against 0.7900 V and 0.9324 mW on the full extraction and 0.8006 V and 0.9599 mW on the schematic.
+The brackets give the least and the most of the three runs. Against the schematic the full extraction costs 8.2 times with Sparse and 4.2 times with KLU, the exact view 3.5 and 2.5 times, and the reduced view 1.05 and 1.11 times. The reduced bridge gave a mean VOUT of 0.7903 V and a P_IN of 0.9333 mW, against 0.7900 V and 0.9324 mW on the full extraction and 0.8006 V and 0.9599 mW on the schematic.
 
-The comparison runs above give the same picture for the whole of rect4 with its mode network. Each run simulated about 12 us and held about 4 s of kit loading. With KLU it took 25.7 CPU s on the schematic, 27.0 on the reduced view, 48.1 on the full extraction and 62.4 on the exact view at tt_27, and 24.1, 28.5, 49.1 and 63.5 at ff_85.
+The run of 03:07 UTC, made before the reduction moved the capacitance of an eliminated node whole to one neighbour, gave 1.09 and 1.10 times for the reduced view with 62 capacitors, and 12.8 and 5.9 times for the exact view with 2,522. The exact view gained most, because sharing the capacitance had joined each of its many terminal nodes to every terminal of the nets beside it.
 
-The reduced view therefore costs about a tenth more than the schematic with the same 40 fingers, and misses the plan's aim of no more than the schematic. We made three attempts.
+The comparison runs above give the same picture for the whole of rect4 with its mode network. Each run simulated about 12 us and held about 4 s of kit loading. With KLU at 02:51 UTC it took 25.7 CPU s on the schematic, 27.0 on the reduced view, 48.1 on the full extraction and 62.4 on the exact view at tt_27, and 24.1, 28.5, 49.1 and 63.5 at ff_85. With Sparse at 08:26 UTC it took 23.2, 25.9, 81.1 and 45.9 CPU s at tt_27, and 22.2, 24.4, 75.8 and 43.8 at ff_85.
+
+The reduced view therefore costs about a twentieth more than the schematic with the same 40 fingers, and misses the plan's aim of no more than the schematic. We made three attempts, and the change to the capacitance was a fourth.
 
 | attempt | cost against the schematic | comparison |
 |---|---|---|
 | exact view, every finger's terminals kept | 12.8 times with Sparse, 5.9 with KLU | within, to the digits shown |
 | fingers merged (the reduced view) | 1.09 times with Sparse, 1.10 with KLU | within |
 | fingers merged and the capacitors moved onto the ports of their nets, 18 capacitors in the bridge instead of 62 (one run each, about 02:44 UTC) | 0.632 against 0.633 CPU s per us for the merged view, no gain | not run |
+| fingers merged and each eliminated node's capacitance moved whole to its most conductive neighbour, 44 capacitors (08:41 UTC) | 1.05 times with Sparse, 1.11 with KLU | within, run of 08:26 UTC |
 
-The exact view costs more than the full extraction, because eliminating the inner nodes of Magic's meshes fills the matrix and spreads each capacitor over many pairs. What is left in the merged view beyond the schematic is 16 nodes, the drain, gate, source and bulk of each of the four devices, with the 20 resistors that tie them to the ports. These carry the wiring resistance, and the comparison shows what it is worth. The schematic, which has none of it, misses P_IN by about 3 % and t90 by about 6 %. A view with no more nodes than the schematic cannot meet the 1 % on P_IN, so we keep the 10 % and list the cost as unmet in the pending list. On the top this adds about a tenth to the simulation lines of the budget, where the full extraction would multiply them by 4 to 8.
+What is left in the merged view beyond the schematic is 16 nodes, the drain, gate, source and bulk of each of the four devices, with the 20 resistors that tie them to the ports. These carry the wiring resistance, and the comparison shows what it is worth. The schematic, which has none of it, misses P_IN by about 3 % and t90 by about 6 %. A view with no more nodes than the schematic cannot meet the 1 % on P_IN, so we keep the 5 to 11 % and list the cost as unmet in the pending list. On the top this adds about a tenth at most to the simulation lines of the budget, where the full extraction would multiply them by 4 to 8.
 
 ### KLU
 
-KLU gave the same figures as Sparse in both comparison runs above, on the schematic and on the reduced view, to 0.0001 points of PCE, and the pce bench at tt_27 on the schematic printed 63.0263 % with either solver. So we set `options = "klu"` under `[spice]` in `signoff/rect4.toml` for every bench, and the CI run of 03:30 UTC (93c33bd) failed. The balance bench's window run at ss_m40 in ND-PS at 2 mW found no DC operating point with KLU (gmin and source stepping both failed), so its free run started away from the held state. It took 3.36 mW in place of 2 mW, stored 0.83 mW in the load capacitor, and gave a balance error of 24.7 % against 5 %. The same bench passes with Sparse. The sign-off therefore keeps Sparse, and KLU stands in the pending list until that operating point converges with it. With KLU the schematic benches were no faster in that CI run either.
+KLU gave the same figures as Sparse in both comparison runs above, on the schematic and on the reduced view, to 0.0001 points of PCE, and the pce bench at tt_27 on the schematic printed 63.0263 % with either solver. So we set `options = "klu"` under `[spice]` in `signoff/rect4.toml` for every bench, and the CI run of 03:30 UTC (93c33bd) failed. The balance bench's window run at ss_m40 in ND-PS at 2 mW found no DC operating point with KLU (gmin and source stepping both failed), so its free run started away from the held state. It took 3.36 mW in place of 2 mW, stored 0.83 mW in the load capacitor, and gave a balance error of 24.7 % against 5 %. The same bench passes with Sparse. The sign-off therefore keeps Sparse, and KLU stands in the pending list until that operating point converges with it. With KLU the schematic benches were no faster in that CI run either. The draw bench is the exception. It solves DC points only, and it sets `.options klu` in its own deck, which made it about four times cheaper on the mode network's reduced view and gave the same decode count as Sparse on the schematic at all 15 corners (Mode network, Layout).
 
 ## Projection of the CI budget
 
@@ -228,6 +234,7 @@ The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode net
 | 2026-12-25, 02:35 UTC | close-out of the sizing (8dda6e2) | 51 min 56 s | 96 min 42 s | the same, with comparison and budget runs on four to six other cores |
 | 2026-12-25, 03:30 UTC | reduced view and KLU (93c33bd), failed on balance_2mw | 54 min 44 s | 102 min 2 s | the same, with a helper's builds and checks on other cores |
 | 2026-12-25, 05:45 UTC | reduced view signed off, mode network drawn (d3fcdea) | 50 min 20 s | 93 min 20 s | the same, with the other cores idle |
+| 2026-12-25, 06:37 UTC | wording of two notes (45bf304) | 48 min 19 s | 90 min 6 s | the same, with the other cores idle |
 
 The first run shared the machine with two other simulation jobs on other cores, so its wall time is an upper bound. Its sign-off took 372 s for the spec group, which held pce, pce678, startup and draw at 15 corners, balance at 3 and mismatch at 30 samples. In the second the spec group took 663 s, because the mode network grew from 24 to 70 devices and the draw bench from 8 DC states to 18 a corner, and the Python tests took 190 s. Its user CPU was not recorded.
 

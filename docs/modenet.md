@@ -1,6 +1,6 @@
 # Mode network
 
-modenet connects the gate of each power device of rect4 either to the opposite RF input, which makes the device a cross-coupled switch, or to its diode node, which makes it a diode. DN selects the NMOS pair and DP the PMOS pair, and with both pins low the block is ALL-S. grosize generates the cell from the `[modenet]` table of `designs/rect4.toml` into `cells/modenet.spice`, and draws its layout from the same list of devices into `build/gds/modenet.gds` and `views/modenet.lef`. The rows are still signed off on the schematic, for the reasons in Layout.
+modenet connects the gate of each power device of rect4 either to the opposite RF input, which makes the device a cross-coupled switch, or to its diode node, which makes it a diode. DN selects the NMOS pair and DP the PMOS pair, and with both pins low the block is ALL-S. grosize generates the cell from the `[modenet]` table of `designs/rect4.toml` into `cells/modenet.spice`, and draws its layout from the same list of devices into `build/gds/modenet.gds` and `views/modenet.lef`. Its rows are signed off on the reduced view of its extraction (Layout).
 
 In the diode modes the RF inputs swing a diode drop past both rails, from about 0.65 V below VSS to about 0.7 V above VOUT at 2 mW. A pass device that the mode table turns off must stay off over that whole swing, and the network below is built so that it does.
 
@@ -135,7 +135,7 @@ The fault swap_gate_sense (`tests/faults/swap_gate_sense.patch`) trades the sele
 
 In ALL-S the patched block has M1 tied off as a diode, so three switches and a diode carry it. It still gives 58 to 68 % at 0.5 mW at 13 corners, over the row's 50 %. At tt_m40 and ss_m40 it stalls from 0 V, so the sweep prints no 0.5 mW figure and pce_best_0p5mw/schematic fails there, which is what catches the fault. The catch rests on those two cold starts only. Elsewhere the patch costs 2.7 to 6.0 points at 0.5 mW and slows the start by up to about 3 times.
 
-swap_gate_decode holds the same patch to mode_decode/schematic, where the draw bench finds G1 wrong, and it runs in every sign-off. swap_gate_sense reruns the sweep at 15 corners, which costs as much as the sweep itself, so its entry has `release = true` and runs only at a release. That entry has not been run yet, so its catch stands on the sweep run above.
+swap_gate_decode holds the same patch to mode_decode after extraction, where the draw bench finds G1 wrong, and it runs in every sign-off. Its build rebuilds the views and the reduced view, so the patched layout is the one judged. swap_gate_sense reruns the sweep at 15 corners, which costs as much as the sweep itself, so its entry has `release = true` and runs only at a release. That entry has not been run yet, so its catch stands on the sweep run above.
 
 ## Draw and decode
 
@@ -159,13 +159,17 @@ The balance bench (`benches/balance/balance.py`) checks the PCE measurement at 0
 
 ![modenet layout](pictures/modenet.png)
 
-The picture is rendered from the built GDS by `make pictures` (`docs/pictures/render.py`). The cell is 38.83 by 59.06 um, 2,293 um2 against our layout target of 2,500 um2.
+The picture is rendered from the built GDS by `make pictures` (`docs/pictures/render.py`). The cell is 39.73 by 61.23 um, 2,433 um2 against our layout target of 2,500 um2.
 
-The devices stand in three bands, from the top edge, which will face the power devices, to the bottom edge, which will face the RF straps. The top band holds the VHP and VHN wells side by side, three rows each, with the wide selector and switch PMOS in their top rows. The middle band holds the NMOS in the substrate in three rows of about 2 um fingers, with the small VOUT well of the inverters to their right. The four native devices have the bottom band to themselves, eight fingers of 2 um each, because their thick oxide cannot abut the thin-oxide rows. A p+ frame on VSS runs round the cell with p+ stripes between the bands and blocks, and each well has an n+ ring on its bulk net inside it. The rings are drawn on tap and li alone, so that metal 1 and metal 2 cross them. Each device takes the fewest equal fingers on the 5 nm grid that fit its row.
+The devices stand in three bands, from the top edge, which will face the power devices, to the bottom edge, which will face the RF straps. The top band holds the VHP and VHN wells side by side, three rows each. Their tall top rows hold the selector, switch and diode PMOS of the wide paths, and the rows below them the enables and the diode PMOS of G1 and G2. The middle band holds the NMOS in the substrate in three rows of about 2 um fingers, with the small VOUT well of the inverters to their right. The four native devices have the bottom band to themselves, eight fingers of 2 um each, because their thick oxide cannot abut the thin-oxide rows. A p+ frame on VSS runs round the cell with p+ stripes between the bands and blocks, and each well has an n+ ring on its bulk net inside it. The rings are drawn on tap and li alone, so that metal 1 and metal 2 cross them.
+
+Each device takes the fewest equal fingers that fit its row. A finger's width is rounded to the 5 nm grid, and the drawn total may miss W by up to a thousandth, far inside the 1 % to which LVS holds sizes. Without the rounding a width such as the 40.69 um of XS3P splits on the grid only into 13 fingers or 2, and 2 do not fit the tall row.
+
+Narrow fingers leak more. At fs_85 a pfet_01v8_lvt of L = 0.5 um with its gate at its source passes 0.055 uA per um of width in fingers of 3.13 um, 0.041 in fingers of 5 um, 0.032 in fingers of 7 um and 0.031 as one 40.69 um device, because the kit bins its models by the width of a finger. The first layout had the switch PMOS of G3 and G4 in 13 fingers of 3.13 um in the middle row, so they leaked 1.8 times what the schematic predicts. The draw bench then found G3 and G4 wrong at fs_85 after extraction, with a path of 3.14 mS to VOUT against 42.9 uS to RFN, a ratio of 73 where it asks for 100, and the draw at ff_85 was 1.12 uA against 0.70 uA on the schematic. Both devices now stand in the tall row in 4 fingers of 10.175 um.
 
 Each terminal strap drops a metal 2 stub to a metal 1 track in the channel above or below its row, and vertical metal 2 spines join a net's tracks across the channels. Every inner net with a track is labelled on metal 1, which covers the nets that the benches probe (NG1 to NG4, DNB, DPB, VHP, VHN, VLP and VLN).
 
-The sources of the switch and diode paths are the exception. Two gates whose paths reach the same port would otherwise share that port's wiring, and a shared resistance of more than about 1 % of a path's on-resistance makes the draw bench count a wrong path between the two gates. So each such source has a strap of its own to its pin, on a metal 3 drop to a 2 um metal 3 bus for RFP and RFN, and through via 3 on a metal 4 run to a 2 um metal 4 bus for VSS and VOUT. The resistance that two gates share before a pin is 0.3 to 0.7 ohm, where the first layout had 17 to 24 ohm on RFN, RFP and VSS, against about 3 ohm for 1 % of G1's switch. Those pins are therefore on metal 3 and metal 4, and the cell routes on four metals where the plan asked for two.
+The sources of the switch and diode paths are the exception. Two gates whose paths reach the same port would otherwise share that port's wiring, and a shared resistance of more than about 1 % of a path's on-resistance makes the draw bench count a wrong path between the two gates. So each such source has a strap of its own to its pin, on a metal 3 drop to a 2 um metal 3 bus for RFP and RFN, and through via 3 on a metal 4 run to a 2 um metal 4 bus for VSS and VOUT. Drops of one net that come closer than the metal 3 space are drawn as one wide drop. The resistance that two gates share before a pin is 0.3 to 0.7 ohm, where the first layout had 17 to 24 ohm on RFN, RFP and VSS, against about 3 ohm for 1 % of G1's switch. Those pins are therefore on metal 3 and metal 4, and the cell routes on four metals where the plan asked for two.
 
 | port | layer | edge |
 |---|---|---|
@@ -176,26 +180,50 @@ The sources of the switch and diode paths are the exception. Two gates whose pat
 
 ### Checks
 
-With modenet's layout named, `signoff run signoff/rect4.toml -D modenet_layout=build/gds/modenet.gds --only drc,lvs,pex,rebuilt` (2026-12-25, 05:26 UTC) passed all its items. DRC found nothing in the kit's KLayout deck or in Magic's full rules, LVS matched 70 devices and 10 ports with their sizes, and pex gave 679.7 fF of wiring on 5,580 resistors. OpenROAD reads `views/modenet.lef` with no warning (`make check-lef`). The guard-ring check passes on the cell with every device judged and VOUT, VHP and VHN as the well nets, and `make test` runs it in CI. signoff's own lef check of the cell was run only in a scratch configuration, because `signoff/rect4.toml` gives modenet no LEF while its rows are judged on the schematic.
+`signoff/rect4.toml` names the cell with its layout, its LEF and its reduced view. `signoff run signoff/rect4.toml --only drc,lvs,pex,lef,rebuilt -v` (2026-12-25, 08:37 UTC) passed every item. DRC found nothing in the kit's KLayout deck or in Magic's full rules, LVS matched 70 devices and 10 ports with their sizes on the reduced view, pex gave 684.2 fF of wiring on 2,637 resistors, and the lef check found the 10 pins on their nets and no metal outside a PIN or OBS. OpenROAD reads `views/modenet.lef` with no warning (`make check-lef`). The guard-ring check passes on the cell with every device judged and VOUT, VHP and VHN as the well nets, and `make test` runs both in CI.
 
 ### After extraction
 
-`make compare-extraction` (2026-12-25, 05:26 UTC, six jobs on six cores) names the layout, extracts modenet and writes its reduced view, 170 fingers on 285 nodes with 2,614 resistors. It then runs the draw bench on Magic's full netlist, on the reduced view and on the schematic at tt_27 and ff_85.
+`make reduced` extracts the cell with Magic and writes its reduced view, 152 fingers on 284 nodes with 2,637 resistors and 948 capacitors, from Magic's 4,616 resistors and 1,590 capacitors. The draw bench then judges mode_draw and mode_decode on it. `signoff sim signoff/rect4.toml draw -j 4` (08:31 UTC, four corners at a time on four otherwise idle cores) gave these figures.
+
+| corner | i_mode_ua | decode_errors | wall time of the run (s) |
+|---|---|---|---|
+| tt_m40 | 0.00016 | 0 | 35 |
+| tt_27 | 0.00258 | 0 | 17 |
+| tt_85 | 0.0967 | 0 | 15 |
+| ss_m40 | 0.00016 | 0 | 45 |
+| ss_27 | 0.00035 | 0 | 26 |
+| ss_85 | 0.0120 | 0 | 18 |
+| ff_m40 | 0.00025 | 0 | 36 |
+| ff_27 | 0.0311 | 0 | 23 |
+| ff_85 | 0.708 | 0 | 13 |
+| sf_m40 | 0.00016 | 0 | 40 |
+| sf_27 | 0.00068 | 0 | 28 |
+| sf_85 | 0.0121 | 0 | 22 |
+| fs_m40 | 0.00086 | 0 | 32 |
+| fs_27 | 0.140 | 0 | 17 |
+| fs_85 | 2.06 | 0 | 10 |
+
+mode_draw is 0.708 uA at ff_85 against 0.699 uA on the schematic and a limit of 2 uA. fs_85 draws 2.06 uA, over 2 uA, but the row holds at ff_85 only. Every gate decodes right at every corner. The least margin is at fs_85, on G3 and G4 in NS-PD and ALL-D, where the diode path to VOUT conducts 3.15 mS and the off switch to the opposite input 28.3 uS, a ratio of 111 against the 100 asked (the fs_85 deck of that run, rerun at 08:39 UTC with the two conductances printed). The schematic gives 136 there. The diode path loses a fifth of its conductance to wiring, 34 ohm from the G3 pin to the drains of XD3P and 27 ohm from its sources to the VOUT pin, by a nodal solve of the reduced view's resistors.
+
+`make compare-extraction` (08:48 UTC, two jobs on two cores) runs the draw bench on Magic's full netlist, on the reduced view and on the schematic at tt_27 and ff_85.
 
 | corner | netlist | i_mode_ua | decode_errors | CPU s of the bench |
 |---|---|---|---|---|
-| tt_27 | full extraction | 0.00734 | 0 | 266 |
-| tt_27 | reduced view | 0.00734 | 0 | 757 |
-| tt_27 | schematic | 0.00254 | 0 | 10 |
-| ff_85 | full extraction | 1.1238 | 0 | 135 |
-| ff_85 | reduced view | 1.1240 | 0 | 371 |
-| ff_85 | schematic | 0.6986 | 0 | 8 |
+| tt_27 | full extraction | 0.002582 | 0 | 59.2 |
+| tt_27 | reduced view | 0.002582 | 0 | 21.4 |
+| tt_27 | schematic | 0.002535 | 0 | 6.8 |
+| ff_85 | full extraction | 0.7079 | 0 | 28.9 |
+| ff_85 | reduced view | 0.7080 | 0 | 16.5 |
+| ff_85 | schematic | 0.6986 | 0 | 6.1 |
 
-The reduced view gives the full extraction's draw within 0.01 %, against the 5 % it is held to, and the same decode count. mode_draw is 1.12 uA at ff_85 after extraction, against 0.70 uA on the schematic and a limit of 2 uA. The schematic writes the junction areas of one contacted finger for every device, while the layout folds the wide devices into several fingers with more drain and source area, and the extra junction leakage at 85 C is most of the difference.
+The reduced view gives the full extraction's draw within 0.01 %, against the 5 % it is held to, and the same decode count. The bench on the reduced view costs 2.7 to 3.1 times the schematic here. Its 15 corners took 377 s of run time in the sign-off run above, against about 51 s on the schematic in the runs of 08:16 UTC, so the draw bench now costs a sign-off about five more minutes of one core, and swap_gate_decode as much again.
 
-The same comparison on the layout before the separate source straps (05:05 UTC) found 4 decode errors on both the full and the reduced view at both corners, with the same draw. In ALL-S the switches of G1 and G3 both reached RFN over tens of ohms of shared wire, so a step on G1 pushed current into G3, and the bench measured 0.456 mS from G1 to G3 against 3.28 mS on G1's own path, a ratio of 7 where it asks for 100.
+### Cost of the bench
 
-The cost keeps the rows on the schematic for now. Eliminating the inner nodes of each net joins all its device terminals to each other, so the reduced view is a dense network and costs more than Magic's netlist, and the two cost 17 to 76 times the schematic. One operating point of the reduced cell with its 1,146 equations took about 1 s, against 0.6 s on Magic's full netlist with 1,841 equations and 6.5 ms on the schematic with 395 (one ngspice run of each at ff_85 on the first layout, about 04:58 UTC). At 15 corners the draw bench on the reduced view would take 1.5 to 3 CPU-hours, more than the whole CI budget, so `signoff/rect4.toml` does not name the layout yet and the cell stands in the pending list.
+Two changes made the bench cheap enough for every corner. The reduced view used to share each eliminated node's capacitance among all its neighbours, which joined every terminal of a net to every terminal of the nets beside it, 18,850 capacitors where Magic wrote 1,668. Sparse's matrix then filled, and one operating point of the cell took 0.98 s. grosize now moves the capacitance of an eliminated node whole to its most conductive neighbour (Simulation budget, The reduced view), which gave 0.20 s. The draw bench also solves with KLU, which gave 0.038 s, against 0.0043 s for the schematic with Sparse (one operating point at ff_85 in ALL-S on the layout before the change of rows, runs of 07:59 to 08:06 UTC). KLU failed a transient bench at one corner (Simulation budget, The reduced view), so only this bench, which solves DC points alone, uses it. With both solvers the draw bench on the schematic gave the same decode count at all 15 corners, and draws that differ by at most one in the fifth digit (`signoff sim signoff/rect4.toml draw --schematic -j 2`, both ending at 08:16 UTC).
+
+At ff_85 the whole bench took 371 CPU s on the first reduced view (comparison of 05:26 UTC), and on the same layout 66 s with the capacitance moved whole and 17 s with KLU as well (runs ending at 08:10 and 08:11 UTC), with the same draw and decode count in all three.
 
 ## How we got here
 
