@@ -164,17 +164,32 @@ class ModeNet(unittest.TestCase):
 
     def test_one_wells_outer_ring_removed(self):
         cell = Damaged(self, MODENET)
-        wells = list(cell.region(NWELL).each())
+        wells = sorted(cell.region(NWELL).each(), key=lambda polygon: polygon.area())
         self.assertGreaterEqual(len(wells), 3)
-        well = db.Region(max(wells, key=lambda polygon: polygon.area()))
+        well = wells[-1].bbox()
 
-        # Every p+ tap within 2 um of the largest well goes
+        # The p+ frame above the largest well goes, within the well's width only, so
+        # the stripes beside it stay and the other wells keep closed rings
+        cut = db.Region(db.Box(well.left, well.top, well.right, well.top + um(cell.layout, 2.0)))
         p_taps = cell.region(TAP) & cell.region(PSDM)
-        near = p_taps & well.sized(um(cell.layout, 2.0))
-        cell.replace(TAP, cell.region(TAP) - near)
+        removed = p_taps & cut
+        self.assertFalse(removed.is_empty())
+        cell.replace(TAP, cell.region(TAP) - removed)
         status, output = run(cell.save(), *MODENET_ARGS)
         self.assertEqual(status, 1, output)
         self.assertIn("no closed p+ tap ring outside the n-well", output)
+
+        # Only devices of that well fail
+        failed = [line for line in output.splitlines() if line.startswith("FAIL")]
+        self.assertTrue(failed, output)
+        inside = [line for line in failed if re.search(r"\(([\d.]+), ([\d.]+)\) um", line)]
+        self.assertEqual(len(inside), len(failed), output)
+        for line in inside:
+            x, y = (float(value) for value in re.search(r"\(([\d.]+), ([\d.]+)\) um", line).groups())
+            point = db.Point(um(cell.layout, x), um(cell.layout, y))
+            self.assertTrue(well.contains(point), line)
+        self.assertIn("n+ ring on VOUT, p+ ring on VSS", output)
+        self.assertRegex(output, r"n\+ ring on VH[PN], p\+ ring on VSS")
 
 
 class Unjudged(unittest.TestCase):
