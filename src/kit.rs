@@ -101,6 +101,7 @@ pub const LVT_GATE_SPACE_GATE: i64 = 415;
 // implants
 pub const IMPLANT_WIDTH: i64 = 380; // nsd.1 and psd.1
 pub const IMPLANT_ENCLOSE_DIFF: i64 = 125; // nsd.5a and psd.5a
+pub const IMPLANT_SPACE: i64 = 380; // nsd.2 and psd.2
 
 // licon
 pub const LICON_SIZE: i64 = 170; // licon.1
@@ -158,6 +159,7 @@ pub const MET3_SPACE: i64 = 300; // m3.2
 pub const MET3_MIN_AREA: i64 = 240_000; // m3.6, in nm2
 pub const MET3_ENCLOSE_VIA2: i64 = 65; // m3.4
 pub const MET3_WIDE: i64 = 3_000; // m3.3cd, wider metal needs more space
+pub const MET3_WIDE_SPACE: i64 = 400; // m3.3cd, beside metal wider than MET3_WIDE
 
 // via3
 pub const VIA3_SIZE: i64 = 200; // via3.1
@@ -170,6 +172,7 @@ pub const MET4_SPACE: i64 = 300; // m4.2
 pub const MET4_MIN_AREA: i64 = 240_000; // m4.4a, in nm2
 pub const MET4_ENCLOSE_VIA3: i64 = 65; // m4.3
 pub const MET4_WIDE: i64 = 3_000; // m4.5ab, wider metal needs more space
+pub const MET4_WIDE_SPACE: i64 = 400; // m4.5ab, beside metal wider than MET4_WIDE
 
 /// Largest current per micrometre of met1 or met2 width, in mA.
 /// SkyWater publishes no current-density rule. This is the estimate for

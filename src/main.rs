@@ -191,6 +191,7 @@ fn views(design: &design::Design, source: &str) -> Result<Vec<(PathBuf, Vec<u8>)
         layouts.push((device.name.clone(), device.layout()?));
     }
     layouts.push((block.modenet.name.clone(), block.modenet.layout()?));
+    layouts.push((block.name.clone(), block.layout()?));
     for (name, layout) in layouts {
         views.push((PathBuf::from(format!("gds/{name}.gds")), layout.gds_bytes()?));
         views.push((PathBuf::from(format!("lef/{name}.lef")), layout.lef_text()?.into_bytes()));

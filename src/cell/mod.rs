@@ -5,6 +5,7 @@ pub mod modenet_layout;
 pub mod mos;
 pub mod power_fet;
 pub mod rect4;
+pub mod rect4_layout;
 
 pub use power_fet::{Flavour, PowerFet};
 pub use modenet::ModeNet;
