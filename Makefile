@@ -50,6 +50,7 @@ update-views: views
 check-rings: views
 	$(PYTHON_EXE) rules/guard_rings.py $(POWER_GDS)
 	$(RINGS_MODENET)
+	$(PYTHON_EXE) rules/guard_rings.py --min-finger 0 --supply VOUT --supply VHP --supply VHN build/gds/rect4.gds
 
 # Pictures of the layouts for the design notes, rendered from the built GDS
 pictures: views

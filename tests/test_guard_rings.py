@@ -17,6 +17,7 @@ import guard_rings  # noqa: E402
 NMOS = os.path.join(ROOT, "build", "gds", "rect4_mn.gds")
 PMOS = os.path.join(ROOT, "build", "gds", "rect4_mp.gds")
 MODENET = os.path.join(ROOT, "build", "gds", "modenet.gds")
+TOP = os.path.join(ROOT, "build", "gds", "rect4.gds")
 MODENET_ARGS = ("--min-finger", "0", "--supply", "VOUT", "--supply", "VHP", "--supply", "VHN")
 TAP, NWELL, NSDM, PSDM = (65, 44), (64, 20), (93, 44), (94, 20)
 
@@ -190,6 +191,34 @@ class ModeNet(unittest.TestCase):
             self.assertTrue(well.contains(point), line)
         self.assertIn("n+ ring on VOUT, p+ ring on VSS", output)
         self.assertRegex(output, r"n\+ ring on VH[PN], p\+ ring on VSS")
+
+
+class Top(unittest.TestCase):
+    """The bridge judges every device, power cells and mode network alike."""
+
+    def test_built_top_passes(self):
+        status, output = run(TOP, *MODENET_ARGS)
+        self.assertEqual(status, 0, output)
+        for net in ("VOUT", "VHP", "VHN"):
+            self.assertIn(f"n+ ring on {net}, p+ ring on VSS", output)
+
+    def test_outer_ring_of_one_power_pmos_removed(self):
+        cell = Damaged(self, TOP)
+        wells = sorted(cell.region(NWELL).each(), key=lambda polygon: polygon.bbox().left)
+        well = wells[0].bbox()
+
+        # The leftmost well is a power PMOS, whose outer ring lies within a micrometre of it
+        outer = db.Region(well.enlarged(um(cell.layout, 1.0), um(cell.layout, 1.0))) - db.Region(well)
+        removed = cell.region(TAP) & cell.region(PSDM) & outer
+        self.assertFalse(removed.is_empty())
+        cell.replace(TAP, cell.region(TAP) - removed)
+        status, output = run(cell.save(), *MODENET_ARGS)
+        self.assertEqual(status, 1, output)
+        self.assertIn("no closed p+ tap ring outside the n-well", output)
+        failed = [line for line in output.splitlines() if line.startswith("FAIL")]
+        self.assertEqual(len(failed), 1, output)
+        x, y = (float(value) for value in re.search(r"\(([\d.]+), ([\d.]+)\) um", failed[0]).groups())
+        self.assertTrue(well.contains(db.Point(um(cell.layout, x), um(cell.layout, y))), failed[0])
 
 
 class Unjudged(unittest.TestCase):
