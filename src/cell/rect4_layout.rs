@@ -606,6 +606,30 @@ mod tests {
     }
 
     #[test]
+    fn wells_keep_the_rings_of_their_own_cells() {
+        // The top draws no well, tap or diffusion, so every n-well keeps the outer p+ ring of its cell
+        let block = sized();
+        let drawing = block.drawing().unwrap();
+        let (nmos, pmos, network) = children(&block);
+        for layer in [kit::NWELL, kit::TAP, kit::DIFF, kit::PSDM] {
+            let own = 2 * shapes(&nmos, layer).len() + 2 * shapes(&pmos, layer).len() + shapes(&network, layer).len();
+            assert_eq!(shapes(&drawing.layout, layer).len(), own, "{}", layer.name);
+        }
+
+        // Wells of different cells stay apart, so none merge across a ring
+        let wells = shapes(&drawing.layout, kit::NWELL);
+        let owner = |well: &Rect| drawing.placed.iter().position(|cell| cell.outline.contains(well)).unwrap();
+        for (index, well) in wells.iter().enumerate() {
+            for other in &wells[index + 1..] {
+                if owner(well) != owner(other) {
+                    let apart = (well.x0 - other.x1).max(other.x0 - well.x1).max(well.y0 - other.y1).max(other.y0 - well.y1);
+                    assert!(apart >= kit::NWELL_SPACE, "{well:?} {other:?}");
+                }
+            }
+        }
+    }
+
+    #[test]
     fn straps_carry_the_peak_current() {
         let block = sized();
         let drawing = block.drawing().unwrap();
@@ -644,6 +668,39 @@ mod tests {
         assert!(block.draw(&nmos, &pmos, &network, fitting - 0.001).is_ok());
         let error = block.draw(&nmos, &pmos, &network, fitting + 0.01).err().unwrap();
         assert!(format!("{error:#}").contains("does not fit"), "{error:#}");
+    }
+
+    fn with_pin(cell: &Layout, name: &str, change: impl Fn(&mut Rect)) -> Layout {
+        let mut changed = cell.clone();
+        for pin in changed.pins.iter_mut().filter(|pin| pin.name == name) {
+            change(&mut pin.rect);
+        }
+        changed
+    }
+
+    #[test]
+    fn drain_straps_must_hold_the_strap() {
+        let block = sized();
+        let (nmos, pmos, network) = children(&block);
+        let strap = strap_width_nm(4.443).unwrap();
+        let just = with_pin(&nmos, "D", |rect| rect.y1 = rect.y0 + strap);
+        assert!(block.draw(&just, &pmos, &network, 4.443).is_ok());
+        let short = with_pin(&nmos, "D", |rect| rect.y1 = rect.y0 + strap - kit::GRID);
+        let error = block.draw(&short, &pmos, &network, 4.443).err().unwrap();
+        assert!(format!("{error:#}").contains("drain straps share"), "{error:#}");
+    }
+
+    #[test]
+    fn vout_branch_must_land_on_the_pmos_source() {
+        // The branch lands 2.5 um from the left edge, on the first PMOS cell's source
+        let block = sized();
+        let (nmos, pmos, network) = children(&block);
+        let landing = BRANCH_WIDTH + METAL_SPACE;
+        let just = with_pin(&pmos, "VOUT", |rect| rect.x0 = landing);
+        assert!(block.draw(&nmos, &just, &network, 4.443).is_ok());
+        let past = with_pin(&pmos, "VOUT", |rect| rect.x0 = landing + kit::GRID);
+        let error = block.draw(&nmos, &past, &network, 4.443).err().unwrap();
+        assert!(format!("{error:#}").contains("misses the source"), "{error:#}");
     }
 
     #[test]
