@@ -46,13 +46,13 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 | sweep | `benches/sweep.sp`, then `benches/post/sweep.py` | pce_best_0p5mw, pce_best_1mw, pce_best_2mw, pce_best_min, gain_hybrid_pts, vpeak_2mw, unsettled_points |
 | range | `benches/range.sp`, then `benches/post/range.py` | dr_db with its peak and edges, range_unsettled_points |
 
-The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`, which a deck includes inside its own `.control` block. The startup and sweep benches start the block from 0 V with `benches/lib/start.ctl`, and the sweep and range benches take the modes and their hand guesses from `benches/lib/modes.ctl`. The draw bench uses `benches/lib/decode.ctl` with the points beyond the rails of `benches/lib/rail_points.ctl`. The decks run under signoff, which supplies the kit's models, vdd and the cells. Sweep and range benches describes the sweep and range benches, the search and their cost. The range bench is not in `signoff/rect4.toml`, because at 15 corners it costs more than CI can give it, and `make study-range` runs it instead.
+The benches share the fixture `benches/lib/fixture.sp` and the held steady-state routine `benches/lib/steady.ctl`, which a deck includes inside its own `.control` block. The startup and sweep benches start the block from 0 V with `benches/lib/start.ctl`, and the sweep and range benches take the modes and their hand guesses from `benches/lib/modes.ctl`. The draw bench uses `benches/lib/decode.ctl` with the points beyond the rails of `benches/lib/rail_points.ctl`, and solves with KLU where the other benches keep Sparse. The decks run under signoff, which supplies the kit's models, vdd and the cells. Sweep and range benches describes the sweep and range benches, the search and their cost. The range bench is not in `signoff/rect4.toml`, because at 15 corners it costs more than CI can give it, and `make study-range` runs it instead.
 
 `grosize gen` reads and checks the whole design before it writes anything: names, sizes against the kit's model bins, the finger cap, the strap widths, and the area of the power devices against the area row of the specification table that the design file names under `limits`. A bad design stops it with one line that names the file, the key and the cause. It writes the views into a fresh folder and only then swaps `cells/`, `gds/`, `lef/` and `benches/` under `build/` for the new ones.
 
 `grosize size designs/rect4.toml` sizes the bridge for the target of the design file. It runs a particle swarm of the `[size]` table over the widths and lengths of the power devices, their finger width and three scales of the mode network's pass devices, and scores each candidate by its worst normalised margin over the rows of the specification table, from held steady states at the sizing corners (`benches/size.sp`) and the DC points of the draw bench. It stops after its count of evaluations and writes the winner as `designs/rect4.sized.toml`, which `make` then builds in place of the target. Sizing describes the search, its runs and the margins of the sized design.
 
-`grosize reduce` reads the flat RC netlist of one cell that `signoff extract` writes and writes a smaller netlist of the same cell. It eliminates every node that carries no device terminal and no port, shares the capacitance of each such node among its neighbours, and drops resistors that lie beside a path of a thousandth of their value. With `--merge-fingers` it first shorts the terminals of each device's fingers together, which is the view that the sign-off simulates. A netlist that it cannot read in full stops it with the line and the cause, and it writes nothing. Simulation budget (The reduced view) describes the reduction, its comparison with the full extraction and its cost.
+`grosize reduce` reads the flat RC netlist of one cell that `signoff extract` writes and writes a smaller netlist of the same cell. It eliminates every node that carries no device terminal and no port, moves the capacitance of each such node to its most conductive neighbour, and drops resistors that lie beside a path of a thousandth of their value. With `--merge-fingers` it first shorts the terminals of each device's fingers together, which is the view that the sign-off simulates. A netlist that it cannot read in full stops it with the line and the cause, and it writes nothing. Simulation budget (The reduced view) describes the reduction, its comparison with the full extraction and its cost.
 
 The committed netlists and LEF views must equal the built ones, and signoff checks that they do. After a change to a generator or to the design file, run `make update-views` and commit the result.
 
