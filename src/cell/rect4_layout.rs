@@ -43,9 +43,16 @@ const PIN_LENGTH: i64 = 400;
 const JOG_SPACE: i64 = 300;
 const MIN_CHANNEL: i64 = 1_000;
 
+/// The design's strap current is the hand equation's 90 degree pulse, 4.44 mA at 2 mW.
+/// Held steady states of the schematic at 2 mW over the 15 corners peak at up to
+/// 3.71 mA in ALL-D, 4.68 mA in NS-PD, 5.18 mA in ND-PS and 8.01 mA in ALL-S, whose
+/// switches also conduct backwards. The top's straps are sized for 1.85 times the pulse.
+const WORST_MODE_FACTOR: f64 = 1.85;
+
 /// The mode network's ports carry only the charge of the power gates, at most about
-/// 1 pF each, which is near 0.1 mA at 13.56 MHz. Its own buses behind those pins are 2 um wide,
-/// so the branches that reach them are drawn as wide and not to the peak current.
+/// 1 pF each, which is near 0.1 mA at 13.56 MHz. Its own buses behind those pins are
+/// 2 um wide, so the branches that reach them are drawn as wide and not to the peak
+/// current.
 const BRANCH_WIDTH: i64 = 2_000;
 
 /// Cut margins that meet the end enclosure of both metals around a via
@@ -78,19 +85,30 @@ pub struct Placed {
     pub outline: Rect,
 }
 
+/// Which way current runs along a strap.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Flow {
+    Across,
+    Up,
+}
+
 /// Top-level metal that carries current, with the peak current it was sized for.
 #[derive(Clone, Debug)]
 pub struct Strap {
     pub net: &'static str,
     pub layer: Layer,
     pub rect: Rect,
+    pub flow: Flow,
     pub current_ma: f64,
 }
 
 impl Strap {
-    /// Width across the flow, taken as the narrower side.
+    /// Width of the strap square to its flow.
     pub fn across(&self) -> i64 {
-        self.rect.width().min(self.rect.height())
+        match self.flow {
+            Flow::Across => self.rect.height(),
+            Flow::Up => self.rect.width(),
+        }
     }
 }
 
@@ -134,14 +152,22 @@ fn pin_of(cell: &Layout, name: &str, layer: Layer) -> Result<Rect> {
     Ok(pin.rect)
 }
 
-/// The widest shape of `layer` under a pin: the bus of a mode network port on the bottom edge.
-fn bus_under(cell: &Layout, pin: Rect, layer: Layer) -> Result<Rect> {
+/// The bus of a mode network port: the shape under its pin that runs furthest along its edge.
+fn bus_under(cell: &Layout, pin: Rect, layer: Layer, along: Flow) -> Result<Rect> {
     cell.shapes
         .iter()
         .filter(|(on, rect)| *on == layer && rect.contains(&pin))
         .map(|(_, rect)| *rect)
-        .max_by_key(|rect| rect.width())
+        .max_by_key(|rect| if along == Flow::Across { rect.width() } else { rect.height() })
         .with_context(|| format!("{}: no {} under the pin at {pin:?}", cell.name, layer.name))
+}
+
+fn touch(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+fn near(a: &Rect, b: &Rect, space: i64) -> bool {
+    a.x0 < b.x1 + space && b.x0 < a.x1 + space && a.y0 < b.y1 + space && b.y0 < a.y1 + space
 }
 
 fn outline_of(cell: &Layout) -> Result<Rect> {
@@ -156,9 +182,22 @@ fn outline_of(cell: &Layout) -> Result<Rect> {
 fn check_apart(shapes: &[(&str, Rect)], space: i64) -> Result<()> {
     for (index, (net, a)) in shapes.iter().enumerate() {
         for (other, b) in &shapes[index + 1..] {
-            let near = a.x0 < b.x1 + space && b.x0 < a.x1 + space && a.y0 < b.y1 + space && b.y0 < a.y1 + space;
-            if net != other && near {
+            if net != other && near(a, b, space) {
                 bail!("{net} at {a:?} and {other} at {b:?} are closer than {space} nm");
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Fails on top-level metal that comes within `space` of a child's metal, unless both
+/// meet the same bus of that child, which is where the top joins it.
+fn check_clear(mine: &[(&str, Rect)], theirs: &[Rect], buses: &[(&str, Rect)], space: i64) -> Result<()> {
+    for (net, a) in mine {
+        for b in theirs.iter().filter(|b| near(a, b, space)) {
+            let joined = buses.iter().any(|(bus_net, bus)| bus_net == net && touch(a, bus) && touch(b, bus));
+            if !joined {
+                bail!("{net} at {a:?} comes within {space} nm of the mode network's metal at {b:?}");
             }
         }
     }
@@ -224,12 +263,16 @@ impl Rect4 {
         Ok(self.drawing()?.layout)
     }
 
+    /// Peak current of a power device at 2 mW in its worst mode, which every strap carries.
+    pub fn peak_current_ma(&self) -> f64 {
+        WORST_MODE_FACTOR * self.nmos.strap_current_ma.max(self.pmos.strap_current_ma)
+    }
+
     pub fn drawing(&self) -> Result<Drawing> {
         let nmos = self.nmos.layout()?;
         let pmos = self.pmos.layout()?;
         let network = self.modenet.layout()?;
-        let current = self.nmos.strap_current_ma.max(self.pmos.strap_current_ma);
-        self.draw(&nmos, &pmos, &network, current)
+        self.draw(&nmos, &pmos, &network, self.peak_current_ma())
     }
 
     /// The block drawn around its three child layouts, with straps for `current_ma`.
@@ -304,37 +347,38 @@ impl Rect4 {
             sources.push(child.pin(source_of(slot), kit::MET2)?);
         }
         let band = |rects: &[Rect]| (rects.iter().map(|rect| rect.y0).max().unwrap_or(0), rects.iter().map(|rect| rect.y1).min().unwrap_or(0));
-        let (drain_y0, drain_y1) = band(&drains);
+        let (_, drain_y1) = band(&drains);
         let (source_y0, source_y1) = band(&sources);
         let source_pad_y0 = source_y0 + (METAL_SPACE - (source_y0 - drain_y1)).max(0);
-        if drain_y1 - drain_y0 < strap {
-            bail!("{}: the drain straps share {} nm, too little for a {strap} nm strap", self.name, drain_y1 - drain_y0);
-        }
 
         let mut straps: Vec<Strap> = Vec::new();
         let mut metal3: Vec<(&str, Rect)> = Vec::new();
         let mut metal4: Vec<(&str, Rect)> = Vec::new();
-        let mut strap_on = |layout: &mut Layout, net: &'static str, layer: Layer, rect: Rect, current: f64| {
+        let mut strap_on = |layout: &mut Layout, net: &'static str, layer: Layer, rect: Rect, flow: Option<Flow>| {
             layout.add(layer, rect);
             if layer == kit::MET3 {
                 metal3.push((net, rect));
             } else {
                 metal4.push((net, rect));
             }
-            if current > 0.0 {
-                straps.push(Strap { net, layer, rect, current_ma: current });
+            if let Some(flow) = flow {
+                straps.push(Strap { net, layer, rect, flow, current_ma });
             }
         };
 
-        // RF pads over each pair's drains, and trunks down to the bottom edge
-        let rfn_pad = Rect::new(0, drain_y0, drains[1].x1, drain_y1);
-        let rfp_pad = Rect::new(drains[2].x0, drain_y0, width, drain_y1);
+        // RF pads over each pair's drains, down to the channel, and trunks down to the bottom edge.
+        // A pad carries the inner device's current across the outer one to its trunk.
+        let rfn_pad = Rect::new(0, network_top, drains[1].x1, drain_y1);
+        let rfp_pad = Rect::new(drains[2].x0, network_top, width, drain_y1);
+        if rfn_pad.height() < strap {
+            bail!("{}: the RF pads are {} nm high, too little for a {strap} nm strap", self.name, rfn_pad.height());
+        }
         let rfn_trunk = Rect::new(0, 0, strap, drain_y1);
         let rfp_trunk = Rect::new(width - strap, 0, width, drain_y1);
-        strap_on(&mut layout, "RFN", kit::MET3, rfn_pad, current_ma);
-        strap_on(&mut layout, "RFP", kit::MET3, rfp_pad, current_ma);
-        strap_on(&mut layout, "RFN", kit::MET3, rfn_trunk, current_ma);
-        strap_on(&mut layout, "RFP", kit::MET3, rfp_trunk, current_ma);
+        strap_on(&mut layout, "RFN", kit::MET3, rfn_pad, Some(Flow::Across));
+        strap_on(&mut layout, "RFP", kit::MET3, rfp_pad, Some(Flow::Across));
+        strap_on(&mut layout, "RFN", kit::MET3, rfn_trunk, Some(Flow::Up));
+        strap_on(&mut layout, "RFP", kit::MET3, rfp_trunk, Some(Flow::Up));
         for (index, drain) in drains.iter().enumerate() {
             let pad = if index < 2 { rfn_pad } else { rfp_pad };
             vias(&mut layout, kit::VIA2, drain, &pad, &format!("{}: drain of {}", self.name, ROW[index].instance))?;
@@ -343,16 +387,16 @@ impl Rect4 {
         // VOUT rises over the PMOS sources to a strap along the top edge
         let top_y0 = row_y + row_height;
         let vout_top = Rect::new(sources[0].x0, top_y0, sources[3].x1, top_y0 + strap);
-        strap_on(&mut layout, "VOUT", kit::MET3, vout_top, current_ma);
+        strap_on(&mut layout, "VOUT", kit::MET3, vout_top, Some(Flow::Across));
         for index in [0, 3] {
             let leg = Rect::new(sources[index].x0, source_pad_y0, sources[index].x1, vout_top.y1);
-            strap_on(&mut layout, "VOUT", kit::MET3, leg, current_ma);
+            strap_on(&mut layout, "VOUT", kit::MET3, leg, Some(Flow::Up));
             vias(&mut layout, kit::VIA2, &sources[index], &leg, &format!("{}: source of {}", self.name, ROW[index].instance))?;
         }
 
         // The NMOS sources share a pad under the VSS strap
         let vss_pad = Rect::new(sources[1].x0, source_pad_y0, sources[2].x1, source_y1);
-        strap_on(&mut layout, "VSS", kit::MET3, vss_pad, current_ma);
+        strap_on(&mut layout, "VSS", kit::MET3, vss_pad, Some(Flow::Up));
         for index in [1, 2] {
             vias(&mut layout, kit::VIA2, &sources[index], &vss_pad, &format!("{}: source of {}", self.name, ROW[index].instance))?;
         }
@@ -366,22 +410,18 @@ impl Rect4 {
             bail!("{}: the mode network's VOUT branch misses the source of {}", self.name, ROW[0].instance);
         }
         let vout_y = vout_pin.center_y() - BRANCH_WIDTH / 2;
-        strap_on(&mut layout, "VOUT", kit::MET4, Rect::new(vout_x, vout_y, vout_pin.x1, vout_y + BRANCH_WIDTH), 0.0);
-        strap_on(&mut layout, "VOUT", kit::MET4, Rect::new(vout_x, vout_y, landing.x1, landing.y1), 0.0);
+        strap_on(&mut layout, "VOUT", kit::MET4, Rect::new(vout_x, vout_y, vout_pin.x1, vout_y + BRANCH_WIDTH), None);
+        strap_on(&mut layout, "VOUT", kit::MET4, Rect::new(vout_x, vout_y, landing.x1, landing.y1), None);
         vias(&mut layout, kit::VIA3, &vout_leg, &landing, &format!("{}: VOUT branch", self.name))?;
 
-        // VSS strap from the NMOS sources to the left edge, above the VOUT landing
+        // VSS strap from the NMOS sources to the left edge, above the VOUT landing and over the top strap
         let vss_y0 = landing.y1 + METAL_SPACE;
         let vss_end = cells[3].0.pin("VSS", kit::MET1)?.x1;
         let vss_strap = Rect::new(0, vss_y0, vss_end, vss_y0 + strap);
-        if vss_strap.y1 > source_y1 {
-            bail!(
-                "{}: the {strap} nm VSS strap does not fit over the sources, which leave {} nm above the VOUT branch",
-                self.name,
-                source_y1 - vss_y0
-            );
+        if vss_strap.y1 > vout_top.y1 {
+            bail!("{}: the {strap} nm VSS strap reaches past the top edge", self.name);
         }
-        strap_on(&mut layout, "VSS", kit::MET4, vss_strap, current_ma);
+        strap_on(&mut layout, "VSS", kit::MET4, vss_strap, Some(Flow::Across));
         vias(&mut layout, kit::VIA3, &vss_pad, &vss_strap, &format!("{}: VSS pad", self.name))?;
 
         // Outer p+ rings of the PMOS cells tie to the VSS strap at their outer sides
@@ -393,23 +433,23 @@ impl Rect4 {
             vias(&mut layout, kit::VIA1, &tie, &tie, &what)?;
             layout.add(kit::MET2, tie);
             vias(&mut layout, kit::VIA2, &tie, &tie, &what)?;
-            strap_on(&mut layout, "VSS", kit::MET3, tie, 0.0);
+            strap_on(&mut layout, "VSS", kit::MET3, tie, None);
             vias(&mut layout, kit::VIA3, &tie, &vss_strap, &what)?;
         }
 
         // Mode network VSS: a branch down the left edge
         let vss_pin = placed_network.pin("VSS", kit::MET4)?;
         let vss_branch_y = vss_pin.center_y() - BRANCH_WIDTH / 2;
-        strap_on(&mut layout, "VSS", kit::MET4, Rect::new(0, vss_branch_y, BRANCH_WIDTH, vss_strap.y0), 0.0);
-        strap_on(&mut layout, "VSS", kit::MET4, Rect::new(0, vss_branch_y, vss_pin.x1, vss_branch_y + BRANCH_WIDTH), 0.0);
+        strap_on(&mut layout, "VSS", kit::MET4, Rect::new(0, vss_branch_y, BRANCH_WIDTH, vss_strap.y0), None);
+        strap_on(&mut layout, "VSS", kit::MET4, Rect::new(0, vss_branch_y, vss_pin.x1, vss_branch_y + BRANCH_WIDTH), None);
 
         // Mode network RF pins: RFP on metal 3 under the network, RFN on metal 4 over its bus
-        let rfp_bus = bus_under(network, pin_of(network, "RFP", kit::MET3)?, kit::MET3)?.shift(network_x, network_y);
-        let rfn_bus = bus_under(network, pin_of(network, "RFN", kit::MET3)?, kit::MET3)?.shift(network_x, network_y);
-        strap_on(&mut layout, "RFP", kit::MET3, Rect::new(rfp_bus.x0, 0, width, BRANCH_WIDTH), 0.0);
-        strap_on(&mut layout, "RFP", kit::MET3, Rect::new(rfp_bus.x0, 0, rfp_bus.x1, rfp_bus.y0 + BRANCH_WIDTH / 2), 0.0);
+        let rfp_bus = bus_under(network, pin_of(network, "RFP", kit::MET3)?, kit::MET3, Flow::Across)?.shift(network_x, network_y);
+        let rfn_bus = bus_under(network, pin_of(network, "RFN", kit::MET3)?, kit::MET3, Flow::Across)?.shift(network_x, network_y);
+        strap_on(&mut layout, "RFP", kit::MET3, Rect::new(rfp_bus.x0, 0, width, BRANCH_WIDTH), None);
+        strap_on(&mut layout, "RFP", kit::MET3, Rect::new(rfp_bus.x0, 0, rfp_bus.x1, rfp_bus.y0 + BRANCH_WIDTH / 2), None);
         let rfn_branch = Rect::new(0, rfn_bus.y0, rfn_bus.x1, rfn_bus.y0 + BRANCH_WIDTH);
-        strap_on(&mut layout, "RFN", kit::MET4, rfn_branch, 0.0);
+        strap_on(&mut layout, "RFN", kit::MET4, rfn_branch, None);
         vias(&mut layout, kit::VIA3, &rfn_trunk, &rfn_branch, &format!("{}: RFN branch", self.name))?;
         vias(&mut layout, kit::VIA3, &rfn_bus, &rfn_branch, &format!("{}: RFN branch", self.name))?;
 
@@ -420,6 +460,15 @@ impl Rect4 {
         }
         check_apart(&metal3, METAL_SPACE).with_context(|| format!("{}: metal 3", self.name))?;
         check_apart(&metal4, METAL_SPACE).with_context(|| format!("{}: metal 4", self.name))?;
+        let theirs = |layer: Layer| -> Vec<Rect> {
+            network.shapes.iter().filter(|(on, _)| *on == layer).map(|(_, rect)| rect.shift(network_x, network_y)).collect()
+        };
+        let left_bus = |name: &str| -> Result<Rect> {
+            Ok(bus_under(network, pin_of(network, name, kit::MET4)?, kit::MET4, Flow::Up)?.shift(network_x, network_y))
+        };
+        check_clear(&metal3, &theirs(kit::MET3), &[("RFP", rfp_bus)], METAL_SPACE).with_context(|| self.name.clone())?;
+        let buses = [("VOUT", left_bus("VOUT")?), ("VSS", left_bus("VSS")?)];
+        check_clear(&metal4, &theirs(kit::MET4), &buses, METAL_SPACE).with_context(|| self.name.clone())?;
 
         // Gate wires
         let mut gates: Vec<(&str, Rect)> = Vec::new();
@@ -633,15 +682,19 @@ mod tests {
     fn straps_carry_the_peak_current() {
         let block = sized();
         let drawing = block.drawing().unwrap();
-        let peak = block.nmos.strap_current_ma;
-        assert!((peak - 4.443).abs() < 0.001, "{peak}");
+
+        // ALL-S peaks at 8.01 mA on the schematic at 2 mW, over the 4.443 mA of the hand pulse
+        let peak = block.peak_current_ma();
+        assert!((block.nmos.strap_current_ma - 4.443).abs() < 0.001);
+        assert!(peak > 8.01, "{peak}");
+        assert_eq!(strap_width_nm(peak).unwrap(), 12_650);
         for net in ["RFP", "RFN", "VOUT", "VSS"] {
             assert!(drawing.straps.iter().any(|strap| strap.net == net), "{net} has no strap");
         }
         for strap in &drawing.straps {
+            assert_eq!(strap.current_ma, peak);
             assert!(carries(strap.across(), strap.current_ma), "{} strap {:?}", strap.net, strap.rect);
         }
-        assert_eq!(strap_width_nm(peak).unwrap(), 6_840);
     }
 
     #[test]
@@ -656,20 +709,6 @@ mod tests {
         }
     }
 
-    #[test]
-    fn vss_strap_must_fit_over_the_sources() {
-        let block = sized();
-        let (nmos, pmos, network) = children(&block);
-        let drawing = block.draw(&nmos, &pmos, &network, 4.443).unwrap();
-        let find = |layer: Layer| drawing.straps.iter().find(|strap| strap.net == "VSS" && strap.layer == layer).unwrap().rect;
-        let (strap, pad) = (find(kit::MET4), find(kit::MET3));
-        let room = pad.y1 - strap.y0;
-        let fitting = room as f64 * kit::MET12_CURRENT_MA_PER_UM / 1000.0;
-        assert!(block.draw(&nmos, &pmos, &network, fitting - 0.001).is_ok());
-        let error = block.draw(&nmos, &pmos, &network, fitting + 0.01).err().unwrap();
-        assert!(format!("{error:#}").contains("does not fit"), "{error:#}");
-    }
-
     fn with_pin(cell: &Layout, name: &str, change: impl Fn(&mut Rect)) -> Layout {
         let mut changed = cell.clone();
         for pin in changed.pins.iter_mut().filter(|pin| pin.name == name) {
@@ -679,15 +718,21 @@ mod tests {
     }
 
     #[test]
-    fn drain_straps_must_hold_the_strap() {
+    fn rf_pads_must_hold_the_strap() {
+        // The pads reach from the mode network's top edge to the lowest drain strap's top
         let block = sized();
         let (nmos, pmos, network) = children(&block);
-        let strap = strap_width_nm(4.443).unwrap();
-        let just = with_pin(&nmos, "D", |rect| rect.y1 = rect.y0 + strap);
-        assert!(block.draw(&just, &pmos, &network, 4.443).is_ok());
-        let short = with_pin(&nmos, "D", |rect| rect.y1 = rect.y0 + strap - kit::GRID);
-        let error = block.draw(&short, &pmos, &network, 4.443).err().unwrap();
-        assert!(format!("{error:#}").contains("drain straps share"), "{error:#}");
+        let current = block.peak_current_ma();
+        let strap = strap_width_nm(current).unwrap();
+        let drawing = block.draw(&nmos, &pmos, &network, current).unwrap();
+        let pad = drawing.straps.iter().find(|strap| strap.net == "RFN" && strap.flow == Flow::Across).unwrap().rect;
+        let inner = drawing.placed.iter().find(|cell| cell.instance == "XM2").unwrap().outline;
+        let top = pad.y0 + strap - inner.y0;
+        let just = with_pin(&nmos, "D", |rect| rect.y1 = top);
+        assert!(block.draw(&just, &pmos, &network, current).is_ok());
+        let short = with_pin(&nmos, "D", |rect| rect.y1 = top - kit::GRID);
+        let error = block.draw(&short, &pmos, &network, current).err().unwrap();
+        assert!(format!("{error:#}").contains("RF pads"), "{error:#}");
     }
 
     #[test]
@@ -710,6 +755,13 @@ mod tests {
         assert!(check_apart(&[("A", a), ("B", a.shift(1_495, 0))], 500).is_err());
         assert!(check_apart(&[("A", a), ("A", a.shift(1_000, 0))], 500).is_ok());
         assert!(check_apart(&[("A", a), ("B", a.shift(1_000, 0))], 500).is_err());
+
+        // Beside a child's metal only where both meet one of its buses of the same net
+        let bus = Rect::new(0, 0, 2_000, 2_000);
+        assert!(check_clear(&[("A", a.shift(2_500, 0))], &[bus], &[], 500).is_ok());
+        assert!(check_clear(&[("A", a.shift(2_495, 0))], &[bus], &[], 500).is_err());
+        assert!(check_clear(&[("A", a.shift(1_500, 0))], &[bus], &[("A", bus)], 500).is_ok());
+        assert!(check_clear(&[("B", a.shift(1_500, 0))], &[bus], &[("A", bus)], 500).is_err());
 
         let layout = sized().layout().unwrap();
         for (layer, space) in [(kit::MET3, kit::MET3_SPACE), (kit::MET4, kit::MET4_SPACE)] {
