@@ -35,7 +35,10 @@ compare-extraction: reduced
 	for cell in $(LAID_OUT); do \
 		$(GROSIZE) reduce build/extracted/$$cell.spice --out build/compare/exact/$$cell.spice || exit 1; \
 	done
-	$(PYTHON_EXE) benches/compare/run -j $(COMPARE_JOBS) --modenet
+	@# The top's layout is named here only, as its rows are not yet judged after extraction
+	signoff extract -D reduced= -D rect4_layout=build/gds/rect4.gds --out build/signoff/extract signoff/rect4.toml rect4
+	$(GROSIZE) reduce build/extracted/rect4.spice --merge-fingers --out build/reduced/rect4.spice
+	$(PYTHON_EXE) benches/compare/run -j $(COMPARE_JOBS) --modenet --top
 
 # Writes designs/rect4.sized.toml from the target and its [size] table
 size: $(GROSIZE)

@@ -71,6 +71,37 @@ class JudgeDraw(unittest.TestCase):
             compare.judge_draw({"i_mode_ua": 0.0, "decode_errors": 0.0}, self.FULL)
 
 
+class JudgeTop(unittest.TestCase):
+    FULL = {"pce_alls_1mw": 62.0, "t90_us": 3.2}
+
+    def verdicts(self, view, full=None):
+        return {line[0]: line[5] for line in compare.judge_top(full or self.FULL, view)}
+
+    def test_inside_every_tolerance_passes(self):
+        self.assertEqual(self.verdicts({"pce_alls_1mw": 61.81, "t90_us": 3.359}), {"pce_alls_1mw": True, "t90_us": True})
+
+    def test_pce_just_past_its_tolerance_fails_either_way(self):
+        self.assertFalse(self.verdicts({"pce_alls_1mw": 62.21, "t90_us": 3.2})["pce_alls_1mw"])
+        self.assertFalse(self.verdicts({"pce_alls_1mw": 61.79, "t90_us": 3.2})["pce_alls_1mw"])
+
+    def test_t90_just_past_its_tolerance_fails_either_way(self):
+        self.assertFalse(self.verdicts({"pce_alls_1mw": 62.0, "t90_us": 3.361})["t90_us"])
+        self.assertFalse(self.verdicts({"pce_alls_1mw": 62.0, "t90_us": 3.039})["t90_us"])
+
+    def test_corner_without_startup_judges_pce_alone(self):
+        self.assertEqual(self.verdicts({"pce_alls_1mw": 62.1}, {"pce_alls_1mw": 62.0}), {"pce_alls_1mw": True})
+
+    def test_startup_on_one_view_only_fails(self):
+        with self.assertRaises(compare.CompareError):
+            compare.judge_top(self.FULL, {"pce_alls_1mw": 62.0})
+        with self.assertRaises(compare.CompareError):
+            compare.judge_top({"pce_alls_1mw": 62.0}, self.FULL)
+
+    def test_zero_full_t90_fails(self):
+        with self.assertRaises(compare.CompareError):
+            compare.judge_top({"pce_alls_1mw": 62.0, "t90_us": 0.0}, self.FULL)
+
+
 class Figures(unittest.TestCase):
     LOG = "Circuit: rect4\npce = 61.5\np_in_mw = 0.98\nsome other line\n"
 

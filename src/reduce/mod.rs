@@ -4,8 +4,9 @@
 //! star-mesh transform, which keeps the resistance between the remaining nodes
 //! exact, and its capacitance moves whole to its most conductive neighbour. A
 //! resistor in parallel with a path of at most a thousandth of its value is then
-//! dropped. With `merge`, the fingers of one device first have their terminals
-//! shorted, each position to one node, before the reduction.
+//! dropped. With `merge`, each MOS bulk first moves to its net's port, and the
+//! fingers of one device have their terminals shorted, each position to one node,
+//! and become one instance with m and mult set to their count, before the reduction.
 //!
 //! Sharing an eliminated node's capacitance among all its neighbours would be the
 //! better first-order split, but along a long net it joins every terminal of one
@@ -22,7 +23,7 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
-pub use netlist::{parse, Element, Netlist};
+pub use netlist::{parse, Device, Element, Netlist};
 
 /// A resistor stays unless another path between its ends has at most this
 /// fraction of its value.
@@ -302,15 +303,40 @@ pub fn reduce(netlist: &Netlist, merge: bool) -> Result<(Netlist, Summary)> {
     Ok((reduced, summary))
 }
 
-/// Shorts the terminals of the fingers of each device, position by position.
-/// Fingers belong to one device when they share model and sizes and each
-/// terminal lies on the same net. A MOS finger drawn with drain and source the
-/// other way round is turned first, with its drain and source parameters.
+/// Shorts the terminals of the fingers of each device, position by position, and
+/// writes the device once with m and mult set to its count of fingers. Fingers
+/// belong to one device when they share model and sizes and each terminal lies on
+/// the same net. A MOS finger drawn with drain and source the other way round is
+/// turned first, with its drain and source parameters. Each MOS bulk first moves to
+/// its net's port, or for a net without one to the first of its other terminals.
 fn merge_fingers(netlist: &Netlist) -> Result<Netlist> {
     // Nets, as the nodes that resistors join
     let mut nets = UnionFind::default();
     for resistor in &netlist.resistors {
         nets.union(&resistor.a, &resistor.b);
+    }
+
+    // Bulks to their anchors. A bulk carries junction current only, so the wiring
+    // behind it is worth nothing, but its nodes would join every other terminal of
+    // the net in the reduced network.
+    let mut devices = netlist.devices.clone();
+    let bulks: BTreeSet<String> = devices.iter().filter(|device| is_mos(device)).map(|device| device.terminals[3].clone()).collect();
+    let mut anchors: BTreeMap<String, String> = BTreeMap::new();
+    for device in &devices {
+        for terminal in device.terminals.iter().filter(|terminal| !bulks.contains(*terminal)) {
+            let anchor = anchors.entry(nets.find(terminal)).or_insert_with(|| terminal.clone());
+            if terminal < anchor {
+                *anchor = terminal.clone();
+            }
+        }
+    }
+    for port in &netlist.ports {
+        anchors.insert(nets.find(port), port.clone());
+    }
+    for device in devices.iter_mut().filter(|device| is_mos(device)) {
+        if let Some(anchor) = anchors.get(&nets.find(&device.terminals[3])) {
+            device.terminals[3] = anchor.clone();
+        }
     }
     let rank = |nets: &mut UnionFind, node: &str| -> (usize, String) {
         let root = nets.find(node);
@@ -318,9 +344,8 @@ fn merge_fingers(netlist: &Netlist) -> Result<Netlist> {
         (port.unwrap_or(netlist.ports.len()), root)
     };
 
-    let mut devices = netlist.devices.clone();
     for device in &mut devices {
-        if device.terminals.len() == 4 && device.model.contains("fet") && rank(&mut nets, &device.terminals[0]) > rank(&mut nets, &device.terminals[2]) {
+        if is_mos(device) && rank(&mut nets, &device.terminals[0]) > rank(&mut nets, &device.terminals[2]) {
             device.terminals.swap(0, 2);
             for (drain, source) in SIDE_PARAMS {
                 let d = device.params.iter().position(|(key, _)| key.eq_ignore_ascii_case(drain));
@@ -381,20 +406,50 @@ fn merge_fingers(netlist: &Netlist) -> Result<Netlist> {
     }
     let rename = |node: &String| names.get(node).cloned().unwrap_or_else(|| node.clone());
 
+    // One instance a device, with the mean junction figures of its fingers
+    let mut firsts: Vec<&Vec<usize>> = groups.values().collect();
+    firsts.sort_by_key(|members| members[0]);
     let mut merged = netlist.clone();
-    merged.devices = devices
-        .into_iter()
-        .map(|mut device| {
-            device.terminals = device.terminals.iter().map(&rename).collect();
-            device
-        })
-        .collect();
+    merged.devices = Vec::new();
+    for members in firsts {
+        let first = &devices[members[0]];
+        if first.params.iter().any(|(key, _)| key.eq_ignore_ascii_case("m") || key.eq_ignore_ascii_case("mult")) {
+            bail!("device {} is already multiplied", first.name);
+        }
+        let mut device = first.clone();
+        device.terminals = first.terminals.iter().map(&rename).collect();
+        device.params.retain(|(key, _)| !side_keys.iter().any(|side| key.eq_ignore_ascii_case(side)));
+        for (key, _) in first.params.iter().filter(|(key, _)| side_keys.iter().any(|side| key.eq_ignore_ascii_case(side))) {
+            let mut sum = 0.0;
+            for &member in members {
+                let value = devices[member].params.iter().find(|(other, _)| other == key).map(|(_, value)| value.as_str());
+                let Some(value) = value else { bail!("device {} has no {key} where {} has", devices[member].name, first.name) };
+                sum += value.parse::<f64>().with_context(|| format!("{key}={value} of device {}", devices[member].name))?;
+            }
+            device.params.push((key.clone(), number(sum / members.len() as f64)));
+        }
+        if members.len() > 1 {
+            device.params.push(("m".to_string(), members.len().to_string()));
+            device.params.push(("mult".to_string(), members.len().to_string()));
+        }
+        merged.devices.push(device);
+    }
     for element in merged.resistors.iter_mut().chain(merged.capacitors.iter_mut()) {
         element.a = rename(&element.a);
         element.b = rename(&element.b);
     }
     merged.resistors.retain(|resistor| resistor.a != resistor.b);
     Ok(merged)
+}
+
+fn is_mos(device: &Device) -> bool {
+    device.terminals.len() == 4 && device.model.contains("fet")
+}
+
+/// A figure to six decimals, without trailing zeros.
+fn number(value: f64) -> String {
+    let text = format!("{value:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 #[derive(Default)]

@@ -171,13 +171,64 @@ fn fingers_merge_into_one_node_per_terminal() {
         &["R1 D d0 100", "R2 D d1 300", "R3 s0 S 10", "R4 s1 S 10", "C1 d0 S 1f", "C2 d1 S 1f"],
     );
     let (merged, summary) = reduce(&netlist, true).unwrap();
-    assert_eq!(merged.devices[0].terminals, merged.devices[1].terminals);
-    assert_eq!(merged.devices[1].params[0], ("ad".to_string(), "4".to_string()));
-    assert_eq!(merged.devices[1].params[1], ("as".to_string(), "3".to_string()));
+    assert_eq!(merged.devices.len(), 1);
+    let param = |key: &str| merged.devices[0].params.iter().find(|(other, _)| other == key).map(|(_, value)| value.clone()).unwrap();
+    // The turned finger brings ad 4 and as 3, so the means are 2.5 and 2.5
+    assert_eq!(param("ad"), "2.5");
+    assert_eq!(param("as"), "2.5");
+    assert_eq!((param("w"), param("m"), param("mult")), ("2".to_string(), "2".to_string(), "2".to_string()));
     let drain = &merged.devices[0].terminals[0];
     assert!(close(resistance(&merged, "D", drain).unwrap(), 75.0));
     assert!(close(resistance(&merged, "S", &merged.devices[0].terminals[2]).unwrap(), 5.0));
     assert!(close(summary.capacitance_after, 2e-15));
+}
+
+#[test]
+fn bulks_move_to_their_port_and_their_wiring_goes() {
+    // The bulk node b reaches S through 50 Ohm; once the bulk sits on S, b is eliminated
+    let netlist = cell(
+        "D G S",
+        &["X0 d0 G s0 b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35"],
+        &["R1 D d0 100", "R2 s0 S 10", "R3 b S 50", "C1 b G 1f"],
+    );
+    let (merged, summary) = reduce(&netlist, true).unwrap();
+    assert_eq!(merged.devices[0].terminals[3], "S");
+    assert_eq!(merged.resistors.len(), 2);
+    assert!(close(summary.capacitance_after, 1e-15));
+}
+
+#[test]
+fn bulk_of_an_inner_net_moves_to_its_first_other_terminal() {
+    let netlist = cell(
+        "D G S",
+        &["X0 D G S w_b sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35", "X1 w_d G w_s S sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35"],
+        &["R1 w_b w_s 20", "R2 w_s w_d 5"],
+    );
+    let (merged, _) = reduce(&netlist, true).unwrap();
+    assert_eq!(merged.devices[0].terminals[3], "w_d");
+}
+
+#[test]
+fn bulk_with_no_other_terminal_on_its_net_stays() {
+    let netlist = cell("D G S", &["X0 D G S nw sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35"], &["C1 nw S 1f"]);
+    let (merged, _) = reduce(&netlist, true).unwrap();
+    assert_eq!(merged.devices[0].terminals[3], "nw");
+}
+
+#[test]
+fn finger_already_multiplied_fails() {
+    let netlist = cell("D G S", &["X0 D G S S sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=2"], &[]);
+    assert!(format!("{:#}", reduce(&netlist, true).unwrap_err()).contains("already multiplied"));
+}
+
+#[test]
+fn garbled_junction_figure_fails() {
+    let netlist = cell(
+        "D G S",
+        &["X0 D G S S sky130_fd_pr__nfet_01v8_lvt ad=1 w=2 l=0.35", "X1 D G S S sky130_fd_pr__nfet_01v8_lvt ad=x w=2 l=0.35"],
+        &[],
+    );
+    assert!(format!("{:#}", reduce(&netlist, true).unwrap_err()).contains("ad=x"));
 }
 
 #[test]
@@ -261,9 +312,9 @@ fn nodal_resistance(netlist: &Netlist, port: &str, terminals: &BTreeSet<String>)
 fn merged_magic_cell_matches_a_nodal_solve() {
     let netlist = parse(include_str!("../../tests/fixtures/rect4_mn_magic.spice")).unwrap();
     let (merged, summary) = reduce(&netlist, true).unwrap();
-    assert_eq!(summary.devices, 5);
+    assert_eq!(summary.devices, 1);
+    assert!(merged.devices[0].params.contains(&("m".to_string(), "5".to_string())));
     assert!(close(summary.capacitance_after, summary.capacitance_before));
-    assert!(merged.devices.iter().all(|device| device.terminals == merged.devices[0].terminals));
 
     // The five drains in one node, reached from D through one resistor
     let drains: BTreeSet<String> = netlist.devices.iter().flat_map(|device| [device.terminals[0].clone(), device.terminals[2].clone()]).filter(|node| node.starts_with("D__")).collect();
