@@ -58,6 +58,7 @@ check-rings: views
 # Pictures of the layouts for the design notes, rendered from the built GDS
 pictures: views
 	$(PYTHON_EXE) docs/pictures/render.py build/gds/modenet.gds docs/pictures/modenet.png --width 900
+	$(PYTHON_EXE) docs/pictures/render.py build/gds/rect4.gds docs/pictures/rect4.png --width 900
 
 check-lef:
 	$(PYTHON_EXE) rules/lef_openroad.py views/*.lef

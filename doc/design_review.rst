@@ -62,9 +62,10 @@ and a *listed miss* when the part is built and the case still fails.
        rows are signed off on.
      - the budget study, runs A to C of 2026-12-23 (Simulation budget, Results):
        an extracted microsecond costs ten times a schematic one. The power cells
-       and modenet are signed off on the reduced view, which costs 5 to 11 %
-       more than the schematic and stays within about a tenth of each tolerance of the
-       full extraction (Simulation budget, The reduced view, runs of 2026-12-25).
+       and modenet are signed off on the reduced view. With each device's
+       fingers one instance, the reduced bridge costs 0.14 times its schematic
+       and stays within about a tenth of each tolerance of the full extraction
+       (Simulation budget, The reduced view, runs of 2026-12-25).
      - covered
    * - R5
      - A run started 5 % off its final value needs about 21 us to settle, so a
@@ -137,7 +138,8 @@ and a *listed miss* when the part is built and the case still fails.
      - the swapped-gate sweep at 15 corners (Mode network, Swapped gate
        sense): pce_best_0p5mw has no figure at tt_m40 and ss_m40, where the
        patched block stalls from 0 V, and stays above 50 % at the other 13.
-       swap_gate_decode is caught by mode_decode in the sign-off, and
+       swap_gate_decode is caught by mode_decode after extraction, on the
+       patched layout's reduced view (CI run of 2026-12-25 at 08:38 UTC), and
        swap_gate_sense is entered for release runs.
      - covered
    * - R11
@@ -219,10 +221,12 @@ and a *listed miss* when the part is built and the case still fails.
        90, since a free run of 40 periods alone costs more than 3 CPU s (Sweep
        and range benches, Results with the selector network). The range runs
        outside CI. The reduced extraction is built and signed off for the power
-       cells and for modenet (Simulation budget, The reduced view). With its
-       capacitance moved to one neighbour and KLU, modenet's draw bench takes
-       10 to 45 s of wall time a corner on one core each on the reduced view,
-       against 6 to 10 CPU s on the schematic (Mode network, Layout).
+       cells and for modenet (Simulation budget, The reduced view), and costs
+       0.14 times the schematic for the bridge. modenet's draw bench takes 8 to
+       24 s a corner on its reduced view with KLU (Mode network, Layout). The
+       whole rect4 on its reduced view still costs about seven times its
+       schematic in the pce and startup benches, so its rows after extraction
+       are not in CI (rect4, After extraction).
      - open
    * - R20
      - The sweep missed healthy points from its warm-start guesses, so rules

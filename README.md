@@ -22,10 +22,10 @@ The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Ne
 | `grosize gen designs/rect4.toml` | writes the schematic netlists into `build/cells/`, GDS into `build/gds/`, LEF into `build/lef/` and the probe list into `build/benches/` |
 | `grosize size designs/rect4.toml --jobs 7` | sizes rect4 from the target and the `[size]` table of the design file and writes `designs/rect4.sized.toml` (`make size`) |
 | `grosize reduce build/extracted/rect4_mp.spice --merge-fingers --out build/reduced/rect4_mp.spice` | reduces Magic's RC netlist of one cell (`make reduced` for every laid-out cell) |
-| `make compare-extraction` | holds the reduced views to Magic's full netlists at tt_27 and ff_85, outside CI |
+| `make compare-extraction` | holds the reduced views of the cells and of the whole rect4 to Magic's full netlists at tt_27 and ff_85, outside CI |
 | `make update-views` | copies the built netlists and LEF over the committed ones in `cells/` and `views/` |
 | `make check-rings` | runs the guard-ring check on the power cells and the mode network |
-| `make pictures` | renders the mode network's built GDS into `docs/pictures/` for the design notes |
+| `make pictures` | renders the built GDS of the mode network and of rect4 into `docs/pictures/` for the design notes |
 | `make check-lef` | reads every committed LEF view into OpenROAD after the kit's technology LEF, and fails on any warning or error |
 | `make lint` | runs Clippy with warnings as errors |
 | `make budget` | measures the cost of a simulated microsecond on the schematic, the full extraction and its reductions |

@@ -68,34 +68,37 @@ The full extraction costs too much a simulated microsecond for the table after e
 
 ### How it is made
 
-The reduction has two steps.
+The reduction has three steps.
 
-1. The fingers of one device are merged. Fingers with the same model and sizes whose terminals lie on the same nets have their drains shorted together, and likewise their gates, sources and bulks. A finger drawn with drain and source the other way round is turned first, with its ad, as, pd and ps. Each finger stays an instance of its own with its own diffusion figures, so the device count is that of the schematic.
-2. Each net's resistor network is reduced. Every node that carries no device terminal and no port is eliminated by the star-mesh transform, which keeps the resistance between the remaining nodes exact, and its capacitance moves whole to its most conductive neighbour. A resistor in parallel with a path of at most a thousandth of its value is then dropped.
+1. Each MOS bulk moves to its net's port, or on a net without a port to the first of the net's other device terminals. A bulk carries junction current only, so the wiring behind it is worth nothing, but its nodes would otherwise join every other terminal of the net in the second step.
+2. The fingers of one device are merged. Fingers with the same model and sizes whose terminals lie on the same nets have their drains shorted together, and likewise their gates and sources. A finger drawn with drain and source the other way round is turned first, with its ad, as, pd and ps. The device is then written once, with m and mult set to its count of fingers and the mean ad, as, pd and ps of its fingers, so each finger keeps its own width for the kit's width terms and the device its whole area for mismatch.
+3. Each net's resistor network is reduced. Every node that carries no device terminal and no port is eliminated by the star-mesh transform, which keeps the resistance between the remaining nodes exact, and its capacitance moves whole to its most conductive neighbour. A resistor in parallel with a path of at most a thousandth of its value is then dropped.
 
-Without `--merge-fingers`, grosize keeps every finger's terminals and only the second step runs. We call that the exact view. It is not signed off, but `make compare-extraction` and `make budget` measure it beside the others.
+ngspice can drop m on a subcircuit without a word, so a test runs one kit transistor with m = 3 against three instances, and they agree to five digits. The kit's transistors read mult only in the spread of their mismatch, which then scales with the whole device's area as it should.
 
-| cell | netlist | resistors | capacitors | nodes | wiring capacitance |
-|---|---|---|---|---|---|
-| rect4_mn | Magic | 82 | 12 | 32 | 30.96 fF |
-| rect4_mn | exact | 85 | 10 | 23 | 30.96 fF |
-| rect4_mn | reduced | 5 | 7 | 7 | 30.96 fF |
-| rect4_mp | Magic | 959 | 24 | 103 | 131.88 fF |
-| rect4_mp | exact | 367 | 20 | 64 | 131.88 fF |
-| rect4_mp | reduced | 5 | 15 | 8 | 131.88 fF |
-| modenet | Magic | 4,616 | 1,590 | 902 | 684.18 fF |
-| modenet | exact | 16,089 | 927 | 612 | 684.18 fF |
-| modenet | reduced | 2,637 | 948 | 284 | 684.18 fF |
+Without `--merge-fingers`, grosize keeps every finger's terminals and only the last step runs. We call that the exact view. It is not signed off, but `make compare-extraction` and `make budget` measure it beside the others.
 
-Magic joins each finger's terminals to its net by a resistor mesh, so the exact view keeps a dense network among 60 terminal nodes of rect4_mp. The merged view leaves one resistor from each port to the shorted terminals of its net, and one between the source and bulk nodes of each device. No capacitance is lost, because Magic puts every capacitor between two nets.
+| cell | netlist | instances | resistors | capacitors | nodes | wiring capacitance |
+|---|---|---|---|---|---|---|
+| rect4_mn | Magic | 5 | 82 | 12 | 32 | 30.96 fF |
+| rect4_mn | exact | 5 | 85 | 10 | 23 | 30.96 fF |
+| rect4_mn | reduced | 1 | 3 | 7 | 6 | 30.96 fF |
+| rect4_mp | Magic | 15 | 959 | 24 | 103 | 131.88 fF |
+| rect4_mp | exact | 15 | 367 | 20 | 64 | 131.88 fF |
+| rect4_mp | reduced | 1 | 3 | 12 | 7 | 131.88 fF |
+| modenet | Magic | 152 | 4,616 | 1,590 | 902 | 684.18 fF |
+| modenet | exact | 152 | 16,089 | 927 | 612 | 684.18 fF |
+| modenet | reduced | 70 | 1,089 | 831 | 220 | 684.18 fF |
 
-signoff accepts the reduced view. The lvs check matches 5, 15 and 70 devices and all ports, and pex reports 30.96 fF and 131.9 fF of wiring on five resistors in each power cell and 684.2 fF on 2,637 resistors in the mode network. The mode network keeps far more of its resistors, because each of its nets reaches many small devices and the reduction keeps the resistance between every pair of their terminals. Without merged fingers that gives 16,089 resistors.
+Magic joins each finger's terminals to its net by a resistor mesh, so the exact view keeps a dense network among 60 terminal nodes of rect4_mp. The reduced view of a power cell leaves one resistor from each of its three signal ports to the shorted terminals of its net. No capacitance is lost, because Magic puts every capacitor between two nets.
+
+signoff accepts the reduced view. The lvs check matches 5, 15 and 70 devices and all ports, and pex reports 30.96 fF and 131.9 fF of wiring on three resistors in each power cell and 684.2 fF on 1,089 resistors in the mode network (`signoff run signoff/rect4.toml --only drc,lvs,pex,lef,rebuilt`, 09:41 UTC). The mode network keeps far more of its resistors, because each of its nets reaches many devices and the reduction keeps the resistance between every pair of their terminals. Without merged fingers that gives 16,089 resistors. Before the bulks moved and the fingers became one instance, its reduced view had 152 instances, 2,637 resistors and 284 nodes.
 
 ### Against the full extraction
 
 `make compare-extraction` holds the reduced view to Magic's full netlist with a second simulation. It is run at each layout change and is not a CI step. At tt_27 and ff_85 the pce bench first finds the 1 mW amplitude of ALL-S on the full extraction. `benches/compare/alls.sp` then runs each view of the power cells at that amplitude, with the schematic mode network, for 120 periods from the VOUT that the pce bench found. It judges the last 40 periods, counting in the output power the energy that the load capacitor gains in them, so that a view that settles a little away from the starting VOUT is not biased. Then it starts the same view from 0 V and takes the crossing of 90 % of its own VOUT. The script `benches/compare/run` judges the reduced and the exact views against the full one and fails when any figure is outside its tolerance or missing.
 
-The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) gave these figures. The run at 02:46 UTC with Sparse (`make compare-extraction COMPARE_JOBS=6`) printed the same figures to the digits shown. Since then the reduction moves the capacitance of an eliminated node whole to one neighbour, and the run of 08:26 UTC with Sparse (`make compare-extraction COMPARE_JOBS=2`) gave the same P_IN and t90 to the digits shown and PCE within 0.0001 points, on both views.
+The run of 2026-12-25 at 02:51 UTC (`benches/compare/run -j 5 --options klu`) gave these figures. The run at 02:46 UTC with Sparse (`make compare-extraction COMPARE_JOBS=6`) printed the same figures to the digits shown. Since then the reduction moves the capacitance of an eliminated node whole to one neighbour, and the run of 08:26 UTC with Sparse (`make compare-extraction COMPARE_JOBS=2`) gave the same P_IN and t90 to the digits shown and PCE within 0.0001 points, on both views. Since the bulks moved to their ports and each device's fingers became one instance, the run of 09:48 UTC with Sparse (`make compare-extraction COMPARE_JOBS=4`) gave the reduced view 62.4805 % and 55.7084 %, within 0.001 points of the table, and the same P_IN and t90 to the digits shown. That run took 19.7 and 19.3 CPU s on the reduced view, 35.6 and 29.9 on the schematic and 98.9 and 93.3 on the full extraction, each with the schematic mode network.
 
 | corner | view | PCE (%) | P_IN (mW) | VOUT (V) | t90 (us) | PCE against full (points) | P_IN against full | t90 against full |
 |---|---|---|---|---|---|---|---|---|
@@ -112,31 +115,28 @@ The tolerances are 0.2 points of PCE, 1 % of P_IN and 5 % of t90. The reduced vi
 
 ### Cost
 
-`make budget` runs the bridge bench of this page (four power cells in ALL-S, 10 us from 0 V at tt_27) on each netlist, three times each with the netlists taking turns, and reports the median run. The run of 2026-12-25 at 08:41 UTC, on one core with CI on two others, gave these figures.
+`make budget` runs the bridge bench of this page (four power cells in ALL-S, 10 us from 0 V at tt_27) on each netlist, three times each with the netlists taking turns, and reports the median run. The run of 2026-12-25 at 09:48 UTC, on one core while comparison runs used four others, gave these figures.
 
-| netlist | devices | resistors | capacitors | equations | CPU s per simulated us, Sparse | with KLU |
+| netlist | instances | resistors | capacitors | equations | CPU s per simulated us, Sparse | with KLU |
 |---|---|---|---|---|---|---|
-| schematic | 40 | 0 | 0 | 205 | 0.541 (0.537 to 0.664) | 0.509 (0.496 to 0.528) |
-| full extraction | 40 | 2,082 | 72 | 463 | 4.41 (4.31 to 4.49) | 2.12 (2.07 to 2.12) |
-| reduced | 40 | 20 | 44 | 221 | 0.566 (0.559 to 0.598) | 0.566 (0.513 to 0.642) |
-| exact | 40 | 904 | 60 | 365 | 1.89 (1.78 to 2.02) | 1.25 (1.23 to 1.28) |
+| schematic | 40 | 0 | 0 | 205 | 0.620 (0.557 to 0.795) | 0.543 (0.536 to 0.598) |
+| full extraction | 40 | 2,082 | 72 | 463 | 4.82 (4.60 to 4.88) | 2.20 (2.16 to 2.30) |
+| reduced | 4 | 12 | 38 | 37 | 0.084 (0.081 to 0.085) | 0.080 (0.078 to 0.140) |
+| exact | 40 | 904 | 60 | 365 | 2.24 (1.96 to 2.38) | 1.44 (1.39 to 1.49) |
 
-The brackets give the least and the most of the three runs. Against the schematic the full extraction costs 8.2 times with Sparse and 4.2 times with KLU, the exact view 3.5 and 2.5 times, and the reduced view 1.05 and 1.11 times. The reduced bridge gave a mean VOUT of 0.7903 V and a P_IN of 0.9333 mW, against 0.7900 V and 0.9324 mW on the full extraction and 0.8006 V and 0.9599 mW on the schematic.
+The brackets give the least and the most of the three runs. Against the schematic the full extraction costs 7.8 times with Sparse and 4.1 times with KLU, the exact view 3.6 and 2.7 times, and the reduced view 0.14 and 0.15 times. Each run also spends about 4.6 s loading the kit, which the figures leave out. The reduced bridge gave a mean VOUT of 0.7903 V and a P_IN of 0.9333 mW, against 0.7900 V and 0.9324 mW on the full extraction and 0.8006 V and 0.9599 mW on the schematic, the same as before its fingers became single instances.
 
-The run of 03:07 UTC, made before the reduction moved the capacitance of an eliminated node whole to one neighbour, gave 1.09 and 1.10 times for the reduced view with 62 capacitors, and 12.8 and 5.9 times for the exact view with 2,522. The exact view gained most, because sharing the capacitance had joined each of its many terminal nodes to every terminal of the nets beside it.
-
-The comparison runs above give the same picture for the whole of rect4 with its mode network. Each run simulated about 12 us and held about 4 s of kit loading. With KLU at 02:51 UTC it took 25.7 CPU s on the schematic, 27.0 on the reduced view, 48.1 on the full extraction and 62.4 on the exact view at tt_27, and 24.1, 28.5, 49.1 and 63.5 at ff_85. With Sparse at 08:26 UTC it took 23.2, 25.9, 81.1 and 45.9 CPU s at tt_27, and 22.2, 24.4, 75.8 and 43.8 at ff_85.
-
-The reduced view therefore costs about a twentieth more than the schematic with the same 40 fingers, and misses the plan's aim of no more than the schematic. We made three attempts, and the change to the capacitance was a fourth.
+The reduced view is now about seven times cheaper than the schematic, which writes each of the 40 fingers as an instance of its own. The plan's aim of a view no dearer than the schematic took four attempts.
 
 | attempt | cost against the schematic | comparison |
 |---|---|---|
-| exact view, every finger's terminals kept | 12.8 times with Sparse, 5.9 with KLU | within, to the digits shown |
-| fingers merged (the reduced view) | 1.09 times with Sparse, 1.10 with KLU | within |
-| fingers merged and the capacitors moved onto the ports of their nets, 18 capacitors in the bridge instead of 62 (one run each, about 02:44 UTC) | 0.632 against 0.633 CPU s per us for the merged view, no gain | not run |
-| fingers merged and each eliminated node's capacitance moved whole to its most conductive neighbour, 44 capacitors (08:41 UTC) | 1.05 times with Sparse, 1.11 with KLU | within, run of 08:26 UTC |
+| exact view, every finger's terminals kept (03:07 UTC) | 12.8 times with Sparse, 5.9 with KLU | within, to the digits shown |
+| fingers merged, each still an instance (03:07 UTC) | 1.09 times with Sparse, 1.10 with KLU | within |
+| the same with the capacitors moved onto the ports of their nets, 18 capacitors in the bridge instead of 62 (one run each, about 02:44 UTC) | 0.632 against 0.633 CPU s per us for the merged view, no gain | not run |
+| the same with each eliminated node's capacitance moved whole to its most conductive neighbour, 44 capacitors (08:41 UTC) | 1.05 times with Sparse, 1.11 with KLU | within, run of 08:26 UTC |
+| bulks moved to their ports and each device's fingers one instance with m (09:48 UTC) | 0.14 times with Sparse, 0.15 with KLU | within, run of 09:48 UTC |
 
-What is left in the merged view beyond the schematic is 16 nodes, the drain, gate, source and bulk of each of the four devices, with the 20 resistors that tie them to the ports. These carry the wiring resistance, and the comparison shows what it is worth. The schematic, which has none of it, misses P_IN by about 3 % and t90 by about 6 %. A view with no more nodes than the schematic cannot meet the 1 % on P_IN, so we keep the 5 to 11 % and list the cost as unmet in the pending list. On the top this adds about a tenth at most to the simulation lines of the budget, where the full extraction would multiply them by 4 to 8.
+The comparison runs give the same picture for the whole of rect4 with its mode network (Against the full extraction, and rect4, After extraction).
 
 ### KLU
 
@@ -235,9 +235,10 @@ The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode net
 | 2026-12-25, 03:30 UTC | reduced view and KLU (93c33bd), failed on balance_2mw | 54 min 44 s | 102 min 2 s | the same, with a helper's builds and checks on other cores |
 | 2026-12-25, 05:45 UTC | reduced view signed off, mode network drawn (d3fcdea) | 50 min 20 s | 93 min 20 s | the same, with the other cores idle |
 | 2026-12-25, 06:37 UTC | wording of two notes (45bf304) | 48 min 19 s | 90 min 6 s | the same, with the other cores idle |
+| 2026-12-25, 08:38 UTC | mode network signed off on its reduced view (1294c82) | 55 min 41 s | 101 min 48 s | the same, with comparison, budget and other simulation runs on up to five other cores |
 
 The first run shared the machine with two other simulation jobs on other cores, so its wall time is an upper bound. Its sign-off took 372 s for the spec group, which held pce, pce678, startup and draw at 15 corners, balance at 3 and mismatch at 30 samples. In the second the spec group took 663 s, because the mode network grew from 24 to 70 devices and the draw bench from 8 DC states to 18 a corner, and the Python tests took 190 s. Its user CPU was not recorded.
 
 The third run held the sweep at 15 corners as well, and its spec group took 2,454 s, of which the sweep is about three quarters. That leaves 13 minutes of the hour. The faults took 69 s, because swap_gate_decode reruns only the draw bench on its patched copy. swap_gate_sense, which reruns the sweep, runs only at a release, and the range bench, about 90 CPU-minutes at 15 corners, runs outside CI (Sweep and range benches, What is missing). The sweep line of the plan's budget is 20 CPU-minutes and the range line 10; both lines need planning again, since no point can cost less than its free run.
 
-The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with. The two runs after it shared the machine with other simulation jobs and builds, and took 14 to 17 minutes longer on much the same benches, with a spec group of 2,581 s and 2,725 s. The second ran every bench with KLU and failed (The reduced view, KLU). The run of 05:45 UTC had the machine to itself again, with a spec group of 2,441 s and faults of 233 s. It took 12.6 minutes longer than the idle run of 01:15 UTC, although the benches that it ran are the same. We did not find the cause, and it leaves about 10 minutes of the hour.
+The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with. The two runs after it shared the machine with other simulation jobs and builds, and took 14 to 17 minutes longer on much the same benches, with a spec group of 2,581 s and 2,725 s. The second ran every bench with KLU and failed (The reduced view, KLU). The run of 05:45 UTC had the machine to itself again, with a spec group of 2,441 s and faults of 233 s. It took 12.6 minutes longer than the idle run of 01:15 UTC, although the benches that it ran are the same. We did not find the cause, and it leaves about 10 minutes of the hour. The run of 08:38 UTC added the mode network's draw bench on its reduced view at 15 corners, and swap_gate_decode on the patched layout's, which raised the faults from 233 s to 495 s and the spec group to 2,543 s. The reduced view has since been cut to about half its cost for that bench (Mode network, Layout).

@@ -184,46 +184,48 @@ The sources of the switch and diode paths are the exception. Two gates whose pat
 
 ### After extraction
 
-`make reduced` extracts the cell with Magic and writes its reduced view, 152 fingers on 284 nodes with 2,637 resistors and 948 capacitors, from Magic's 4,616 resistors and 1,590 capacitors. The draw bench then judges mode_draw and mode_decode on it. `signoff sim signoff/rect4.toml draw -j 4` (08:31 UTC, four corners at a time on four otherwise idle cores) gave these figures.
+`make reduced` extracts the cell with Magic and writes its reduced view, 70 instances on 220 nodes with 1,089 resistors and 831 capacitors, from Magic's 152 fingers, 4,616 resistors and 1,590 capacitors (Simulation budget, The reduced view). The draw bench then judges mode_draw and mode_decode on it. `signoff sim signoff/rect4.toml draw -j 4` (09:42 UTC, four corners at a time on a machine that other jobs shared) gave these figures.
 
 | corner | i_mode_ua | decode_errors | wall time of the run (s) |
 |---|---|---|---|
-| tt_m40 | 0.00016 | 0 | 35 |
-| tt_27 | 0.00258 | 0 | 17 |
-| tt_85 | 0.0967 | 0 | 15 |
-| ss_m40 | 0.00016 | 0 | 45 |
-| ss_27 | 0.00035 | 0 | 26 |
-| ss_85 | 0.0120 | 0 | 18 |
-| ff_m40 | 0.00025 | 0 | 36 |
-| ff_27 | 0.0311 | 0 | 23 |
-| ff_85 | 0.708 | 0 | 13 |
-| sf_m40 | 0.00016 | 0 | 40 |
-| sf_27 | 0.00068 | 0 | 28 |
-| sf_85 | 0.0121 | 0 | 22 |
-| fs_m40 | 0.00086 | 0 | 32 |
-| fs_27 | 0.140 | 0 | 17 |
-| fs_85 | 2.06 | 0 | 10 |
+| tt_m40 | 0.00016 | 0 | 19 |
+| tt_27 | 0.00258 | 0 | 14 |
+| tt_85 | 0.0967 | 0 | 9 |
+| ss_m40 | 0.00016 | 0 | 24 |
+| ss_27 | 0.00035 | 0 | 13 |
+| ss_85 | 0.0120 | 0 | 10 |
+| ff_m40 | 0.00025 | 0 | 21 |
+| ff_27 | 0.0311 | 0 | 20 |
+| ff_85 | 0.708 | 0 | 10 |
+| sf_m40 | 0.00016 | 0 | 18 |
+| sf_27 | 0.00068 | 0 | 16 |
+| sf_85 | 0.0121 | 0 | 11 |
+| fs_m40 | 0.00086 | 0 | 19 |
+| fs_27 | 0.140 | 0 | 15 |
+| fs_85 | 2.06 | 0 | 8 |
 
-mode_draw is 0.708 uA at ff_85 against 0.699 uA on the schematic and a limit of 2 uA. fs_85 draws 2.06 uA, over 2 uA, but the row holds at ff_85 only. Every gate decodes right at every corner. The least margin is at fs_85, on G3 and G4 in NS-PD and ALL-D, where the diode path to VOUT conducts 3.15 mS and the off switch to the opposite input 28.3 uS, a ratio of 111 against the 100 asked (the fs_85 deck of that run, rerun at 08:39 UTC with the two conductances printed). The schematic gives 136 there. The diode path loses a fifth of its conductance to wiring, 34 ohm from the G3 pin to the drains of XD3P and 27 ohm from its sources to the VOUT pin, by a nodal solve of the reduced view's resistors.
+The same bench on the view before the bulks moved and the fingers became single instances (08:31 UTC, four corners at a time on otherwise idle cores) gave the same decode count and the same draws to four digits, in 10 to 45 s a corner and 377 s in all, against 227 s here.
 
-`make compare-extraction` (08:48 UTC, two jobs on two cores) runs the draw bench on Magic's full netlist, on the reduced view and on the schematic at tt_27 and ff_85.
+mode_draw is 0.708 uA at ff_85 against 0.699 uA on the schematic and a limit of 2 uA. fs_85 draws 2.06 uA, over 2 uA, but the row holds at ff_85 only. Every gate decodes right at every corner. The least margin is at fs_85, on G3 and G4 in NS-PD and ALL-D, where the diode path to VOUT conducts 3.15 mS and the off switch to the opposite input 28.3 uS, a ratio of 111 against the 100 asked (the fs_85 deck of either run, rerun at 08:39 and 09:44 UTC with the two conductances printed). The schematic gives 136 there. The diode path loses a fifth of its conductance to wiring, 34 ohm from the G3 pin to the drains of XD3P and 27 ohm from its sources to the VOUT pin, by a nodal solve of the reduced view's resistors.
+
+`make compare-extraction` (09:48 UTC, four jobs on four cores) runs the draw bench on Magic's full netlist, on the reduced view and on the schematic at tt_27 and ff_85.
 
 | corner | netlist | i_mode_ua | decode_errors | CPU s of the bench |
 |---|---|---|---|---|
-| tt_27 | full extraction | 0.002582 | 0 | 59.2 |
-| tt_27 | reduced view | 0.002582 | 0 | 21.4 |
-| tt_27 | schematic | 0.002535 | 0 | 6.8 |
-| ff_85 | full extraction | 0.7079 | 0 | 28.9 |
-| ff_85 | reduced view | 0.7080 | 0 | 16.5 |
-| ff_85 | schematic | 0.6986 | 0 | 6.1 |
+| tt_27 | full extraction | 0.002582 | 0 | 58.1 |
+| tt_27 | reduced view | 0.002582 | 0 | 12.9 |
+| tt_27 | schematic | 0.002535 | 0 | 7.4 |
+| ff_85 | full extraction | 0.7079 | 0 | 27.5 |
+| ff_85 | reduced view | 0.7080 | 0 | 13.3 |
+| ff_85 | schematic | 0.6986 | 0 | 6.6 |
 
-The reduced view gives the full extraction's draw within 0.01 %, against the 5 % it is held to, and the same decode count. The bench on the reduced view costs 2.7 to 3.1 times the schematic here. Its 15 corners took 377 s of run time in the sign-off run above, against about 51 s on the schematic in the runs of 08:16 UTC, so the draw bench now costs a sign-off about five more minutes of one core, and swap_gate_decode as much again.
+The reduced view gives the full extraction's draw within 0.01 %, against the 5 % it is held to, and the same decode count. The run of 08:48 UTC, on the view before the bulks moved and the fingers became single instances, gave the same figures. The bench on the reduced view costs about twice the schematic here. Its 15 corners took 227 s of run time in the sign-off run above, against about 51 s on the schematic in the runs of 08:16 UTC, so the draw bench costs a sign-off about three more minutes of one core, and swap_gate_decode as much again.
 
 ### Cost of the bench
 
-Two changes made the bench cheap enough for every corner. The reduced view used to share each eliminated node's capacitance among all its neighbours, which joined every terminal of a net to every terminal of the nets beside it, 18,850 capacitors where Magic wrote 1,668. Sparse's matrix then filled, and one operating point of the cell took 0.98 s. grosize now moves the capacitance of an eliminated node whole to its most conductive neighbour (Simulation budget, The reduced view), which gave 0.20 s. The draw bench also solves with KLU, which gave 0.038 s, against 0.0043 s for the schematic with Sparse (one operating point at ff_85 in ALL-S on the layout before the change of rows, runs of 07:59 to 08:06 UTC). KLU failed a transient bench at one corner (Simulation budget, The reduced view), so only this bench, which solves DC points alone, uses it. With both solvers the draw bench on the schematic gave the same decode count at all 15 corners, and draws that differ by at most one in the fifth digit (`signoff sim signoff/rect4.toml draw --schematic -j 2`, both ending at 08:16 UTC).
+Three changes made the bench cheap enough for every corner. The reduced view used to share each eliminated node's capacitance among all its neighbours, which joined every terminal of a net to every terminal of the nets beside it, 18,850 capacitors where Magic wrote 1,668. Sparse's matrix then filled, and one operating point of the cell took 0.98 s. grosize now moves the capacitance of an eliminated node whole to its most conductive neighbour (Simulation budget, The reduced view), which gave 0.20 s. The draw bench also solves with KLU, which gave 0.038 s, against 0.0043 s for the schematic with Sparse (one operating point at ff_85 in ALL-S on the layout before the change of rows, runs of 07:59 to 08:06 UTC). KLU failed a transient bench at one corner (Simulation budget, The reduced view), so only this bench, which solves DC points alone, uses it. With both solvers the draw bench on the schematic gave the same decode count at all 15 corners, and draws that differ by at most one in the fifth digit (`signoff sim signoff/rect4.toml draw --schematic -j 2`, both ending at 08:16 UTC).
 
-At ff_85 the whole bench took 371 CPU s on the first reduced view (comparison of 05:26 UTC), and on the same layout 66 s with the capacitance moved whole and 17 s with KLU as well (runs ending at 08:10 and 08:11 UTC), with the same draw and decode count in all three.
+At ff_85 the whole bench took 371 CPU s on the first reduced view (comparison of 05:26 UTC), and on the same layout 66 s with the capacitance moved whole and 17 s with KLU as well (runs ending at 08:10 and 08:11 UTC), with the same draw and decode count in all three. Last, the bulks moved to their ports and each device's fingers became one instance with m (Simulation budget, The reduced view). The bench at ss_m40, its dearest corner, then took 20.2 CPU s against 44.7 s before, with the same draw to five digits and no decode error (runs of about 09:40 UTC on one core). Moving the bulks alone gave 34.6 s and single instances alone 36.9 s.
 
 ## How we got here
 
