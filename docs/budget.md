@@ -237,6 +237,7 @@ The sweep alone takes 70 CPU-minutes, so it is not in the sign-off yet (Mode net
 | 2026-12-25, 06:37 UTC | wording of two notes (45bf304) | 48 min 19 s | 90 min 6 s | the same, with the other cores idle |
 | 2026-12-25, 08:38 UTC | mode network signed off on its reduced view (1294c82) | 55 min 41 s | 101 min 48 s | the same, with comparison, budget and other simulation runs on up to five other cores |
 | 2026-12-25, 10:22 UTC | reduced view with single instances, rect4 drawn (2797067) | stopped after 56 min in the spec group, at pce678 | | the same, with the other cores idle |
+| 2026-12-25, 11:18 UTC | power devices of the schematic as one instance (b4620e0), failed in a test that still counted 40 fingers | 6 min 25 s | 7 min 54 s | the same |
 
 The first run shared the machine with two other simulation jobs on other cores, so its wall time is an upper bound. Its sign-off took 372 s for the spec group, which held pce, pce678, startup and draw at 15 corners, balance at 3 and mismatch at 30 samples. In the second the spec group took 663 s, because the mode network grew from 24 to 70 devices and the draw bench from 8 DC states to 18 a corner, and the Python tests took 190 s. Its user CPU was not recorded.
 
