@@ -102,19 +102,18 @@ class NetlistReader(unittest.TestCase):
         devices = {transistor.path: transistor for transistor in block.transistors}
         self.assertEqual(len(devices), len(block.transistors), "transistor paths are not unique")
 
-        # One instance a power device, multiplied by the finger count of its cell's first line
+        # Finger counts as the committed power cells give them in their first line
         nmos = committed_fingers("rect4_mn")
         pmos = committed_fingers("rect4_mp")
-        power = [path for path in devices if re.match(r"^xm[1-4]\.", path)]
-        self.assertEqual(sorted(power), ["xm1.xf", "xm2.xf", "xm3.xf", "xm4.xf"])
-        self.assertEqual(devices["xm1.xf"].nets, ("rfp", "g1", "vss", "vss"))
-        self.assertEqual(devices["xm2.xf"].nets, ("rfn", "g2", "vss", "vss"))
-        self.assertEqual(devices["xm3.xf"].nets, ("rfp", "g3", "vout", "vout"))
-        self.assertEqual(devices["xm4.xf"].nets, ("rfn", "g4", "vout", "vout"))
-        self.assertIn(f"m={nmos}", [param.lower() for param in devices["xm1.xf"].params])
-        self.assertIn(f"m={pmos}", [param.lower() for param in devices["xm4.xf"].params])
-        self.assertEqual(devices["xm1.xf"].model, "sky130_fd_pr__nfet_01v8_lvt")
-        self.assertEqual(devices["xm4.xf"].model, "sky130_fd_pr__pfet_01v8_lvt")
+        fingers = [path for path in devices if re.match(r"^xm[1-4]\.xf\d+$", path)]
+        self.assertEqual(len(fingers), 2 * (nmos + pmos))
+        self.assertEqual(devices["xm1.xf1"].nets, ("rfp", "g1", "vss", "vss"))
+        self.assertEqual(devices[f"xm2.xf{nmos}"].nets, ("rfn", "g2", "vss", "vss"))
+        self.assertEqual(devices[f"xm3.xf{pmos}"].nets, ("rfp", "g3", "vout", "vout"))
+        self.assertEqual(devices["xm4.xf1"].nets, ("rfn", "g4", "vout", "vout"))
+        self.assertNotIn(f"xm3.xf{pmos + 1}", devices)
+        self.assertEqual(devices["xm1.xf1"].model, "sky130_fd_pr__nfet_01v8_lvt")
+        self.assertEqual(devices[f"xm4.xf{pmos}"].model, "sky130_fd_pr__pfet_01v8_lvt")
 
         # Every modenet transistor, its nets taken through the XMN line of rect4
         modenet = os.path.join(CELLS, "modenet.spice")
@@ -129,7 +128,7 @@ class NetlistReader(unittest.TestCase):
         self.assertGreater(len(expected), 0)
         found = {path: devices[path].nets for path in devices if path.startswith(f"{instance[0]}.")}
         self.assertEqual(found, expected)
-        self.assertEqual(len(block.transistors), 4 + len(expected))
+        self.assertEqual(len(block.transistors), 40 + len(expected))
         self.assertEqual(devices["xmn.xs1n"].nets, ("g1", "xmn.ng1", "rfn", "vss"))
 
     def test_missing_file(self):

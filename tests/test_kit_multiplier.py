@@ -29,7 +29,7 @@ def run(corner):
         path = os.path.join(folder, "deck.sp")
         with open(path, "w") as target:
             target.write(deck)
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=120)
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())

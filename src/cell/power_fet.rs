@@ -160,39 +160,31 @@ impl PowerFet {
         region.is_multiple_of(2)
     }
 
-    /// One instance with m and mult set to the count of fingers, and the mean share of
-    /// diffusion that a finger touches. Each finger keeps its own width for the kit's
-    /// width terms, and mult scales the mismatch to the whole device. ngspice
-    /// multiplies a kit transistor by m, which tests/test_kit_multiplier.py holds it to.
+    /// One instance a finger, each with its share of the diffusion it touches.
     pub fn schematic(&self) -> Subckt {
         let mut subckt = Subckt::new(&self.name, &self.ports());
+        let width = self.finger_width_nm;
         let source = self.source_net();
-        let (mut drain_area, mut drain_perimeter, mut source_area, mut source_perimeter) = (0, 0, 0, 0);
         for finger in 0..self.fingers {
             let (left, right) = (finger, finger + 1);
             let (drain_region, source_region) = if Self::is_source_region(left) { (right, left) } else { (left, right) };
-            let (area, perimeter) = self.region_share(drain_region);
-            drain_area += area;
-            drain_perimeter += perimeter;
-            let (area, perimeter) = self.region_share(source_region);
-            source_area += area;
-            source_perimeter += perimeter;
+            let (drain_area, drain_perimeter) = self.region_share(drain_region);
+            let (source_area, source_perimeter) = self.region_share(source_region);
+            subckt.instance(
+                &format!("XF{}", finger + 1),
+                &["D", "G", source, source],
+                &self.flavour.model(),
+                &[
+                    ("L", microns(self.length_nm)),
+                    ("W", microns(width)),
+                    ("nf", "1".to_string()),
+                    ("ad", square_microns(drain_area)),
+                    ("as", square_microns(source_area)),
+                    ("pd", microns(drain_perimeter)),
+                    ("ps", microns(source_perimeter)),
+                ],
+            );
         }
-        let count = self.fingers as i64;
-        let mut params = vec![
-            ("L", microns(self.length_nm)),
-            ("W", microns(self.finger_width_nm)),
-            ("nf", "1".to_string()),
-            ("ad", square_microns(drain_area / count)),
-            ("as", square_microns(source_area / count)),
-            ("pd", microns(drain_perimeter / count)),
-            ("ps", microns(source_perimeter / count)),
-        ];
-        if self.fingers > 1 {
-            params.push(("m", self.fingers.to_string()));
-            params.push(("mult", self.fingers.to_string()));
-        }
-        subckt.instance("XF", &["D", "G", source, source], &self.flavour.model(), &params);
         subckt
     }
 
@@ -365,12 +357,12 @@ mod tests {
     }
 
     #[test]
-    fn schematic_has_one_instance_with_m() {
+    fn schematic_has_one_instance_a_finger() {
         let text = nmos().schematic().to_spice();
-        assert_eq!(text.matches("sky130_fd_pr__nfet_01v8_lvt").count(), 1);
+        assert_eq!(text.matches("sky130_fd_pr__nfet_01v8_lvt").count(), 5);
         assert!(text.starts_with(".subckt test_mn D G VSS\n"));
-        assert!(text.contains("XF D G VSS VSS"));
-        assert!(text.contains(" m=5 mult=5"), "{text}");
+        assert!(text.contains("XF1 D G VSS VSS"));
+        assert!(!text.contains(" m="));
     }
 
     #[test]
@@ -388,12 +380,10 @@ mod tests {
     }
 
     #[test]
-    fn junctions_are_the_mean_of_the_fingers() {
-        // Five fingers of 20 um touch six 0.5 um regions, the outer two whole and the inner
-        // four halved, so each finger takes 30 um2 / 5 = 6 um2 and a drain perimeter of
-        // (2 * 41 + 2 * 20.5 + ...) / 5 = 24.6 um
+    fn inner_region_perimeter_matches_magic() {
+        // Magic gives a shared 0.5 um by 20 um region as pd = 20.5 to each finger
         let text = nmos().schematic().to_spice();
-        assert!(text.contains("XF D G VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=1 ad=6 as=6 pd=24.6 ps=24.6 m=5 mult=5"), "{text}");
+        assert!(text.contains("XF2 D G VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=1 ad=5 as=5 pd=20.5 ps=20.5"), "{text}");
     }
 
     #[test]

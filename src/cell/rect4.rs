@@ -161,10 +161,10 @@ mod tests {
     #[test]
     fn probes_cover_every_transistor() {
         let probes = block().probes();
-        // One instance for each power device, 70 mode-network devices
-        assert_eq!(probes.len(), 74);
+        // 2 + 2 NMOS fingers, 3 + 3 PMOS fingers, 70 mode-network devices
+        assert_eq!(probes.len(), 80);
         let first = &probes[0];
-        assert_eq!((first.device.as_str(), first.drain.as_str(), first.gate.as_str(), first.source.as_str()), ("XM1.XF", "RFP", "G1", "VSS"));
+        assert_eq!((first.device.as_str(), first.drain.as_str(), first.gate.as_str(), first.source.as_str()), ("XM1.XF1", "RFP", "G1", "VSS"));
         let enable = probes.iter().find(|probe| probe.device == "XMN.XE2").unwrap();
         let text = block().probe_control(&[]);
         assert!(text.contains("v(xdut.g1)-v(rfp)"), "{text}");

@@ -126,7 +126,7 @@ The tolerances are 0.2 points of PCE, 1 % of P_IN and 5 % of t90. The reduced vi
 
 The brackets give the least and the most of the three runs. Against the schematic the full extraction costs 7.8 times with Sparse and 4.1 times with KLU, the exact view 3.6 and 2.7 times, and the reduced view 0.14 and 0.15 times. Each run also spends about 4.6 s loading the kit, which the figures leave out. The reduced bridge gave a mean VOUT of 0.7903 V and a P_IN of 0.9333 mW, against 0.7900 V and 0.9324 mW on the full extraction and 0.8006 V and 0.9599 mW on the schematic, the same as before its fingers became single instances.
 
-The reduced view was then about seven times cheaper than the schematic, which wrote each of the 40 fingers as an instance of its own. The plan's aim of a view no dearer than the schematic took four attempts. Since then the schematic writes each power device as one instance with m and mult as well, with the mean junction figures of its fingers. It gave the same pce_alls_1mw to the last digit printed at tt_27 and ff_85, 63.0263 % and 55.9602 %, in about half the time (`signoff sim signoff/rect4.toml pce --corner tt_27,ff_85 --schematic --samples 0`, 11:17 UTC), and LVS still matches the power cells with their sizes.
+The reduced view was then about seven times cheaper than the schematic, which wrote each of the 40 fingers as an instance of its own. The plan's aim of a view no dearer than the schematic took four attempts. A schematic that wrote each power device as one instance with m and mult gave the same pce_alls_1mw to the last digit at tt_27 and ff_85, 63.0263 % and 55.9602 %, in about half the time (`signoff sim signoff/rect4.toml pce --corner tt_27,ff_85 --schematic --samples 0`, 11:17 UTC). It was taken back, because the schematic repeats each finger as an instance, so the rect4 benches on the schematic keep their full cost.
 
 | attempt | cost against the schematic | comparison |
 |---|---|---|
@@ -243,4 +243,4 @@ The first run shared the machine with two other simulation jobs on other cores, 
 
 The third run held the sweep at 15 corners as well, and its spec group took 2,454 s, of which the sweep is about three quarters. That leaves 13 minutes of the hour. The faults took 69 s, because swap_gate_decode reruns only the draw bench on its patched copy. swap_gate_sense, which reruns the sweep, runs only at a release, and the range bench, about 90 CPU-minutes at 15 corners, runs outside CI (Sweep and range benches, What is missing). The sweep line of the plan's budget is 20 CPU-minutes and the range line 10; both lines need planning again, since no point can cost less than its free run.
 
-The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with. The two runs after it shared the machine with other simulation jobs and builds, and took 14 to 17 minutes longer on much the same benches, with a spec group of 2,581 s and 2,725 s. The second ran every bench with KLU and failed (The reduced view, KLU). The run of 05:45 UTC had the machine to itself again, with a spec group of 2,441 s and faults of 233 s. It took 12.6 minutes longer than the idle run of 01:15 UTC, although the benches that it ran are the same. We did not find the cause, and it leaves about 10 minutes of the hour. The run of 08:38 UTC added the mode network's draw bench on its reduced view at 15 corners, and swap_gate_decode on the patched layout's, which raised the faults from 233 s to 495 s and the spec group to 2,543 s. The reduced view has since been cut to about half its cost for that bench (Mode network, Layout). The run of 10:22 UTC had the other cores to itself and still had not finished the spec group after 56 minutes, its sweep alone taking 37 minutes from 10:38 UTC. We stopped it, since it would have ended past the hour, and wrote each power device of the schematic as one instance with m, which halves the cost of the rect4 benches on the schematic.
+The run of 00:27 UTC ran the sign-off on the sized design. Its spec group took 2,113 s and its faults 145 s, against 69 s in the run of 09:18 UTC. The difference is mostly quarter_alls_nmos, which rebuilds the views and runs the pce bench at 15 corners on its copy. During most of it, other simulation jobs ran on four to six of the other cores. The run of 01:15 UTC had the machine to itself, and its 37 min 41 s is the figure to plan with. The two runs after it shared the machine with other simulation jobs and builds, and took 14 to 17 minutes longer on much the same benches, with a spec group of 2,581 s and 2,725 s. The second ran every bench with KLU and failed (The reduced view, KLU). The run of 05:45 UTC had the machine to itself again, with a spec group of 2,441 s and faults of 233 s. It took 12.6 minutes longer than the idle run of 01:15 UTC, although the benches that it ran are the same. We did not find the cause, and it leaves about 10 minutes of the hour. The run of 08:38 UTC added the mode network's draw bench on its reduced view at 15 corners, and swap_gate_decode on the patched layout's, which raised the faults from 233 s to 495 s and the spec group to 2,543 s. The reduced view has since been cut to about half its cost for that bench (Mode network, Layout). The run of 10:22 UTC had the other cores to itself and still had not finished the spec group after 56 minutes, its sweep alone taking 37 minutes from 10:38 UTC. We stopped it, since it would have ended past the hour. The run of 11:28 UTC, with each power device of the schematic as one instance with m, took 42 min 6 s, but that schematic was taken back, so the two-core figure is again over the hour.
