@@ -246,11 +246,13 @@ and a *listed miss* when the part is built and the case still fails.
      - The sweep starts ALL-S at 0.5 mW from 0 V first and prints no 0.5 mW
        figure when it does not reach 90 % in 150 us.
      - the sweep bench, whose stand-in tests cross at 149.5 us, cross at
-       150.5 us and stall. With the selector network the start crosses at all
-       15 corners; with the swapped-gate patch it stalls at tt_m40 and ss_m40
-       and the sweep prints no 0.5 mW figure there. The sizer scores the same
-       start at ss_m40 as a row (Sizing, One evaluation).
-     - covered
+       150.5 us and stall. With the selector network the start crosses on the
+       schematic at all 15 corners; with the swapped-gate patch it stalls at
+       tt_m40 and ss_m40 and the sweep prints no 0.5 mW figure there. The
+       sizer scores the same start at ss_m40 as a row (Sizing, One
+       evaluation). The extracted top stalls at sf_m40, so pce_best_0p5mw and
+       pce_best_min fail there (rect4, After extraction).
+     - open
    * - R22
      - A clear NMOS on VL(RFN) gated from DN at 0 V conducts when RFN falls
        below VSS, so NG1 cannot follow RFP and M1 conducts in its wrong

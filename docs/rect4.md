@@ -1,6 +1,6 @@
 # rect4
 
-rect4 is the reconfigurable four-transistor bridge: two NMOS power cells (rect4_mn, M1 and M2), two PMOS power cells (rect4_mp, M3 and M4) and the mode network that connects each gate either to the opposite RF input or to its diode node (Mode network). grosize writes its schematic netlist to `cells/rect4.spice` and draws its layout from the same `Rect4` struct into `build/gds/rect4.gds` and `views/rect4.lef`. The top is drawn and clean in DRC and LVS, but `signoff/rect4.toml` does not yet name its layout, because the rows after extraction cost far more than CI can give them (Cost after extraction). Its rows are signed off on the schematic and stand in the pending list.
+rect4 is the reconfigurable four-transistor bridge: two NMOS power cells (rect4_mn, M1 and M2), two PMOS power cells (rect4_mp, M3 and M4) and the mode network that connects each gate either to the opposite RF input or to its diode node (Mode network). grosize writes its schematic netlist to `cells/rect4.spice` and draws its layout from the same `Rect4` struct into `build/gds/rect4.gds` and `views/rect4.lef`. The top is drawn and clean in DRC and LVS, but `signoff/rect4.toml` does not yet name its layout, because the rows after extraction cost far more than CI can give them (Cost after extraction). Its rows are signed off on the schematic, and two of them already fail after extraction (After extraction). All of them stand in the pending list.
 
 ## Floorplan
 
@@ -43,6 +43,8 @@ The power cells' own metal 2 straps are still sized for 4.443 mA and carry 6.25 
 | ff_85 | schematic | 55.9602 | 1.01785 | | 16.4 |
 
 The reduced view stays within 0.024 points of the full extraction's PCE and 0.05 % of its t90, against the 0.2 points and 5 % of the Budgets section. On the full extraction the wiring costs 0.76 points of PCE at tt_27 and 0.28 at ff_85 against the schematic, asks for a 0.9 % and 1.1 % larger amplitude for the same 1 mW, and slows the start to 90 % by 6.0 % at tt_27. The peak device voltage at 2 mW was not compared.
+
+At sf_m40 the extracted top does not start from 0 V in ALL-S at the 0.5 mW amplitude, where the schematic starts. The sweep then gives no 0.5 mW figure in any mode (Sweep and range benches, The sweep), so pce_best_0p5mw and pce_best_min fail there after extraction. The stall comes from the wiring capacitance on the enables of the G3 and G4 switch NMOS.
 
 ## Cost after extraction
 
